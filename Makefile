@@ -1,0 +1,53 @@
+# arlo-bank: `make` is the main job (KIT=sky130 by default), `make test` is what CI runs.
+# Set-up (the project's venv) is part of both; .ci/run installs the Debian packages first.
+
+KIT ?= sky130
+KITS_SIGNED := sky130
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all setup views install-views signoff test unit pending budgets clean
+
+all: setup views install-views signoff pending
+
+# The project's imports (klayout, spicelib, numpy, matplotlib, pytest) in a venv of its own.
+setup: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# GDS, SPICE and LEF views and sizing.spice under build/$(KIT)/. A planted fault's build runs this.
+views: setup
+	$(PY) -m arlo_bank views --kit $(KIT)
+
+# Copy the built SPICE and LEF views over the committed ones (signoff's [[rebuilt]] compares them).
+install-views: views
+	$(PY) -m arlo_bank install --kit $(KIT)
+
+signoff: views
+	signoff run signoff/lc_core_$(KIT).toml
+
+unit: setup
+	$(PY) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending: the open items"
+	@cat signoff/pending
+
+budgets:
+	@$(PY) -m arlo_bank.report build/signoff $(KITS_SIGNED:%=lc_core_%)
+
+# What CI runs: unit tests, then views and sign-off for each kit with a configuration, then the open items.
+test: unit
+	@set -e; for kit in $(KITS_SIGNED); do \
+	  $(MAKE) --no-print-directory views KIT=$$kit; \
+	  signoff run signoff/lc_core_$$kit.toml; \
+	done
+	@$(MAKE) --no-print-directory budgets pending
+
+clean:
+	rm -rf build

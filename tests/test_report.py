@@ -1,0 +1,23 @@
+import json
+
+import pytest
+
+from arlo_bank import report
+
+
+def test_seconds_are_read_in_order(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"drc": {"status": "pass", "seconds": 5.0}, "spec": {"status": "fail", "seconds": 120.5}}}))
+    assert report.seconds(path) == [("drc", "pass", 5.0), ("spec", "fail", 120.5)]
+
+
+@pytest.mark.parametrize("text", [None, "", "{not json", json.dumps({"checks": {}}), json.dumps({"checks": {"drc": {"status": "pass"}}})])
+def test_missing_or_garbled_report_fails(tmp_path, text, capsys):
+    folder = tmp_path / "lc_core_sky130"
+    folder.mkdir()
+    if text is not None:
+        (folder / "report.json").write_text(text)
+    with pytest.raises(report.ReportError):
+        report.seconds(folder / "report.json")
+    assert report.main([str(tmp_path), "lc_core_sky130"]) == 1
+    assert "budgets:" in capsys.readouterr().err
