@@ -77,12 +77,14 @@ def test_band_unit_switch_nodes_have_dc_paths(root):
 def test_band_unit_switch_nodes_settle_in_ngspice(root, tmp_path):
     """The same, by an operating point of the committed schematic at tt: VOFF when off, VSS when on."""
     need("ngspice")
+    sizing = tmp_path / "sizing.spice"
+    sizing.write_text(cli.sizing_spice(cli.load_design("sky130", root), "test"))
     deck = tmp_path / "dc.sp"
     deck.write_text(f"""* switch nodes' DC levels
 .lib {KIT.MODELS.replace('$PDK_ROOT', __import__('os').environ['PDK_ROOT'])} tt
 .include {root}/cells/sky130/band_unit.spice
 .param vdd=1.8
-.include {root}/build/sky130/sizing.spice
+.include {sizing}
 Vvss vss 0 0
 Vvoff voff 0 {{voff_ratio*vdd}}
 Vb b 0 0
@@ -99,7 +101,6 @@ echo "on_swa $&v(xdut.swa) on_swb $&v(xdut.swb)"
 .endc
 .end
 """)
-    assert (root / "build/sky130/sizing.spice").is_file(), "make views KIT=sky130 first"
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     words = done.stdout.split()
     values = {words[i]: float(words[i + 1]) for i in range(len(words) - 1) if words[i].startswith(("off_", "on_"))}

@@ -69,3 +69,16 @@ def test_unknown_kit_and_missing_sizes_fail(tmp_path, root, capsys):
         cli.build_views("sky130", empty)
     assert not (empty / "build").exists()
     assert cli.main(["install", "--kit", "sky130", "--root", str(empty)]) == 2
+
+
+def test_sizing_spice_equals_the_designs_bias_values(tmp_path, root):
+    """Design review DR8: the benches' .params come from the design's TOML, never retyped."""
+    import re
+    import tomllib
+
+    cli.build_views("sky130", project(tmp_path, root))
+    bias = tomllib.loads((root / "designs/lc_core/sky130.toml").read_text())["bias"]
+    found = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", (tmp_path / "build/sky130/sizing.spice").read_text()))
+    assert set(found) == set(cli.SIZING_PARAMS) <= set(bias)
+    for name in cli.SIZING_PARAMS:
+        assert float(found[name]) == bias[name]
