@@ -15,7 +15,8 @@ these sizes. It leads to the sizes in `[band_unit]` and `[bias]` of designs/lc_c
 | bias resistors, res_xhigh_po_0p35, each | 4 segments of 17 um in series (l = 68 um) |
 | VOFF | 0.6 x VDD = 1.08 V |
 
-**Runs.** Each figure names its run (A to H; the decks are at the end). All runs use ngspice 45 with
+**Runs.** Each figure names its run (A to H; the decks are at the end). They were made on the sizes and
+layout of commit fd3171f (runs H on copies of that tree with the switch at 28 and at 36 um). All runs use ngspice 45 with
 the sign-off tool's start-up settings (`ngbehavior=hsa`). The models come from
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`:
 

@@ -14,7 +14,7 @@ the part that the finding concerns is not built yet; its item stands in signoff/
 | DR4 | one fixed tail current gives band 0 three times band 10's swing | sizing's swing per band; the stress bench and goals | open: the pair, the tail and sizing are not built |
 | DR5 | off units' nodes held at VSS swing below ground | a test on the band unit's netlist; the bands bench in band 0 at ff | part: tests/test_primitives.py finds a DC path from SWA and SWB to VOFF with the bit off and to VSS with it on, by the netlist and by an operating point of the committed schematic; the rows off_node_low_a and off_node_low_b (signoff, benches/unit_stress.sp) hold the off nodes' trough above VSS on the extracted unit at every corner. The bands bench is not built |
 | DR6 | the small-signal C-V over-states the varactor's range | sizing test against the bands bench on the schematic at tt | open: the varactor, its C-V bench and sizing are not built |
-| DR7 | a switch sized for Q = 20 at tt misses at ss, and C-only extraction over-states Q | switch_q row at all corners on the rc-extracted unit; the switch_shrunk fault | met on the band unit: band_unit is extracted with parasitics = "rc"; switch_q passes at tt, ss_hot and ff_cold; switch_shrunk is caught by spec:switch_q (see docs/band_unit.md for the run) |
+| DR7 | a switch sized for Q = 20 at tt misses at ss, and C-only extraction over-states Q | switch_q row at all corners on the rc-extracted unit; the switch_shrunk fault | met on the band unit: band_unit is extracted with parasitics = "rc"; switch_q passes at tt, ss_hot and ff_cold; switch_shrunk is caught by spec:switch_q (the run is in "SKY130 band unit: design and sign-off record", its sign-off record) |
 | DR8 | a plain deck can't read the sizing TOML, so a bias value would be retyped | a test that sizing.spice equals the TOML's values | met for what is built: `make views` writes build/&lt;kit&gt;/sizing.spice from designs/lc_core/&lt;kit&gt;.toml [bias] (voff_ratio, swing_target_v), included through [spice] include; tests/test_views.py writes it from the TOML and refuses a bad value |
 | DR9 | simulation would take about 99 min of CI | seconds per check from report.json printed by `make test` | part: `make test` prints the seconds of each check (arlo_bank.report); the core's benches are not built |
 | DR10 | saving every vector fills the disk and memory | disk under build/ printed by `make test` | part: switch_q saves four vectors and destroys each plot, unit_stress saves two; `make test` prints the disk under build/ |

@@ -1,0 +1,75 @@
+# SKY130 band unit: design and sign-off record
+
+One differential band-switched capacitor unit (the architecture, section 2, band bank), drawn by
+`arlo_bank.primitives.band_unit` in klayout.db from the sizes in designs/lc_core/sky130.toml. Its sizes
+come from the note "Band unit sizing on SKY130: the first calculation".
+
+    P --| MIM 26x26 |-- SWA --[nfet_01v8 36/0.15, gate B]-- SWB --| MIM 26x26 |-- N
+    SWA, SWB --[res_xhigh_po_0p35, 4 x 17 um]-- VOFF        SWA, SWB --[nfet_01v8 0.5/0.15, gate B]-- VSS
+
+Ports: P, N (metal 3, the MIMs' bottom plates), B, VOFF, VSS (metal 1). SWA and SWB are labelled in the top
+cell (metal 3) so that benches can probe them on any extraction. Cell 67.36 by 27.385 um (signoff's lef
+check), 1844.7 um2 (signoff's area figure).
+
+## Departures from the architecture
+
+- **VOFF instead of VDD.** The architecture (section 2) holds an off unit's switch nodes at VDD. They follow
+  the tank through the MIM, so they would peak near VDD plus half the differential swing: 2.34 V at ss_hot
+  with 1.1 V differential peak on the extracted unit (run 3 below, voff_ratio = 1.0), across the off
+  switch's gate and drain. The unit therefore biases them at VOFF = voff_ratio x VDD (0.6, from
+  designs/lc_core/sky130.toml [bias]), as the second review's case 3 proposes. VOFF is a port; the core must
+  supply it from a stiff level (not built yet).
+- **Committed views are installed, not written, by `make views`.** `make views` builds every view under
+  build/sky130/; `make install-views` (part of `make`) copies the SPICE and LEF views to cells/sky130/ and
+  lef/sky130/. So signoff's [[rebuilt]] compares the committed views with freshly built ones in CI, and a
+  stale committed view fails it.
+
+## Sign-off record
+
+Runs on commit fd3171f, from a clean clone with an empty HOME (`bash .ci/run`, which runs `make test`):
+`signoff run signoff/lc_core_sky130.toml` gave SIGNOFF OPEN, with lock, drc, lvs, pex, lef and rebuilt
+passing for band_unit, and every failure on signoff/pending (the core's rows and faults, which are not built).
+
+| item | figure | run |
+|---|---|---|
+| drc (the kit's KLayout deck and Magic's full rules) | no violation | 1 |
+| lvs | 7 devices and 5 ports match | 1 |
+| pex, parasitics = "rc" | 169.4 fF and 291 resistors of wiring | 1 |
+| spec:switch_q, tt / ss_hot / ff_cold | 32.3 / 23.0 / 43.3 (floor 20 at every corner) | 1 |
+| spec:off_node_low_a, lowest | 0.545 V at ss_hot (at least 0) | 1 |
+| off_node_high_a (stretch, printed) | 1.615 V at ss_hot | 1 |
+| faults:switch_shrunk (switch cut to 8 fingers, W = 28.8 um) | caught by spec:switch_q: 18.96 at ss_hot | 1 |
+
+Runs:
+1. `signoff run signoff/lc_core_sky130.toml -v` at commit fd3171f.
+2. `signoff sim signoff/lc_core_sky130.toml switch_q --schematic` at commit fd3171f: q_on 55.0 / 34.6 /
+   84.1 at tt / ss_hot / ff_cold on the schematic.
+3. `signoff sim signoff/lc_core_sky130.toml unit_stress --corner ss_hot --at voff_ratio=1.0` at commit
+   fd3171f: off_swa_max_v 2.335 V, off_swa_min_v 1.264 V.
+
+## Q, compared with a second calculation
+
+tests/test_switch_q_second_calculation.py runs the switch_q bench on the committed schematic at tt and
+compares q_on with Q = 2/(w Ron Cmim), Ron from an operating point of the same switch (gate at 1.8 V,
+10 mV across it) in parallel with the pull-downs' path through ground, and Cmim from an AC run of the MIM
+alone. At commit fd3171f (`.venv/bin/python -m pytest -s tests/test_switch_q_second_calculation.py`): bench
+55.01, second calculation 54.75 (Ron 21.37 ohm, Rpd 1958 ohm, Cmim 1.3676 pF). The test holds them within
+5 %.
+
+## What the extraction adds
+
+The extracted unit's Q is well below the schematic's (23.0 against 34.6 at ss_hot): about 13 ohm more in
+series ("Band unit sizing on SKY130", section 2). A network reduction of the extracted netlist of run 1 puts
+7.5 ohm between each MIM's top-plate terminal and the switch's terminals on that side. Magic's extraction
+rules give each diffusion contact 185 ohm (the kit's Magic tech file, extract section, `contact ndc`), and
+each switch stripe has one column of contacts at the least pitch; that is where most of it lies. This is
+why the switch is 36 um wide, not the 25 um that the first calculation with the design review's 5 to
+20 % allowance (DR7) gives. Wider source and drain stripes with two contact columns would cut it, at the
+cost of junction capacitance on every off node; that trade is left to the sizing step.
+
+## Not done here
+
+- The bench's off-state figures (q_off, c_off_ff) are printed for the sizing step; no row judges them.
+- The peak of an off node is printed as a stretch row: the kit's files under $PDK_ROOT state no operating
+  maximum for nfet_01v8 to cite, which the architecture (section 2) asks for.
+- Milliseconds per transient step of the extracted unit (the budget table) come with the C-V issue.
