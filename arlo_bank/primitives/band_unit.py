@@ -73,7 +73,7 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
 
     # The two MIMs: bottom plates from y = -0.5, top plates facing a and b.
     y_plate = -0.5
-    for x0, plate_net, node in ((0.0, "P", "a"), (right_plate, "N", "b")):
+    for x0, node in ((0.0, "a"), (right_plate, "b")):
         cap = mim(kit, side, side, name=f"mim_{node}")
         top.place(cap.drawing, x0 + BOTTOM_MARGIN, y_plate + BOTTOM_MARGIN)
 
@@ -95,8 +95,8 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
     top.label("met1", "B", Box(round(snap(xc, kit.GRID) - 0.2, 6), bar.y0, round(snap(xc, kit.GRID) + 0.2, 6), bar.y1))
 
     # Metal-2 straps of a (low) and b (high) over the switch, with vias on each stripe of their net.
-    strap_a = top.rect("met2", Box(spine_a, STRAP_A[0], round(sw_2 + sw_width, 6), STRAP_A[1]))
-    strap_b = top.rect("met2", Box(sw_1, STRAP_B[0], round(spine_b + SPINE, 6), STRAP_B[1]))
+    top.rect("met2", Box(spine_a, STRAP_A[0], round(sw_2 + sw_width, 6), STRAP_A[1]))
+    top.rect("met2", Box(sw_1, STRAP_B[0], round(spine_b + SPINE, 6), STRAP_B[1]))
     for x0, first in ((sw_1, "a"), (sw_2, "b")):
         for role, stripe in sw.terminals["stripes"]:
             net = first if role == "s" else ("b" if first == "a" else "a")

@@ -35,8 +35,8 @@ passing for band_unit, and every failure on signoff/pending (the core's rows and
 | drc (the kit's KLayout deck and Magic's full rules) | no violation | 1 |
 | lvs | 7 devices and 5 ports match | 1 |
 | pex, parasitics = "rc" | 169.4 fF and 291 resistors of wiring | 1 |
-| spec:switch_q, tt / ss_hot / ff_cold | 32.3 / 23.0 / 43.3 (floor 20 at every corner) | 1 |
-| spec:off_node_low_a, lowest | 0.545 V at ss_hot (at least 0) | 1 |
+| spec:switch_q, tt / ss_hot / ff_cold | 32.3 / 23.0 / 43.3, each over the row's floor | 1 |
+| spec:off_node_low_a, lowest | 0.545 V at ss_hot, over the row's floor | 1 |
 | off_node_high_a (stretch, printed) | 1.615 V at ss_hot | 1 |
 | faults:switch_shrunk (switch cut to 8 fingers, W = 28.8 um) | caught by spec:switch_q: 18.96 at ss_hot | 1 |
 

@@ -23,7 +23,7 @@ the part that the finding concerns is not built yet; its item stands in signoff/
 
 | # | case, in short | shortest run or reading | state |
 |---|---|---|---|
-| SR1 | a core that never starts prints t90 = 1 us (the 1 us run's length), which passes the 3 us limit | reading: the start-up rule accepts a 1 us run that has settled below the floor | open, not built yet: the start-up bench must accept the 1 us run only where it settles at or above the swing floor, run 3.5 us otherwise, and print 3.5 us where it still does not; written into the startup row's pending reason |
+| SR1 | a core that never starts prints t90 = 1 us (the 1 us run's length), which meets the start-up row's limit | reading: the start-up rule accepts a 1 us run that has settled below the floor | open, not built yet: the start-up bench must accept the 1 us run only where it settles at or above the swing floor, run 3.5 us otherwise, and print 3.5 us where it still does not; written into the startup row's pending reason |
 | SR2 | the core's swing and start-up rows miss the tank wiring's resistance when only band_unit has "rc" | reading: the P and N buses exist only in band_array and lc_core | open, not built yet: band_array and lc_core are to be extracted with parasitics = "rc" and every binding row measured on that netlist; written into the swing row's pending reason |
 | SR3 | off-unit nodes held at VDD overstress every off switch | signoff sim signoff/lc_core_sky130.toml unit_stress (extracted unit, 1.1 V differential peak at f_q, bit off): with voff_ratio = 1.0 the node peaks at 2.34 V at ss_hot; with 0.6 at 1.61 to 1.62 V, trough 0.55 V, at every corner | fixed: the band unit biases its off nodes at VOFF = 0.6 x VDD through res_xhigh_po resistors; the rows off_node_low_a/b bind, off_node_high_a/b are printed (stretch) until the bound is cited from the kit's documents |
 | SR4 | starting the tank with .ic loads the inductors and falsifies swing and start-up | reading: no bands or start-up bench exists yet | open, not built yet: those benches are to start from the operating point with a differential current source between P and N that falls to zero at t = 0, and fail a bands point whose envelope has not settled; written into the pending reasons of the bands rows |
