@@ -3,14 +3,15 @@
 
 KIT ?= sky130
 KITS_SIGNED := sky130
+CORES := $(shell nproc)
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views signoff test unit pending budgets clean
+.PHONY: all setup views install-views tables signoff test unit pending budgets clean
 
-all: setup views install-views signoff pending
+all: setup views install-views tables signoff pending
 
 # The project's imports (klayout, spicelib, numpy, matplotlib, pytest) in a venv of its own.
 setup: $(VENV)/.done
@@ -23,10 +24,18 @@ $(VENV)/.done: pyproject.toml
 # GDS, SPICE and LEF views and sizing.spice under build/$(KIT)/. A planted fault's build runs this.
 views: setup
 	$(PY) -m arlo_bank views --kit $(KIT)
+	$(PY) -m arlo_bank extracted --kit $(KIT)
 
 # Copy the built SPICE and LEF views over the committed ones (signoff's [[rebuilt]] compares them).
 install-views: views
 	$(PY) -m arlo_bank install --kit $(KIT)
+
+# Characterisation tables for sizing, from the extracted cells: built under build/$(KIT)/tables/ and copied to
+# designs/tables/$(KIT)/ (committed; signoff's [[rebuilt]] compares them).
+tables: views
+	$(PY) -m arlo_bank tables --kit $(KIT) --workers $(CORES)
+	mkdir -p designs/tables/$(KIT)
+	cp build/$(KIT)/tables/*.csv designs/tables/$(KIT)/
 
 signoff: views
 	signoff run signoff/lc_core_$(KIT).toml
@@ -45,6 +54,7 @@ budgets:
 test: unit
 	@set -e; for kit in $(KITS_SIGNED); do \
 	  $(MAKE) --no-print-directory views KIT=$$kit; \
+	  $(PY) -m arlo_bank tables --kit $$kit --workers $(CORES); \
 	  signoff run signoff/lc_core_$$kit.toml; \
 	done
 	@$(MAKE) --no-print-directory budgets pending

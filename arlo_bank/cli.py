@@ -1,25 +1,28 @@
-"""Command line: `python -m arlo_bank views --kit sky130` builds every cell's views from the design's sizes.
-
-Views are built under build/<kit>/: gds/<cell>.gds (never committed), spice/<cell>.spice and lef/<cell>.lef,
-and sizing.spice, the .params that the benches read (design review DR8). `python -m arlo_bank install
---kit sky130` copies the built SPICE and LEF views to the committed cells/<kit>/ and lef/<kit>/, which
-signoff's [[rebuilt]] holds to the built ones.
-"""
+"""Command line: a kit's views, their installation, and its characterisation tables."""
 
 from __future__ import annotations
 
 import argparse
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from . import kits
 from .compiler import writers
+from .extraction import ExtractionError, write_merged
+from .measure import MeasureError
+from .measure.cv import TABLE_COLUMNS, sizing_rows
 from .primitives import SizeError
 from .primitives.band_unit import band_unit
+from .primitives.varactor import varactor_cell
+from .sim import Job, Runner, SimError, write_table
 
-CELLS = {"band_unit": band_unit}
-SIZING_PARAMS = ("voff_ratio", "swing_target_v")  # the [bias] values that reach the benches as .params
+CELLS = {"band_unit": band_unit, "varactor": varactor_cell}
+# Cells signed off on Magic's extraction with identical parallel devices merged: ngspice's cost grows
+# about with the square of the number of cap_var_lvt instances.
+MERGED = ("varactor",)
+SIZING_PARAMS = ("voff_ratio", "swing_target_v", "var_bias_ratio")  # the [bias] values that reach the benches as .params
 
 
 def load_design(kit_name: str, root: Path) -> dict:
@@ -60,6 +63,20 @@ def build_views(kit_name: str, root: Path, cells=None) -> list:
     return written
 
 
+def merge_extracted(kit_name: str, root: Path, cells=MERGED) -> list:
+    """build/<kit>/extracted/<cell>.spice: signoff's extraction of each cell, parallel devices merged."""
+    kits.get(kit_name)
+    config = f"signoff/lc_core_{kit_name}.toml"
+    unset = [f"-D{cell}_extracted=" for cell in cells]
+    done = subprocess.run(["signoff", "extract", config, *cells, *unset, "--out", f"build/signoff/extract_{kit_name}"],
+                          cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ValueError(f"signoff extract {config} {' '.join(cells)} failed: {(done.stdout + done.stderr).strip()[-600:]}")
+    command = f"make views KIT={kit_name}"
+    return [write_merged(root / "build" / "extracted" / f"{cell}.spice", root / "build" / kit_name / "extracted" / f"{cell}.spice", command)
+            for cell in cells]
+
+
 def install_views(kit_name: str, root: Path) -> list:
     """Copy the built SPICE and LEF views over the committed ones."""
     kits.get(kit_name)
@@ -74,6 +91,19 @@ def install_views(kit_name: str, root: Path) -> list:
     return written
 
 
+def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
+    """build/<kit>/tables/varactor_cv.csv: the cv bench on the extracted varactor at every corner."""
+    runner = Runner(kit_name, root)
+    jobs = [Job("benches/cv.sp", corner, ("varactor",), extracted=True) for corner in runner.setup.corners]
+    rows = []
+    for result in runner.run_all(jobs, workers):
+        params = dict(runner.setup.corner(result.job.corner).params)
+        for row in sizing_rows(result.folder, params["vtune_lo"], params["vtune_hi"], params["f_q"]):
+            rows.append([result.job.corner, *(round(row[name], 4 if name == "cratio" else 1) for name in TABLE_COLUMNS)])
+    path = root / "build" / kit_name / "tables" / "varactor_cv.csv"
+    return [write_table(path, ["corner", *TABLE_COLUMNS], rows, f"make tables KIT={kit_name}")]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="arlo_bank")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -84,15 +114,26 @@ def main(argv=None) -> int:
     install = sub.add_parser("install", help="copy the built SPICE and LEF views to the committed folders")
     install.add_argument("--kit", required=True)
     install.add_argument("--root", default=".")
+    merge = sub.add_parser("extracted", help="signoff's extraction of the merged cells, parallel devices merged")
+    merge.add_argument("--kit", required=True)
+    merge.add_argument("--root", default=".")
+    tables = sub.add_parser("tables", help="characterisation tables from the extracted cells, for sizing")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--root", default=".")
+    tables.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
             paths = build_views(args.kit, Path(args.root), args.cells or None)
+        elif args.command == "extracted":
+            paths = merge_extracted(args.kit, Path(args.root))
+        elif args.command == "tables":
+            paths = write_tables(args.kit, Path(args.root), args.workers)
         else:
             paths = install_views(args.kit, Path(args.root))
         for path in paths:
             print(f"wrote {path}")
-    except (kits.KitError, SizeError, ValueError) as error:
+    except (kits.KitError, SizeError, SimError, MeasureError, ExtractionError, ValueError) as error:
         print(f"arlo_bank: {error}", file=sys.stderr)
         return 2
     return 0

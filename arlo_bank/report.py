@@ -1,13 +1,9 @@
-"""Seconds of each sign-off check, read from signoff's report.json, and the disk that build/ holds.
-
-`python -m arlo_bank.report build/signoff lc_core_sky130 [...]` prints one table a run. The budgets
-(architecture, section 9) are benchmarks, not timed tests: this only prints. A missing or unreadable
-report is an error, never an empty table.
-"""
+"""Budgets as printed figures: seconds of each sign-off check, ms a transient step, disk under build/."""
 
 from __future__ import annotations
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +32,51 @@ def seconds(report_path: Path) -> list:
     return rows
 
 
+# Transient decks whose cost a step is printed, each on the netlist that signoff simulated.
+STEP_RUNS = (
+    ("band_unit", "benches/unit_stress.sp", ()),
+    ("varactor", "benches/cv_tran.sp", (("tran_amplitude", 0.55), ("tran_vtune", 0.9))),
+)
+STEP_TIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", re.M)
+STEP_COUNT = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
+
+
+def step_cost(log_text: str) -> tuple:
+    """(ms a step, steps) from the log of a run that ended with `rusage all`."""
+    times, counts = STEP_TIME.findall(log_text), STEP_COUNT.findall(log_text)
+    if len(times) != 1 or len(counts) != 1:
+        raise ReportError(f"the log gives {len(times)} transient times and {len(counts)} step counts, where one of each is needed")
+    steps = int(counts[0])
+    if steps < 1:
+        raise ReportError("the log counts no transient step")
+    return 1000 * float(times[0]) / steps, steps
+
+
+def step_costs(kit_name: str, root: Path, name: str) -> list:
+    """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
+    from .sim import Job, Runner, SimError
+
+    runner = Runner(kit_name, root)
+    found = []
+    for cell, bench, at in STEP_RUNS:
+        netlist = Path("build/signoff") / name / "netlists" / f"{cell}.spice"
+        if not (root / netlist).is_file():
+            raise ReportError(f"{netlist} is missing: signoff has not run")
+        runner.setup.extracted_paths[cell] = str(netlist)
+        text = (root / bench).read_text()
+        if text.count(".endc") != 1:
+            raise ReportError(f"{bench} has no single .endc to add rusage before")
+        timed = root / "build" / "budgets" / Path(bench).name
+        timed.parent.mkdir(parents=True, exist_ok=True)
+        timed.write_text(text.replace(".endc", "rusage all\n.endc"))
+        try:
+            result = runner.run(Job(timed, "tt", (cell,), extracted=True, folder=root / "build" / "budgets" / cell, at=at))
+        except SimError as error:
+            raise ReportError(str(error)) from None
+        found.append((cell, *step_cost(result.log.read_text(errors="replace"))))
+    return found
+
+
 def disk_bytes(folder: Path) -> int:
     return sum(path.stat().st_size for path in Path(folder).rglob("*") if path.is_file() and not path.is_symlink())
 
@@ -57,6 +98,15 @@ def main(argv=None) -> int:
         for check, status, value in rows:
             print(f"  {check:10s} {status:6s} {value:8.1f} s")
         print(f"  {'total':10s} {'':6s} {sum(row[2] for row in rows):8.1f} s")
+        try:
+            costs = step_costs(name.removeprefix("lc_core_"), base.parent.parent, name)
+        except ReportError as error:
+            print(f"budgets: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"== ms per transient step at tt, one core, on the netlists that {name} simulated")
+        for cell, cost, steps in costs:
+            print(f"  {cell:10s} {cost:8.3f} ms over {steps} steps")
     build = base.parent
     if build.is_dir():
         print(f"== disk under {build}/: {disk_bytes(build) / 1e6:.1f} MB (budget 2 GB)")

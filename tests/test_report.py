@@ -21,3 +21,22 @@ def test_missing_or_garbled_report_fails(tmp_path, text, capsys):
         report.seconds(folder / "report.json")
     assert report.main([str(tmp_path), "lc_core_sky130"]) == 1
     assert "budgets:" in capsys.readouterr().err
+
+
+LOG = """Transient iterations = 4894
+Transient timepoints = 2008
+Total analysis time (seconds) = 0.13
+Transient analysis time = 0.125936
+"""
+
+
+def test_step_cost_from_a_log():
+    cost, steps = report.step_cost(LOG)
+    assert steps == 2008 and cost == pytest.approx(1000 * 0.125936 / 2008)
+
+
+@pytest.mark.parametrize("text", ["", LOG.replace("Transient timepoints = 2008\n", ""), LOG + LOG,
+                                  LOG.replace("= 2008", "= 0"), LOG.replace("= 0.125936", "= fast")])
+def test_step_cost_needs_one_time_and_one_count(text):
+    with pytest.raises(report.ReportError):
+        report.step_cost(text)

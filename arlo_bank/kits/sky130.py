@@ -12,7 +12,7 @@ DBU = 0.001
 
 # (GDS layer, datatype). *_label: texts that name nets; *_pin: pin shapes (LEF pins sit on the drawing layer).
 LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
@@ -52,6 +52,10 @@ RULES = {
     "capm.1": 1.0, "capm.2a": 0.84, "capm.2b": 1.2, "capm.3": 0.14, "capm.4": 0.14, "capm.5": 0.14, "capm.11": 0.5,
     # extra-high poly resistor
     "urpm.1a": 1.27, "urpm.2": 0.84,
+    # wells and taps
+    "nwell.1": 0.84, "nwell.2a": 1.27, "difftap.10": 0.18, "difftap.11": 0.13, "poly.9": 0.48,
+    # varactor (cap_var_lvt): channel length and width, tap contact to channel, nwell over its poly
+    "varac.1": 0.18, "varac.2": 1.0, "varac.4": 0.25, "varac.5": 0.15,
 }
 
 # Each cut: (size, spacing, enclosure by the metal below (all sides, two adjacent), enclosure by the metal above).
@@ -67,6 +71,7 @@ SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 # Devices: the kit's model names, as its ngspice models and Magic's extraction name them.
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+VARACTOR = "sky130_fd_pr__cap_var_lvt"
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p35"  # the width is fixed by the name
 XHIGH_PO_WIDTHS = {0.35: "sky130_fd_pr__res_xhigh_po_0p35", 0.69: "sky130_fd_pr__res_xhigh_po_0p69",
                    1.41: "sky130_fd_pr__res_xhigh_po_1p41"}
@@ -78,3 +83,33 @@ CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 
 def rule(name: str) -> float:
     return RULES[name]
+
+
+# Simulation models per corner: sky130.lib.spice's section for the process, written out as signoff writes it.
+# Paths are under $PDK_ROOT. {res} and {cap} name the passives' corner in continuous/, {rescap} in rescap/.
+MODEL_FILES = (
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_{process}.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_{res}.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_{cap}.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/corners/{process}.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/corners/{process}/specialized_cells.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/rescap/{rescap}.spice",
+    "$PDK_ROOT/sky130A/libs.tech/combined/rescap/{rescap}__lin.spice",
+)
+PASSIVE_CORNERS = {
+    ("typ", "typ"): {"res": "nom", "cap": "nom", "rescap": "res_typical__cap_typical"},
+    ("low", "low"): {"res": "low", "cap": "low", "rescap": "res_low__cap_low"},
+    ("high", "high"): {"res": "high", "cap": "high", "rescap": "res_high__cap_high"},
+    ("low", "high"): {"res": "low", "cap": "high", "rescap": "res_low__cap_high"},
+    ("high", "low"): {"res": "high", "cap": "low", "rescap": "res_high__cap_low"},
+}
+# The section's switches; a mismatch sample (the _mm sections) sets MC_MM_SWITCH=1
+MODEL_PARAMS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1, "mismatch_factor": 1}
+MISMATCH_PARAMS = {"MC_MM_SWITCH": 1}
+SPICEINIT = ("set ngbehavior=hsa",)

@@ -1,19 +1,13 @@
-"""Print a bench's figures as 'name = number' lines, for signoff's post step.
-
-    python -m arlo_bank.measure switch_q [DIR] [--f-q HZ]
-
-DIR is the run folder (default: $SIGNOFF_DIR); f_q defaults to $SIGNOFF_F_Q, the corner's f_q
-that signoff sets for a post step. Any fault in the data exits non-zero with a message on stderr
-and prints no figure.
-"""
+"""A bench's figures as 'name = number' lines, for signoff's post step."""
 
 import argparse
 import os
 import sys
 
+from .cv import cv
 from .q import MeasureError, spice_number, switch_q
 
-BENCHES = {"switch_q": switch_q}
+BENCHES = {"switch_q": switch_q, "cv": cv}
 
 
 def main(argv=None):
@@ -21,12 +15,21 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--f-q", default=os.environ.get("SIGNOFF_F_Q"), help="frequency of the row to read, Hz (default: $SIGNOFF_F_Q)")
+    parser.add_argument("--vtune-lo", default=os.environ.get("SIGNOFF_VTUNE_LO"), help="cv: the window's low end, V (default: $SIGNOFF_VTUNE_LO)")
+    parser.add_argument("--vtune-hi", default=os.environ.get("SIGNOFF_VTUNE_HI"), help="cv: the window's high end, V (default: $SIGNOFF_VTUNE_HI)")
     args = parser.parse_args(argv)
     try:
         if not args.folder:
             raise MeasureError("no run folder: give DIR or set SIGNOFF_DIR")
         f_q = None if args.f_q in (None, "") else spice_number(args.f_q)
-        figures = BENCHES[args.bench](args.folder, f_q)
+        window = {}
+        if args.bench == "cv":
+            for name in ("vtune_lo", "vtune_hi"):
+                text = getattr(args, name)
+                if text in (None, ""):
+                    raise MeasureError(f"no {name}: give --{name.replace('_', '-')} or set SIGNOFF_{name.upper()}")
+                window[name] = spice_number(text)
+        figures = BENCHES[args.bench](args.folder, f_q, **window)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -63,7 +63,7 @@ def spice_number(text):
     return float(match[1]) * scales.get((match[2] or "").lower(), 1.0)
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale=SCALE):
     """The column names and the rows of numbers of an ngspice wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -72,8 +72,8 @@ def read_wrdata(path):
     if not lines:
         raise MeasureError(f"{path}: empty file")
     names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != SCALE:
-        raise MeasureError(f"{path}: the first line is not a wrdata header starting with '{SCALE}' (set wr_vecnames)")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the first line is not a wrdata header starting with '{scale}' (set wr_vecnames)")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()

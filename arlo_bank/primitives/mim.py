@@ -25,8 +25,16 @@ def mim(kit, w: float, l: float, nets: dict | None = None, name: str = "mim", la
     top = drawing.rect("capm", Box(0, 0, w, l))
     bottom = drawing.rect("met3", top.grown(BOTTOM_MARGIN))
     metal4 = drawing.rect("met4", top.grown(-M4_INSET))
+    plate_vias(drawing, kit, top)
+    circuit = Circuit(name, ["TOP", "BOT"])
+    circuit.add(Device("C0", kit.MIM, [nets["top"], nets["bottom"]], {"w": w, "l": l}, needs=("w", "l")))
+    return Primitive(drawing, circuit, {"top": [("met4", metal4)], "bottom": [("met3", bottom)]})
+
+
+def plate_vias(drawing, kit, plate: Box) -> None:
+    """The via-3 array that joins a top plate (capm box) to its metal 4."""
     size = kit.VIAS["via3"]["size"]
-    inner = metal4.grown(-kit.RULES["m4.3"])
+    inner = plate.grown(-M4_INSET - kit.RULES["m4.3"])
     nx, ny = int((inner.w - size) // VIA_PITCH) + 1, int((inner.h - size) // VIA_PITCH) + 1
     x0 = round(inner.cx - ((nx - 1) * VIA_PITCH + size) / 2, 2)
     y0 = round(inner.cy - ((ny - 1) * VIA_PITCH + size) / 2, 2)
@@ -34,6 +42,3 @@ def mim(kit, w: float, l: float, nets: dict | None = None, name: str = "mim", la
         for j in range(ny):
             x, y = round(x0 + i * VIA_PITCH, 6), round(y0 + j * VIA_PITCH, 6)
             drawing.rect("via3", Box(x, y, round(x + size, 6), round(y + size, 6)))
-    circuit = Circuit(name, ["TOP", "BOT"])
-    circuit.add(Device("C0", kit.MIM, [nets["top"], nets["bottom"]], {"w": w, "l": l}, needs=("w", "l")))
-    return Primitive(drawing, circuit, {"top": [("met4", metal4)], "bottom": [("met3", bottom)]})

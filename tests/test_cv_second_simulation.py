@@ -1,0 +1,58 @@
+"""One point of the cv bench's cycle-averaged capacitance against a transient of the same cell."""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from arlo_bank import cli
+from arlo_bank.measure.cv import amplitude_name, cv as cv_figures
+from arlo_bank.measure.fourier import fundamental
+from arlo_bank.measure.q import read_wrdata
+from arlo_bank.sim import Job, Runner
+from conftest import ROOT, need
+
+AMPLITUDE = 1.0  # V on TANK, where the cycle-averaged C at the window's top end is well above the small-signal one
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    need("ngspice")
+    copy = tmp_path_factory.mktemp("project")
+    for name in ("signoff", "benches", "cells", "designs"):
+        shutil.copytree(ROOT / name, copy / name)
+    (copy / "build/sky130").mkdir(parents=True)
+    (copy / "build/sky130/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sky130", copy), "test"))
+    return copy
+
+
+def transient_c(folder, f_q):
+    names, rows = read_wrdata(folder / "cv_tran.dat", scale="time")
+    assert names[:3] == ["time", "v(tank)", "i(vtank)"], names
+    data = np.array(rows)
+    voltage = fundamental(data[:, 0], data[:, 1], f_q).phasor
+    current = -fundamental(data[:, 0], data[:, 2], f_q).phasor
+    return (current / voltage).imag / (2 * math.pi * f_q)
+
+
+def test_cycle_averaged_c_against_a_transient(project):
+    runner = Runner("sky130", project)
+    corner = runner.setup.corner("tt")
+    params = dict(corner.params)
+    f_q, vtune_lo, vtune_hi = params["f_q"], params["vtune_lo"], params["vtune_hi"]
+
+    bench = runner.run(Job("benches/cv.sp", "tt", ("varactor",)))
+    figures = cv_figures(bench.folder, f_q, vtune_lo, vtune_hi)
+    name = amplitude_name(AMPLITUDE)
+    quasi_static = figures[f"ceff_vhi_{name}_ff"] * 1e-15
+    small_signal = figures["c_vhi_ff"] * 1e-15
+
+    tran = runner.run(Job("benches/cv_tran.sp", "tt", ("varactor",), at=(("tran_amplitude", AMPLITUDE), ("tran_vtune", vtune_hi))))
+    second = transient_c(tran.folder, f_q)
+
+    print(f"C at VTUNE = {vtune_hi} V, {AMPLITUDE} V on TANK: quasi-static {quasi_static * 1e15:.1f} fF, "
+          f"transient {second * 1e15:.1f} fF, small-signal {small_signal * 1e15:.1f} fF")
+    assert second == pytest.approx(quasi_static, rel=0.02)
+    # the swing must matter here, or the check would not tell the two methods from the small-signal value
+    assert abs(second / small_signal - 1) > 0.05
