@@ -90,23 +90,17 @@ def main(argv=None) -> int:
     for name in argv[1:]:
         try:
             rows = seconds(base / name / "report.json")
-        except ReportError as error:
-            print(f"budgets: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print(f"== seconds per check of signoff run {name} (budget: the architecture, section 9)")
-        for check, status, value in rows:
-            print(f"  {check:10s} {status:6s} {value:8.1f} s")
-        print(f"  {'total':10s} {'':6s} {sum(row[2] for row in rows):8.1f} s")
-        try:
+            print(f"== seconds per check of signoff run {name} (budget: the architecture, section 9)")
+            for check, status, value in rows:
+                print(f"  {check:10s} {status:6s} {value:8.1f} s")
+            print(f"  {'total':10s} {'':6s} {sum(row[2] for row in rows):8.1f} s")
             costs = step_costs(name.removeprefix("lc_core_"), base.parent.parent, name)
+            print(f"== ms per transient step at tt, one core, on the netlists that {name} simulated")
+            for cell, cost, steps in costs:
+                print(f"  {cell:10s} {cost:8.3f} ms over {steps} steps")
         except ReportError as error:
             print(f"budgets: {error}", file=sys.stderr)
             failed = True
-            continue
-        print(f"== ms per transient step at tt, one core, on the netlists that {name} simulated")
-        for cell, cost, steps in costs:
-            print(f"  {cell:10s} {cost:8.3f} ms over {steps} steps")
     build = base.parent
     if build.is_dir():
         print(f"== disk under {build}/: {disk_bytes(build) / 1e6:.1f} MB (budget 2 GB)")

@@ -1,29 +1,304 @@
-# Review table
+Design review table
+===================
 
-Each finding of the design review of the plan (DR1 to DR10) and of the second review of the plan (SR1 to
-SR4, the cases filed as an issue on 2026-12-23), the test or run that covers it, and its state. "Open" means
-the part that the finding concerns is not built yet; its item stands in signoff/pending.
+This table lists every finding on arlo-bank with its failing case, severity, the fix (or the reason
+there is none), the test or run that covers it, and its state. The sources are the three rounds of the
+design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
+review's cases filed as an issue (SR1 to SR4), and the findings made while the SKY130 varactor was built
+(V1 to V6). Severity follows the design review. High means a row or fault could sign off wrongly, or CI
+could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
+correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
 
-## Design review
+Design review, first round
+--------------------------
 
-| # | finding, in short | covered by | state |
-|---|---|---|---|
-| DR1 | a dead oscillator passes the start-up row with t90 = 0 | measure tests on a decaying, a still-growing and a settling envelope; the pair_cut fault | open: the start-up bench and its measure are not built (pending: startup, pair_cut) |
-| DR2 | SG13G2's klayout-pex netlist not rebuilt, so faults meet a stale netlist | SG13G2 faults in CI; a test that a patched size changes the extracted netlist | open: SG13G2 is not begun (pending: brief:sg13g2:kpex) |
-| DR3 | benches that probe unlabelled nets or devices by name void their runs under a layout fault | the unit_open fault caught by band_overlap | part: band_unit labels its switch nodes SWA and SWB in its top cell, and benches/unit_stress.sp probes only those and ports; benches/switch_q.sp probes only ports. The bands bench and unit_open are not built (pending) |
-| DR4 | one fixed tail current gives band 0 three times band 10's swing | sizing's swing per band; the stress bench and goals | open: the pair, the tail and sizing are not built |
-| DR5 | off units' nodes held at VSS swing below ground | a test on the band unit's netlist; the bands bench in band 0 at ff | part: tests/test_primitives.py finds a DC path from SWA and SWB to VOFF with the bit off and to VSS with it on, by the netlist and by an operating point of the committed schematic; the rows off_node_low_a and off_node_low_b (signoff, benches/unit_stress.sp) hold the off nodes' trough above VSS on the extracted unit at every corner. The bands bench is not built |
-| DR6 | the small-signal C-V over-states the varactor's range | sizing test against the bands bench on the schematic at tt | open: the varactor, its C-V bench and sizing are not built |
-| DR7 | a switch sized for Q = 20 at tt misses at ss, and C-only extraction over-states Q | switch_q row at all corners on the rc-extracted unit; the switch_shrunk fault | met on the band unit: band_unit is extracted with parasitics = "rc"; switch_q passes at tt, ss_hot and ff_cold; switch_shrunk is caught by spec:switch_q (the run is in "SKY130 band unit: design and sign-off record", its sign-off record) |
-| DR8 | a plain deck can't read the sizing TOML, so a bias value would be retyped | a test that sizing.spice equals the TOML's values | met for what is built: `make views` writes build/&lt;kit&gt;/sizing.spice from designs/lc_core/&lt;kit&gt;.toml [bias] (voff_ratio, swing_target_v), included through [spice] include; tests/test_views.py writes it from the TOML and refuses a bad value |
-| DR9 | simulation would take about 99 min of CI | seconds per check from report.json printed by `make test` | part: `make test` prints the seconds of each check (arlo_bank.report); the core's benches are not built |
-| DR10 | saving every vector fills the disk and memory | disk under build/ printed by `make test` | part: switch_q saves four vectors and destroys each plot, unit_stress saves two; `make test` prints the disk under build/ |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
 
-## Second review (cases filed as an issue)
+   * - #
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - limits
+     - high
+     - A dead oscillator passes the start-up row: a decaying kick gives t90 = 0.
+     - t90 against a settled final amplitude at or above the swing floor, else the run's length.
+     - measure tests on decaying, growing and settling envelopes; the pair_cut fault
+     - open: the start-up bench is not built (pending: startup, pair_cut)
+   * - DR2
+     - ordinary, limits
+     - high
+     - On SG13G2 nothing rebuilds the klayout-pex netlist, so faults meet a stale netlist.
+     - ``make views KIT=sg13g2`` runs klayout-pex into each cell's ``extracted`` path.
+     - SG13G2 faults in CI; a test that a patched size changes the extracted netlist
+     - open: SG13G2 is not begun (pending: brief:sg13g2:kpex). On SKY130, ``make views`` already rebuilds
+       the varactor's merged netlist that signoff simulates.
+   * - DR3
+     - ordinary, limits
+     - high
+     - Benches that probe unlabelled nets or devices by name void their runs under a layout fault.
+     - Benches probe ports and labelled nets only.
+     - the unit_open fault caught by band_overlap
+     - part: band_unit labels SWA and SWB, the varactor labels VARG, and switch_q, unit_stress, cv and
+       cv_tran probe only those and ports. The bands bench and unit_open are not built.
+   * - DR4
+     - ordinary, limits, budget
+     - high
+     - One fixed tail current gives band 0 three times band 10's swing.
+     - Tail legs switched by the band bits; a stress bench with goals at the rated voltages.
+     - sizing's swing per band; the stress bench and goals
+     - open: the pair, the tail and sizing are not built
+   * - DR5
+     - ordinary, limits
+     - high
+     - Off units' nodes held at VSS swing below ground, and the off switch conducts.
+     - Off nodes held at a bias level through high-value resistors, pulled to VSS when on.
+     - a test on the band unit's netlist; the bands bench in band 0 at ff
+     - part: tests/test_primitives.py finds the DC paths by netlist and by an operating point; the rows
+       off_node_low_a and off_node_low_b hold the off nodes' trough above VSS on the extracted unit.
+       The bands bench is not built.
+   * - DR6
+     - ordinary, limits, budget
+     - high
+     - Sizing from the small-signal C-V over-states the varactor's range under a 1 V swing.
+     - The cv bench measures the cycle-averaged C at each swing; sizing iterates to a fixed point.
+     - benches/cv.sp and designs/tables/sky130/varactor_cv.csv (``make tables``); one point against a
+       transient in tests/test_cv_second_simulation.py; the row varactor_range
+     - part: the bench, the table and the check are built ("SKY130 varactor: design and characterisation
+       record"). Sizing and its 1 % test against the bands bench are not (pending: brief:sizing).
+   * - DR7
+     - ordinary
+     - high
+     - A switch sized for Q = 20 at tt misses at ss, and C-only extraction over-states Q.
+     - Size the switch at ss with capacitors high; extract band_unit with "rc".
+     - the switch_q row at every corner on the rc-extracted unit; the switch_shrunk fault
+     - met on the band unit ("SKY130 band unit: design and sign-off record")
+   * - DR8
+     - ordinary
+     - medium
+     - A plain deck can't read the sizing TOML, so a bias value would be retyped.
+     - ``make views`` writes build/<kit>/sizing.spice from the design's [bias] table.
+     - tests/test_views.py: sizing.spice equals the TOML's values, a bad value is refused
+     - met for what is built: voff_ratio, swing_target_v and var_bias_ratio
+   * - DR9
+     - budget
+     - high
+     - Simulation alone would take about 99 min of CI on 2 cores.
+     - Short bands points, start-up at 1 us, merged fingers, budgets from measured ms per step.
+     - ``make budgets`` (seconds per check, ms per transient step); the budget table
+     - part: both are printed by ``make test``. The core's benches are not built.
+   * - DR10
+     - budget
+     - medium
+     - Saving every vector fills the disk and memory.
+     - Decks save only what the measure reads and destroy each plot.
+     - disk under build/ printed by ``make test``
+     - part: switch_q saves four vectors, cv three, unit_stress and cv_tran two. The core is not built.
 
-| # | case, in short | shortest run or reading | state |
-|---|---|---|---|
-| SR1 | a core that never starts prints t90 = 1 us (the 1 us run's length), which meets the start-up row's limit | reading: the start-up rule accepts a 1 us run that has settled below the floor | open, not built yet: the start-up bench must accept the 1 us run only where it settles at or above the swing floor, run 3.5 us otherwise, and print 3.5 us where it still does not; written into the startup row's pending reason |
-| SR2 | the core's swing and start-up rows miss the tank wiring's resistance when only band_unit has "rc" | reading: the P and N buses exist only in band_array and lc_core | open, not built yet: band_array and lc_core are to be extracted with parasitics = "rc" and every binding row measured on that netlist; written into the swing row's pending reason |
-| SR3 | off-unit nodes held at VDD overstress every off switch | signoff sim signoff/lc_core_sky130.toml unit_stress (extracted unit, 1.1 V differential peak at f_q, bit off): with voff_ratio = 1.0 the node peaks at 2.34 V at ss_hot; with 0.6 at 1.61 to 1.62 V, trough 0.55 V, at every corner | fixed: the band unit biases its off nodes at VOFF = 0.6 x VDD through res_xhigh_po resistors; the rows off_node_low_a/b bind, off_node_high_a/b are printed (stretch) until the bound is cited from the kit's documents |
-| SR4 | starting the tank with .ic loads the inductors and falsifies swing and start-up | reading: no bands or start-up bench exists yet | open, not built yet: those benches are to start from the operating point with a differential current source between P and N that falls to zero at t = 0, and fail a bands point whose envelope has not settled; written into the pending reasons of the bands rows |
+Design review, second round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - #
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR11
+     - budget
+     - high
+     - Magic's "rc" netlists make a SKY130 sign-off take about two hours.
+     - The array and the core are signed off on the project's own extracted netlists, held to Magic's.
+     - ms per step of both netlists and the budget table
+     - part: ``arlo_bank.extraction`` merges identical parallel devices, and the varactor is signed off on
+       its merged netlist (V2). The resistor reduction and the array are not built.
+   * - DR12
+     - limits
+     - high
+     - Under unit_open a plate has no DC path, so the operating point is singular and the run is void.
+     - [spice] options rshunt = 1e12.
+     - the array's Q run on the patched copy prints figures, not an error
+     - open: comes with the array and unit_open
+   * - DR13
+     - mode change
+     - medium
+     - A VOFF source above about 12 kohm forward-biases the last off unit in band 9.
+     - Sizing bounds VOFF's source resistance; the stress bench runs bands 0, 1, 9 and 10.
+     - stress bench in band 9 at ff_cold with the real VOFF generator
+     - open: the core and its VOFF generator are not built
+   * - DR14
+     - ordinary
+     - medium
+     - A sizing test held the AC resonance to the cycle-averaged band edges, and fails a correct plan.
+     - The AC resonance is held to the small-signal prediction, the cycle-averaged edges to the bands bench.
+     - sizing's second calculation
+     - open: sizing is not built
+   * - DR15
+     - limits
+     - medium
+     - A 0.5 ohm bus per side gives the array Q = 18.7 at ss_hot.
+     - The array step states a bus budget of 0.3 ohm per side, or widens the switch.
+     - the array's Q at k = 10 at ss_hot with the bus resistance printed
+     - open: the array is not built
+   * - M1
+     - limits
+     - high
+     - The P+ implant deleted over a bias resistor is caught by no check (one draw of twelve mutations).
+     - A project check that psdm encloses every poly resistor, with its own planted fault.
+     - ``make check-implants`` and the fault bias_implant_deleted
+     - open: filed as the issue on the P+ implant over the bias resistors
+
+Design review, third round (SG13G2)
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - #
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR16
+     - limits
+     - high
+     - sg13_lv_nmos's Ron rises 19.5 % at 1.08 V, so a unit signed at Q = 23 gives 20.2 there.
+     - The SG13G2 switch is sized at ss 125 °C, passives wcs, 1.08 V gate.
+     - switch_q at that crossing
+     - open: SG13G2 is not begun
+   * - DR17
+     - ordinary
+     - high
+     - One 960 um rppd puts its body capacitance at its ends, and the swing row could sign off 13 % high.
+     - Bias resistors drawn in at least eight segments; q_off and c_off printed.
+     - q_off with one device against sixteen segments
+     - open: SG13G2 is not begun
+   * - DR18
+     - limits
+     - medium
+     - SKY130's 1.95 V peak bound copied to SG13G2 passes an off node at 1.56 V on a 1.2 V device.
+     - The SG13G2 bound is cited from the kit's process specification.
+     - unit_stress with voff_ratio = 1.0 at ss_hot breaks the row
+     - open: SG13G2 is not begun
+
+Second review, cases filed as an issue
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - #
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - SR1
+     - limits
+     - high
+     - A core that never starts prints t90 = 1 us, which meets the start-up row.
+     - Accept the 1 us run only where it settles at or above the floor, else run 3.5 us.
+     - the start-up bench's measure tests
+     - open: in the startup row's pending reason
+   * - SR2
+     - limits
+     - high
+     - The swing and start-up rows miss the tank wiring's resistance when only band_unit has "rc".
+     - band_array and lc_core extracted with "rc".
+     - the swing row on the rc-extracted core
+     - open: in the swing row's pending reason
+   * - SR3
+     - limits
+     - high
+     - Off-unit nodes held at VDD peak at 2.34 V at ss_hot.
+     - Off nodes biased at VOFF = 0.6 x VDD.
+     - ``signoff sim ... unit_stress --corner ss_hot --at voff_ratio=1.0``; rows off_node_low_a and _b
+     - fixed
+   * - SR4
+     - ordinary
+     - high
+     - Starting the tank with .ic loads the inductors and falsifies swing and start-up.
+     - Start from the operating point with a differential current source that falls to zero at t = 0.
+     - the bands and start-up benches
+     - open: in the bands rows' pending reasons
+
+Findings made while building the SKY130 varactor
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - #
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - V1
+     - tool
+     - high
+     - Magic's full rules flag every cap_var_lvt channel as an uncontacted tap (licon.16), also on the
+       kit's own Magic generator's varactor, so no varactor can pass signoff's drc.
+     - None in the project: the rule is the kit's. A 'tool:' row on signoff/pending.
+     - tests/test_varactor.py: every tap stripe holds a contact, and a stripe without one is found
+     - open (tool)
+   * - V2
+     - budget
+     - high
+     - ngspice's cost grows with about the square of the number of cap_var_lvt instances: 255 ms a step
+       and 5 min a corner for the cv bench with Magic's 480.
+     - ``make views`` merges identical parallel devices of Magic's netlist into one instance with m;
+       signoff simulates that netlist.
+     - tests/test_extraction.py: equal port admittance merged and unmerged; ``make budgets``
+     - fixed for the varactor: 0.064 ms a step
+   * - V3
+     - limits
+     - medium
+     - A merged instance draws the model's mismatch once with one gate's sigma, so mismatch samples on a
+       merged netlist overstate the varactor's mismatch about 22 times.
+     - Not yet chosen: the core's mismatch runs must use unmerged devices or a multiplier that scales
+       the mismatch.
+     - band_overlap_mc on the core
+     - open: comes with the core's mismatch runs
+   * - V4
+     - ordinary
+     - medium
+     - The gate bias resistor's noise moves the gate as VTUNE does. At the steepest 80 MHz/V, 10 kohm
+       gives about -89 dBc/Hz at 10 kHz after division (hand estimate), against the -96 dBc/Hz stretch row.
+     - Not yet chosen: a smaller resistor costs Q; a C-V flattened by staggered bias groups lowers the gain.
+     - the phase-noise bench
+     - open: sizing and the phase-noise bench
+   * - V5
+     - ordinary
+     - medium
+     - Magic's ngspice extraction names the substrate as cap_var_lvt's third pin, so a schematic with the
+       well there fails lvs.
+     - The schematic puts VSS on the third pin.
+     - signoff's lvs on the varactor
+     - fixed
+   * - V6
+     - ordinary
+     - medium
+     - The plan expects the varactor to keep about 70 % of its range at 1 V of swing. This cell keeps 99 %
+       at 1 V differential and 87 % at 2 V at tt, because the window's ends sit in the curve's flat parts.
+       Sizing from the plan's figure would over-size the varactor.
+     - Sizing reads the measured table, not the plan's figure.
+     - designs/tables/sky130/varactor_cv.csv
+     - met for the varactor; sizing is not built

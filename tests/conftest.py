@@ -1,4 +1,7 @@
+import os
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,3 +21,34 @@ def need(tool):
     path = shutil.which(tool)
     assert path, f"{tool} is not on PATH"
     return path
+
+
+def run_bench(folder, title, params, cell, deck):
+    """A bench deck run by ngspice as signoff lays it out (title, .params, the cell, the deck's body); the log.
+    Any error or warning line fails."""
+    need("ngspice")
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
+    lines = [f"* {title}", *(f".param {name}={value}" for name, value in params.items()), cell, *Path(deck).read_text().split("\n")[1:]]
+    (folder / "run.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(init)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert not re.search(r"(?im)^\s*(error|warning)", log), log
+    return log
+
+
+def project_copy(tmp_path_factory):
+    """A copy of the project with its sizing.spice, where runs and signoff may write (the project's own build is CI's)."""
+    from arlo_bank import cli
+
+    need("ngspice")
+    copy = tmp_path_factory.mktemp("project")
+    for name in ("signoff", "benches", "cells", "designs"):
+        shutil.copytree(ROOT / name, copy / name)
+    (copy / "build/sky130").mkdir(parents=True)
+    (copy / "build/sky130/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sky130", copy), "test"))
+    return copy

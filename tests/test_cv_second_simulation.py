@@ -1,30 +1,22 @@
 """One point of the cv bench's cycle-averaged capacitance against a transient of the same cell."""
 
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from arlo_bank import cli
 from arlo_bank.measure.cv import amplitude_name, cv as cv_figures
 from arlo_bank.measure.fourier import fundamental
 from arlo_bank.measure.q import read_wrdata
 from arlo_bank.sim import Job, Runner
-from conftest import ROOT, need
+from conftest import project_copy
 
 AMPLITUDE = 1.0  # V on TANK, where the cycle-averaged C at the window's top end is well above the small-signal one
 
 
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
-    need("ngspice")
-    copy = tmp_path_factory.mktemp("project")
-    for name in ("signoff", "benches", "cells", "designs"):
-        shutil.copytree(ROOT / name, copy / name)
-    (copy / "build/sky130").mkdir(parents=True)
-    (copy / "build/sky130/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sky130", copy), "test"))
-    return copy
+    return project_copy(tmp_path_factory)
 
 
 def transient_c(folder, f_q):

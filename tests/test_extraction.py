@@ -9,7 +9,7 @@ from arlo_bank import cli
 from arlo_bank.extraction import ExtractionError, merge_parallel, write_merged
 from conftest import ROOT, need
 
-NETLIST = """* tiny, extracted by hand
+NETLIST = """* tiny netlist in the form that signoff extract writes
 .subckt tiny A B VSS
 X0 A B VSS var w=5 l=0.3
 X1 A B VSS var w=4 l=0.3
@@ -23,7 +23,7 @@ R0 A B 12.5
 .ends tiny
 """
 
-MERGED = """* tiny, extracted by hand
+MERGED = """* tiny netlist in the form that signoff extract writes
 * Parallel devices merged by arlo_bank.extraction: 6 device lines became 4.
 .subckt tiny A B VSS
 X0 A B VSS var w=5 l=0.3 m=3

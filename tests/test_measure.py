@@ -4,7 +4,6 @@ by ngspice around ideal R and C stand-ins (ideal elements are for this test only
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ import pytest
 from arlo_bank.measure import MeasureError, impedance, switch_q
 from arlo_bank.measure.__main__ import main
 from arlo_bank.measure.q import OFF_FILE, ON_FILE, spice_number
+from conftest import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "switch_q.sp"
@@ -290,22 +290,9 @@ C2 nb N {c_test}
 
 
 def run_deck(folder, cell, **params):
-    """Run benches/switch_q.sp as signoff does: title, parameters, the cell, the deck's body; return the log."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: this test needs it")
-    folder.mkdir(parents=True, exist_ok=True)
-    init = folder / "init"
-    init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
+    """benches/switch_q.sp around a stand-in cell, as signoff lays it out; the log."""
     given = {"vdd": VDD, "f_q": F_Q, "voff_ratio": VOFF_RATIO} | params
-    deck = ["* switch_q test run", *(f".param {name}={value}" for name, value in given.items()), cell, *deck_lines()[1:]]
-    (folder / "run.sp").write_text("\n".join(deck))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(init)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert not re.search(r"(?im)^\s*(error|warning)", log), log
-    return log
+    return run_bench(folder, "switch_q test run", given, cell, DECK)
 
 
 def test_deck_series_rc_against_hand_calculation(tmp_path):

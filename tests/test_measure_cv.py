@@ -15,7 +15,7 @@ from arlo_bank.measure import MeasureError, cv, effective_capacitance, fundament
 from arlo_bank.measure.__main__ import main
 from arlo_bank.measure.cv import (AMPLITUDES, END_FILES, WINDOW_FILE, Sweep, VaractorCurve, amplitude_name, coupling,
                                   measure, read_sweep, window_figures)
-from conftest import need
+from conftest import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cv.sp"
@@ -390,21 +390,9 @@ def stand_in_varactor(v):
 
 
 def run_deck(folder, **params):
-    need("ngspice")
-    folder.mkdir(parents=True, exist_ok=True)
-    init = folder / "init"
-    init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
-    given = {"vdd": VDD, "f_q": F_Q, "vtune_lo": LOW, "vtune_hi": HIGH, "var_bias_ratio": BIAS_RATIO, "swing_target_v": SWING, "c_couple": CC,
-             "c_port": CP, "c_zero": C_ZERO, "c_slope": C_SLOPE, "r_bias": R_BIAS} | params
-    deck = ["* cv test run", *(f".param {name}={value}" for name, value in given.items()), STAND_IN,
-            *DECK.read_text().split("\n")[1:]]
-    (folder / "run.sp").write_text("\n".join(deck))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(init)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert not re.search(r"(?im)^\s*(error|warning)", log), log
+    given = {"vdd": VDD, "f_q": F_Q, "vtune_lo": LOW, "vtune_hi": HIGH, "var_bias_ratio": BIAS_RATIO, "swing_target_v": SWING,
+             "c_couple": CC, "c_port": CP, "c_zero": C_ZERO, "c_slope": C_SLOPE, "r_bias": R_BIAS} | params
+    log = run_bench(folder, "cv test run", given, STAND_IN, DECK)
     assert not re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*[-+.\d]", log), "signoff would judge these lines"
     return log
 

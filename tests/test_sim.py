@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -8,7 +7,7 @@ from arlo_bank.sim import Job, Runner, SimError, table_text
 from arlo_bank.sim.__main__ import main
 from arlo_bank.sim.deck import flat_nodes
 from arlo_bank.sim.runner import values
-from conftest import ROOT, need
+from conftest import need, project_copy
 
 RUNS = ["tt", "ss_hot", "ff_cold", "tt_sample_1", "tt_sample_2"]
 
@@ -44,14 +43,8 @@ def signoff_sim(project, out, *arguments):
 
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
-    """A copy of the project with sizing.spice, where signoff may run (the project's own build/signoff is CI's)."""
-    need("ngspice")
     need("signoff")
-    copy = tmp_path_factory.mktemp("project")
-    for name in ("signoff", "benches", "cells", "designs"):
-        shutil.copytree(ROOT / name, copy / name)
-    (copy / "build/sky130").mkdir(parents=True)
-    (copy / "build/sky130/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sky130", copy), "test"))
+    copy = project_copy(tmp_path_factory)
     (copy / "benches/divider.sp").write_text(DIVIDER)
     (copy / "benches/rc.sp").write_text(RC)
     return copy

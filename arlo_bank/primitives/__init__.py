@@ -31,10 +31,18 @@ def positive(name: str, value, kit=None) -> float:
     return float(value)
 
 
+def table_sizes(table: dict, section: str, wanted: tuple) -> dict:
+    """The sizes named in wanted, from one table of designs/lc_core/<kit>.toml; a missing one is an error."""
+    missing = [key for key in wanted if key not in table]
+    if missing:
+        raise SizeError(f"[{section}] lacks {', '.join(missing)}")
+    return {key: table[key] for key in wanted}
+
+
 def count(name: str, value) -> int:
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise SizeError(f"{name} must be a whole number of at least 1, not {value!r}")
     return value
 
 
-__all__ = ["Box", "Drawing", "LayoutError", "Primitive", "SizeError", "positive", "count"]
+__all__ = ["Box", "Drawing", "LayoutError", "Primitive", "SizeError", "count", "positive", "table_sizes"]

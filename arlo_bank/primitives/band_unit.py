@@ -18,7 +18,7 @@ from __future__ import annotations
 
 from ..layout import Box, Drawing, snap
 from ..netlist import Circuit, Device
-from . import Primitive, SizeError, count, positive
+from . import Primitive, SizeError, count, positive, table_sizes
 from .mim import BOTTOM_MARGIN, mim
 from .mos import SD, mos
 from .resistor import resistor
@@ -34,11 +34,8 @@ STRAP_A, STRAP_B = (0.3, 1.4), (2.1, 3.2)  # metal-2 straps of a and b over the 
 
 def sizes_of(table: dict) -> dict:
     """The unit's sizes from the [band_unit] table of designs/lc_core/<kit>.toml, each checked."""
-    wanted = ("mim_side", "switch_w_finger", "switch_l", "switch_nf", "pulldown_w", "pulldown_l", "bias_segments", "bias_l_segment")
-    missing = [key for key in wanted if key not in table]
-    if missing:
-        raise SizeError(f"[band_unit] lacks {', '.join(missing)}")
-    return {key: table[key] for key in wanted}
+    return table_sizes(table, "band_unit", ("mim_side", "switch_w_finger", "switch_l", "switch_nf", "pulldown_w", "pulldown_l",
+                                            "bias_segments", "bias_l_segment"))
 
 
 def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:

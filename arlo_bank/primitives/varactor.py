@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from ..layout import Box, Drawing, snap
 from ..netlist import Circuit, Device
-from . import Primitive, SizeError, count, positive
+from . import Primitive, SizeError, count, positive, table_sizes
 from .mim import BOTTOM_MARGIN, M4_INSET, plate_vias
 from .resistor import resistor
 
@@ -91,11 +91,8 @@ def varactor(kit, w: float, l: float, fingers: int, rows: int, nets: dict | None
 
 def sizes_of(table: dict) -> dict:
     """The cell's sizes from the [varactor] table of designs/lc_core/<kit>.toml."""
-    wanted = ("finger_w", "finger_l", "fingers", "rows", "coupling_side", "coupling_columns", "coupling_rows", "bias_l")
-    missing = [key for key in wanted if key not in table]
-    if missing:
-        raise SizeError(f"[varactor] lacks {', '.join(missing)}")
-    return {key: table[key] for key in wanted}
+    return table_sizes(table, "varactor", ("finger_w", "finger_l", "fingers", "rows", "coupling_side", "coupling_columns",
+                                           "coupling_rows", "bias_l"))
 
 
 def varactor_cell(kit, sizes: dict, name: str = "varactor") -> Primitive:

@@ -1,4 +1,4 @@
-"""Command line: `python -m arlo_bank.sim run` runs a bench by hand and prints each run's folder."""
+"""Command line: `python -m arlo_bank.sim run` runs one bench and prints each run's folder."""
 
 import argparse
 import sys

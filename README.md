@@ -33,7 +33,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make budgets                   seconds per sign-off check (from report.json), ms per transient step of
                                    the simulated netlists, and disk under build/
 
-A bench can also be run by hand at any corner, on the schematic or the extracted netlist, with the deck
+A bench can also be run on its own at any corner, on the schematic or the extracted netlist, with the deck
 composed as signoff composes it:
 
     .venv/bin/python -m arlo_bank.sim run --kit sky130 --corner tt,ss_hot --bench benches/cv.sp --cell varactor --extracted

@@ -72,4 +72,5 @@ cost of junction capacitance on every off node; that trade is left to the sizing
 - The bench's off-state figures (q_off, c_off_ff) are printed for the sizing step; no row judges them.
 - The peak of an off node is printed as a stretch row: the kit's files under $PDK_ROOT state no operating
   maximum for nfet_01v8 to cite, which the architecture (section 2) asks for.
-- Milliseconds per transient step of the extracted unit (the budget table) come with the C-V issue.
+- `make budgets` prints the extracted unit's cost a transient step: 0.476 ms at commit c7e2704 (run 4 of
+  "SKY130 varactor: design and characterisation record").
