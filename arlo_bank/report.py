@@ -32,10 +32,12 @@ def seconds(report_path: Path) -> list:
     return rows
 
 
-# Transient decks whose cost a step is printed, each on the netlist that signoff simulated.
+# Transient decks whose cost a step is printed, each on the netlist that signoff simulated. The varactor's
+# run sits mid-window with half the target swing on TANK.
 STEP_RUNS = (
-    ("band_unit", "benches/unit_stress.sp", ()),
-    ("varactor", "benches/cv_tran.sp", (("tran_amplitude", 0.55), ("tran_vtune", 0.9))),
+    ("band_unit", "benches/unit_stress.sp", lambda params, bias: ()),
+    ("varactor", "benches/cv_tran.sp", lambda params, bias: (("tran_amplitude", bias["swing_target_v"] / 2),
+                                                             ("tran_vtune", (params["vtune_lo"] + params["vtune_hi"]) / 2))),
 )
 STEP_TIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", re.M)
 STEP_COUNT = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
@@ -54,11 +56,13 @@ def step_cost(log_text: str) -> tuple:
 
 def step_costs(kit_name: str, root: Path, name: str) -> list:
     """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
+    from .cli import load_design
     from .sim import Job, Runner, SimError
 
     runner = Runner(kit_name, root)
+    params, bias = dict(runner.setup.corner("tt").params), load_design(kit_name, root).get("bias", {})
     found = []
-    for cell, bench, at in STEP_RUNS:
+    for cell, bench, conditions in STEP_RUNS:
         netlist = Path("build/signoff") / name / "netlists" / f"{cell}.spice"
         if not (root / netlist).is_file():
             raise ReportError(f"{netlist} is missing: signoff has not run")
@@ -70,9 +74,12 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
         timed.parent.mkdir(parents=True, exist_ok=True)
         timed.write_text(text.replace(".endc", "rusage all\n.endc"))
         try:
+            at = conditions(params, bias)
             result = runner.run(Job(timed, "tt", (cell,), extracted=True, folder=root / "build" / "budgets" / cell, at=at))
         except SimError as error:
             raise ReportError(str(error)) from None
+        except KeyError as error:
+            raise ReportError(f"the step runs need {error} from the tt corner's params or the design's [bias]") from None
         found.append((cell, *step_cost(result.log.read_text(errors="replace"))))
     return found
 
