@@ -52,8 +52,8 @@ RULES = {
     "capm.1": 1.0, "capm.2a": 0.84, "capm.2b": 1.2, "capm.3": 0.14, "capm.4": 0.14, "capm.5": 0.14, "capm.11": 0.5,
     # extra-high poly resistor
     "urpm.1a": 1.27, "urpm.2": 0.84,
-    # wells and taps
-    "nwell.1": 0.84, "nwell.2a": 1.27, "difftap.10": 0.18, "difftap.11": 0.13, "poly.9": 0.48,
+    # n+ tap in its n-well
+    "difftap.10": 0.18,
     # varactor (cap_var_lvt): channel length and width, tap contact to channel, nwell over its poly
     "varac.1": 0.18, "varac.2": 1.0, "varac.4": 0.25, "varac.5": 0.15,
 }

@@ -16,10 +16,7 @@ VIA_PITCH = 0.8  # via-3 pitch over the top plate
 
 
 def mim(kit, w: float, l: float, nets: dict | None = None, name: str = "mim", layout=None) -> Primitive:
-    w, l = positive("w", w, kit), positive("l", l, kit)
-    low, high = kit.MIM_LIMITS["min"], kit.MIM_LIMITS["max"]
-    if not (low <= w <= high and low <= l <= high):
-        raise SizeError(f"{name}: a {kit.MIM} plate is {low:g} to {high:g} um on a side, not {w:g} x {l:g}")
+    w, l = plate_size(kit, w, l, name)
     nets = {"top": "TOP", "bottom": "BOT"} | (nets or {})
     drawing = Drawing(kit, name, layout)
     top = drawing.rect("capm", Box(0, 0, w, l))
@@ -29,6 +26,15 @@ def mim(kit, w: float, l: float, nets: dict | None = None, name: str = "mim", la
     circuit = Circuit(name, ["TOP", "BOT"])
     circuit.add(Device("C0", kit.MIM, [nets["top"], nets["bottom"]], {"w": w, "l": l}, needs=("w", "l")))
     return Primitive(drawing, circuit, {"top": [("met4", metal4)], "bottom": [("met3", bottom)]})
+
+
+def plate_size(kit, w, l, name: str = "mim") -> tuple:
+    """(w, l) of a top plate, each positive, on the grid and within the kit's plate sizes."""
+    w, l = positive("w", w, kit), positive("l", l, kit)
+    low, high = kit.MIM_LIMITS["min"], kit.MIM_LIMITS["max"]
+    if not (low <= w <= high and low <= l <= high):
+        raise SizeError(f"{name}: a {kit.MIM} plate is {low:g} to {high:g} um on a side, not {w:g} x {l:g}")
+    return w, l
 
 
 def plate_vias(drawing, kit, plate: Box) -> None:

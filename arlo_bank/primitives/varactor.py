@@ -5,7 +5,7 @@ from __future__ import annotations
 from ..layout import Box, Drawing, snap
 from ..netlist import Circuit, Device
 from . import Primitive, SizeError, count, positive, table_sizes
-from .mim import BOTTOM_MARGIN, M4_INSET, plate_vias
+from .mim import BOTTOM_MARGIN, M4_INSET, plate_size, plate_vias
 from .resistor import resistor
 
 PORTS = ["TANK", "VTUNE", "VBIAS", "VSS"]
@@ -99,10 +99,7 @@ def varactor_cell(kit, sizes: dict, name: str = "varactor") -> Primitive:
     """Coupling MIM from TANK to the gate VARG, the varactor from VARG to the well VTUNE, and a bias
     resistor from VARG to VBIAS."""
     sizes = sizes_of(sizes)
-    side = positive("coupling_side", sizes["coupling_side"], kit)
-    low, high = kit.MIM_LIMITS["min"], kit.MIM_LIMITS["max"]
-    if not low <= side <= high:
-        raise SizeError(f"{name}: a {kit.MIM} plate is {low:g} to {high:g} um on a side, not {side:g}")
+    side, _ = plate_size(kit, sizes["coupling_side"], sizes["coupling_side"], f"{name} coupling_side")
     columns, plate_rows = count("coupling_columns", sizes["coupling_columns"]), count("coupling_rows", sizes["coupling_rows"])
     bias_l = positive("bias_l", sizes["bias_l"], kit)
     top = Drawing(kit, name)

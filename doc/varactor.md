@@ -5,7 +5,7 @@ swing to the gate of a cap_var_lvt array (net VARG), whose n-well sits on VTUNE.
 holds the gate at VBIAS. The gate's DC level is VBIAS = var_bias_ratio x VDD = 1.08 V, so the Vtune
 window (0.3 to 1.5 V) sweeps the gate-well voltage from +0.78 V down to -0.42 V. That range spans the
 steep part of the kit's C-V curve, which turns between about -0.2 and +0.7 V at tt and moves by about
-0.2 V between ff and ss. Tied straight to a tank node at VDD, the same device would see only the top of
+0.2 V between ff and ss (run A). Tied straight to a tank node at VDD, the same device would see only the top of
 its curve. C falls as VTUNE rises, so the oscillator's frequency rises with VTUNE.
 
     TANK --| cap_mim_m3_1, 6 plates 30 x 30 um |-- VARG --| cap_var_lvt, 480 gates of 5 / 0.3 um |-- VTUNE (well)
@@ -77,9 +77,9 @@ small-signal C at TANK over the window, and the cycle-averaged C with half the t
 | ff_cold | 4470.6 | 1852.5 | 2.413 | 33.1 | 10129 | 2573.8 |
 
 The range at the target swing is the project's row varactor_range (at least 1.9 pF at every corner). It
-passes with 2446.5 fF at ss_hot. At 4.1 pF the MIM-and-varactor branch takes about a sixth of the 23 pF per
-side at f_low. C is monotonic over the window at every corner. The steepest slope is about 7.8 pF/V,
-between VTUNE = 0.70 and 1.00 V depending on the corner.
+passes with 2446.5 fF at ss_hot. At 4.4 pF the MIM-and-varactor branch takes about a fifth of the 23 pF per
+side at f_low. In run 1's window data, C falls monotonically over the window at every corner. The steepest slope is
+about 7.8 pF/V, between VTUNE = 0.70 and 1.00 V depending on the corner.
 
 A hand calculation at tt from run 1's extracted netlist and run A's per-gate C gives the same small-signal
 figures. The netlist holds 482 fF of wiring from TANK to VARG, which adds to the six plates' 10.91 pF and
@@ -120,7 +120,7 @@ from 0 (small-signal) to 1.5 V on TANK. Some rows from it:
 | ff_cold | 0.5 | 4464.1 | 1877.8 | 2.377 | 2586.3 |
 | ff_cold | 1.0 | 4419.3 | 2151.6 | 2.054 | 2267.7 |
 
-At the target swing, the range stays within 2 % of its small-signal value. Both window ends sit in the
+At the target swing, the range stays within 4 % of its small-signal value (3.6 % short at ss_hot). Both window ends sit in the
 flat parts of the curve, so a 0.55 V swing hardly reaches the steep part. The design review expected about
 70 % of the range at 1 V of swing. This cell keeps 99 % at 1 V differential (0.5 V on TANK) and 87 % at
 2 V differential (1.0 V on TANK), at tt.
