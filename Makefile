@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables signoff test unit pending budgets clean
+.PHONY: all setup views install-views tables signoff test unit pending check-ring budgets clean
 
 all: setup views install-views tables signoff pending
 
@@ -47,15 +47,20 @@ pending:
 	@echo "== signoff/pending: the open items"
 	@cat signoff/pending
 
+# Every cell that holds a pair: a closed p+ tap ring encloses its devices' diffusion (reads the built GDS).
+check-ring: setup
+	$(PY) -m arlo_bank.checks ring --kit $(KIT)
+
 budgets:
 	@$(PY) -m arlo_bank.report build/signoff $(KITS_SIGNED:%=lc_core_%)
 
-# What CI runs: unit tests, then views and sign-off for each kit with a configuration, then the open items.
+# What CI runs: unit tests, then views, sign-off and the ring check for each kit with a configuration, then the open items.
 test: unit
 	@set -e; for kit in $(KITS_SIGNED); do \
 	  $(MAKE) --no-print-directory views KIT=$$kit; \
 	  $(PY) -m arlo_bank tables --kit $$kit --workers $(CORES); \
 	  signoff run signoff/lc_core_$$kit.toml; \
+	  $(MAKE) --no-print-directory check-ring KIT=$$kit; \
 	done
 	@$(MAKE) --no-print-directory budgets pending
 

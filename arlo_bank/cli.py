@@ -15,14 +15,16 @@ from .measure import MeasureError
 from .measure.cv import TABLE_COLUMNS, sizing_rows
 from .primitives import SizeError
 from .primitives.band_unit import band_unit
+from .primitives.cross_pair import cross_pair
 from .primitives.varactor import varactor_cell
 from .sim import Job, Runner, SimError, write_table
 
-CELLS = {"band_unit": band_unit, "varactor": varactor_cell}
+CELLS = {"band_unit": band_unit, "varactor": varactor_cell, "cross_pair": cross_pair}
 # Cells signed off on Magic's extraction with identical parallel devices merged: ngspice's cost grows
 # about with the square of the number of cap_var_lvt instances.
 MERGED = ("varactor",)
-SIZING_PARAMS = ("voff_ratio", "swing_target_v", "var_bias_ratio")  # the [bias] values that reach the benches as .params
+RINGED = ("cross_pair",)  # cells that hold a cross-coupled pair inside its guard ring (make check-ring)
+SIZING_PARAMS = ("voff_ratio", "swing_target_v", "var_bias_ratio", "pair_vg_ratio", "pair_itail")  # the [bias] values that reach the benches as .params
 
 
 def load_design(kit_name: str, root: Path) -> dict:

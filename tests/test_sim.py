@@ -134,7 +134,15 @@ def test_runs_side_by_side(project):
 
 def test_command_line(project, capsys):
     assert main(["run", "--kit", "sky130", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project)]) == 0
-    assert capsys.readouterr().out.strip() == str(project / "build/sim/divider/schematic/tt")
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert lines[0] == str(project / "build/sim/divider/schematic/tt")
+    assert lines[1:] == ["  vout = 0.9"]
+    assert main(["run", "--kit", "sky130", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project),
+                 "--at", "vdd=2.0"]) == 0
+    assert capsys.readouterr().out.strip().split("\n")[1:] == ["  vout = 1"]
+    assert main(["run", "--kit", "sky130", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project),
+                 "--at", "vdd=high"]) == 1
+    assert "NAME=VALUE" in capsys.readouterr().err
     assert main(["run", "--kit", "nokit", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project)]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
 

@@ -22,6 +22,7 @@ from . import Primitive, SizeError, count, positive, table_sizes
 from .mim import BOTTOM_MARGIN, mim
 from .mos import SD, mos
 from .resistor import resistor
+from .tap import substrate_tap
 
 PORTS = ["P", "N", "B", "VOFF", "VSS"]
 PLATE_GAP = 1.2  # a bottom plate to other metal 3 (capm.2b)
@@ -116,12 +117,7 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
                 top.rect("met1", Box(box.x0, tap.y0, box.x1, box.y1))
 
     # The substrate tap under the devices: VSS.
-    top.rect("tap", tap)
-    top.rect("psdm", tap.grown(kit.RULES["psd.5a"]))
-    top.cuts("licon", tap, (kit.RULES["licon.7"], kit.RULES["licon.5c"]))
-    top.rect("li", tap)
-    top.cuts("mcon", tap, 0.06)
-    vss = top.rect("met1", tap)
+    vss = substrate_tap(top, tap)
     top.label("met1", "VSS", Box(round(snap(xc, kit.GRID) - 0.2, 6), vss.y0, round(snap(xc, kit.GRID) + 0.2, 6), vss.y1))
 
     # The bias resistors, a to VOFF on the left and b to VOFF on the right (mirrored), segment 0 over its spine.

@@ -7,6 +7,7 @@ from ..netlist import Circuit, Device
 from . import Primitive, SizeError, count, positive, table_sizes
 from .mim import BOTTOM_MARGIN, M4_INSET, plate_size, plate_vias
 from .resistor import resistor
+from .tap import substrate_tap
 
 PORTS = ["TANK", "VTUNE", "VBIAS", "VSS"]
 GATE_GAP = 0.30  # tap edge to the poly bar, so the bar's contacts clear licon.14
@@ -103,7 +104,6 @@ def varactor_cell(kit, sizes: dict, name: str = "varactor") -> Primitive:
     columns, plate_rows = count("coupling_columns", sizes["coupling_columns"]), count("coupling_rows", sizes["coupling_rows"])
     bias_l = positive("bias_l", sizes["bias_l"], kit)
     top = Drawing(kit, name)
-    r = kit.RULES
 
     # coupling MIM: top plates on one bottom plate, joined in metal 4
     x_capm = round(TANK_STRIP + BOTTOM_MARGIN, 6)
@@ -150,12 +150,7 @@ def varactor_cell(kit, sizes: dict, name: str = "varactor") -> Primitive:
     # substrate tap below all
     floor = min(top.bbox().y0, bottom.y0)
     tap = Box(0, round(floor - 1.5 - TAP_H, 6), round(top.bbox().x1, 6), round(floor - 1.5, 6))
-    top.rect("tap", tap)
-    top.rect("psdm", tap.grown(r["psd.5a"]))
-    top.cuts("licon", tap, (r["licon.7"], r["licon.5c"]))
-    top.rect("li", tap)
-    top.cuts("mcon", tap, 0.06)
-    vss = top.rect("met1", tap)
+    vss = substrate_tap(top, tap)
     top.label("met1", "VSS", Box(round(snap(tap.cx, kit.GRID) - 0.5, 6), vss.y0, round(snap(tap.cx, kit.GRID) + 0.5, 6), vss.y1))
 
     circuit = Circuit(name, list(PORTS))

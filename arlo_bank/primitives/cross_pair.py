@@ -1,0 +1,212 @@
+"""AC-coupled NMOS cross-coupled pair with end dummies, inside a substrate guard ring."""
+
+from __future__ import annotations
+
+from ..layout import Box, Drawing, snap
+from ..netlist import Circuit, Device
+from . import Primitive, SizeError, count, positive, table_sizes
+from .mim import BOTTOM_MARGIN, M4_INSET, plate_size, plate_vias
+from .mos import M1_STRIPE, SD
+from .resistor import resistor
+from .tap import guard_ring
+
+PORTS = ["P", "N", "TAIL", "VG", "VSS"]
+GATE_GAP = 0.4  # diffusion edge to a gate bar: the other device's poly end-caps stay poly.2 clear of it
+STRAP_H = 0.8
+RING_GAP = 0.7  # gate bars and dummy pads to the ring's inner edge
+RING_WIDTH = 0.6
+PAD_X = 0.7  # a dummy's gate pad reaches this far beyond the diffusion
+STACK = 1.0
+STACK_GAP = 1.5  # bottom plate to the gate's via stack (capm.2b asks 1.2)
+TAB = 1.0  # met3 tab on each bottom plate where its drain strap lands
+RES_GAP = 0.5
+VG_BUS = 0.6
+
+
+def sizes_of(table: dict) -> dict:
+    """The pair's sizes from the [cross_pair] table of designs/lc_core/<kit>.toml."""
+    return table_sizes(table, "cross_pair", ("finger_w", "finger_l", "fingers", "coupling_side", "bias_l"))
+
+
+def finger_order(fingers: int) -> list:
+    """Device of each gate, left to right: a dummy at each end, and two-finger units of A and B in ABBA order,
+    so that both devices share one centroid."""
+    units = "ABBA" * (fingers // 4)
+    return ["dummy", *(device for unit in units for device in (unit, unit)), "dummy"]
+
+
+def stripe_nets(order: list) -> list:
+    """Net of each source/drain stripe: TAIL outside each unit and at both ends, the unit's drain inside it."""
+    nets = ["TAIL"]
+    for k, device in enumerate(order):
+        paired = 0 < k < len(order) - 1 and order[k + 1] == device and (k - 1) % 2 == 0
+        nets.append({"A": "P", "B": "N"}[device] if paired else "TAIL")
+    return nets
+
+
+def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
+    sizes = sizes_of(sizes)
+    r = kit.RULES
+    wf, l = positive("finger_w", sizes["finger_w"], kit), positive("finger_l", sizes["finger_l"], kit)
+    fingers = count("fingers", sizes["fingers"])
+    if fingers % 4:
+        raise SizeError("fingers must be a multiple of 4: each device is drawn as two-finger units in ABBA order")
+    if wf < kit.NFET_MIN["w"] or l < kit.NFET_MIN["l"]:
+        raise SizeError(f"{name}: {kit.NFET} needs w >= {kit.NFET_MIN['w']} and l >= {kit.NFET_MIN['l']} um, not w={wf:g} l={l:g}")
+    if wf < 3 * STRAP_H + 4 * 0.3:
+        raise SizeError(f"finger_w must be at least {3 * STRAP_H + 1.2:g} um to carry the P, TAIL and N straps")
+    side, _ = plate_size(kit, sizes["coupling_side"], sizes["coupling_side"], f"{name} coupling_side")
+    bias_l = positive("bias_l", sizes["bias_l"], kit)
+    top = Drawing(kit, name)
+
+    order = finger_order(fingers)
+    nets = stripe_nets(order)
+    pitch = round(l + SD, 6)
+    width = round(len(order) * l + (len(order) + 1) * SD, 6)
+    xc = width / 2
+    diff = top.rect("diff", Box(0, 0, width, wf))
+    top.rect("nsdm", diff.grown(r["nsd.5a"]))
+
+    # gate fingers, A up to the top bar, B down to the bottom one, dummies between the diffusion's ends
+    bar_h = round(r["licon.1"] + 2 * r["licon.8a"], 6)
+    top_bar_y, bottom_bar_y = round(wf + GATE_GAP, 6), round(-GATE_GAP - bar_h, 6)
+    gates = {"A": [], "B": [], "dummy": []}
+    for k, device in enumerate(order):
+        x0 = round(SD + k * pitch, 6)
+        y0 = bottom_bar_y if device == "B" else -r["poly.7"]
+        y1 = round(top_bar_y + bar_h, 6) if device in ("A", "dummy") else round(wf + r["poly.7"], 6)
+        gates[device].append(top.rect("poly", Box(x0, y0, round(x0 + l, 6), y1)))
+
+    bars = {}
+    for device, y0 in (("A", top_bar_y), ("B", bottom_bar_y)):
+        fingers_of = gates[device]
+        bar = top.rect("poly", Box(fingers_of[0].x0, y0, fingers_of[-1].x1, round(y0 + bar_h, 6)))
+        contacts = top.cuts("licon", bar, r["licon.8a"])
+        top.rect("npc", _span(contacts).grown(r["licon.15"]))
+        top.rect("li", bar)
+        top.cuts("mcon", bar, 0.06)
+        bars[device] = top.rect("met1", bar)
+
+    # dummy gates tied to their outer stripes (TAIL): gate, source and drain on one net, so LVS drops them
+    ring_inner = Box(round(-PAD_X - RING_GAP, 6), round(bottom_bar_y - RING_GAP, 6),
+                     round(width + PAD_X + RING_GAP, 6), round(top_bar_y + bar_h + RING_GAP, 6))
+    for finger, outward in ((gates["dummy"][0], -1), (gates["dummy"][-1], 1)):
+        far = round(-PAD_X if outward < 0 else width + PAD_X, 6)
+        pad = top.rect("poly", Box(min(far, finger.x0), top_bar_y, max(far, finger.x1), round(top_bar_y + bar_h, 6)))
+        cut_x0 = round(pad.x0 + r["licon.8a"] if outward < 0 else pad.x1 - r["licon.8a"] - r["licon.1"], 6)
+        cut = top.rect("licon", Box(cut_x0, round(pad.y0 + r["licon.8a"], 6), round(cut_x0 + r["licon.1"], 6),
+                                    round(pad.y0 + r["licon.8a"] + r["licon.1"], 6)))
+        top.rect("npc", cut.grown(r["licon.15"]))
+        stripe = Box(0, 0, SD, wf) if outward < 0 else Box(round(width - SD, 6), 0, width, wf)
+        top.rect("li", Box(round(min(stripe.cx, cut.x0 - 0.08), 6), pad.y0, round(max(stripe.cx, cut.x1 + 0.08), 6), pad.y1))
+        top.rect("li", Box(round(stripe.cx - 0.085, 6), round(wf / 2, 6), round(stripe.cx + 0.085, 6), pad.y1))
+
+    # source and drain stripes
+    strap_y = {}
+    for net, fraction in (("P", 1 / 6), ("TAIL", 1 / 2), ("N", 5 / 6)):
+        y0 = snap(wf * fraction - STRAP_H / 2, kit.GRID)
+        strap_y[net] = (y0, round(y0 + STRAP_H, 6))
+    for k, net in enumerate(nets):
+        x0 = round(k * pitch, 6)
+        area = Box(x0, 0, round(x0 + SD, 6), wf)
+        cuts = top.cuts("licon", area, r["licon.5c"])
+        li = top.rect("li", _span(cuts).grown(0, r["li.5"]))
+        mcons = top.cuts("mcon", li, 0.0)
+        stripe = Box(round(area.cx - M1_STRIPE / 2, 6), round(min(c.y0 for c in mcons) - r["m1.5"], 6),
+                     round(area.cx + M1_STRIPE / 2, 6), round(max(c.y1 for c in mcons) + r["m1.5"], 6))
+        top.rect("met1", stripe)
+        y0, y1 = strap_y[net]
+        top.cuts("via", Box(stripe.x0, y0, stripe.x1, y1), (0.055, 0.085))
+
+    ring = guard_ring(kit, ring_inner, RING_WIDTH, "VSS", name="guard_ring")
+    top.place(ring.drawing)
+    outer = ring_inner.grown(RING_WIDTH)
+
+    # coupling MIMs: N to GA on the left, P to GB on the right
+    plate = round(side + 2 * BOTTOM_MARGIN, 6)
+    stack_left = round(outer.x0 - 0.6 - STACK, 6)
+    plate_left = round(stack_left - STACK_GAP - plate, 6)
+    stack_right = round(outer.x1 + 0.6, 6)
+    plate_right = round(stack_right + STACK + STACK_GAP, 6)
+    plate_y = snap(wf / 2 - plate / 2, kit.GRID)
+    tops = {}
+    for x0, gate in ((plate_left, "A"), (plate_right, "B")):
+        capm = top.rect("capm", Box(round(x0 + BOTTOM_MARGIN, 6), round(plate_y + BOTTOM_MARGIN, 6),
+                                    round(x0 + BOTTOM_MARGIN + side, 6), round(plate_y + BOTTOM_MARGIN + side, 6)))
+        top.rect("met3", Box(x0, plate_y, round(x0 + plate, 6), round(plate_y + plate, 6)))
+        tops[gate] = top.rect("met4", capm.grown(-M4_INSET))
+        plate_vias(top, kit, capm)
+
+    # drain straps out to their bottom plates' tabs, TAIL down to its pin
+    tabs = {}
+    for net, (x0, x1) in (("N", (round(plate_left + plate, 6), round(plate_left + plate + TAB, 6))),
+                          ("P", (round(plate_right - TAB, 6), plate_right))):
+        y0, y1 = strap_y[net]
+        top.rect("met2", Box(min(x0, 0), y0, max(x1, width), y1))
+        tabs[net] = top.rect("met3", Box(x0, y0, x1, y1))
+        top.cuts("via2", tabs[net], (0.085, 0.085))
+    top.rect("met2", Box(0, *strap_y["TAIL"][:1], width, strap_y["TAIL"][1]))
+    riser = Box(round(snap(xc, kit.GRID) - 0.5, 6), round(outer.y0 - 2.0, 6), round(snap(xc, kit.GRID) + 0.5, 6), strap_y["TAIL"][1])
+    top.rect("met3", riser)
+    top.cuts("via2", Box(riser.x0, strap_y["TAIL"][0], riser.x1, strap_y["TAIL"][1]), (0.085, 0.085))
+    top.label("met3", "TAIL", Box(riser.x0, riser.y0, riser.x1, round(riser.y0 + 1.0, 6)))
+
+    # gate bars out in metal 2 to their stacks, up to the top plates
+    stacks = {}
+    for device, x0, end in (("A", stack_left, "left"), ("B", stack_right, "right")):
+        bar = bars[device]
+        via_box = Box(bar.x0, bar.y0, round(bar.x0 + 0.6, 6), bar.y1) if end == "left" else Box(round(bar.x1 - 0.6, 6), bar.y0, bar.x1, bar.y1)
+        top.cuts("via", via_box, (0.055, 0.085))
+        stack = Box(x0, round(bar.cy - STACK / 2, 6), round(x0 + STACK, 6), round(bar.cy + STACK / 2, 6))
+        top.rect("met2", Box(min(stack.x0, via_box.x0), bar.y0, max(stack.x1, via_box.x1), bar.y1))
+        top.stack("met1", "met4", stack)
+        metal = tops[device]
+        top.rect("met4", Box(min(metal.x1 - 1.0, stack.x0), stack.y0, max(metal.x0 + 1.0, stack.x1), stack.y1))
+        stacks[device] = stack
+    top.name_net("met1", "GA", stacks["A"])
+    top.name_net("met1", "GB", stacks["B"])
+
+    # bias resistors down from the stacks to the VG bus
+    res = resistor(kit, bias_l, 1, name="bias")
+    head, foot = res.terminals["r1"][0][1], res.terminals["r0"][0][1]
+    res_top = res.drawing.bbox().y1
+    bus_y = round(min(stack.y0 for stack in stacks.values()) - RES_GAP - res_top - 1.0, 6)
+    feet = []
+    for device in ("A", "B"):
+        stack = stacks[device]
+        dx = round(snap(stack.cx - head.cx, kit.GRID), 6)
+        dy = round(stack.y0 - RES_GAP - res_top, 6)
+        top.place(res.drawing, dx, dy)
+        upper = head.moved(dx, dy)
+        top.rect("met1", Box(upper.x0, upper.y0, upper.x1, round(stack.y0 + 0.5, 6)))
+        feet.append(foot.moved(dx, dy))
+    bus = top.rect("met1", Box(round(feet[0].x0 - 0.3, 6), round(bus_y - VG_BUS, 6), round(feet[1].x1 + 0.3, 6), bus_y))
+    for lower in feet:
+        top.rect("met1", Box(lower.x0, bus.y0, lower.x1, lower.y1))
+    top.label("met1", "VG", Box(round(snap(xc, kit.GRID) - 0.5, 6), bus.y0, round(snap(xc, kit.GRID) + 0.5, 6), bus.y1))
+
+    # ports on the tabs and the ring
+    top.label("met3", "N", tabs["N"])
+    top.label("met3", "P", tabs["P"])
+    bottom_side = ring.terminals["bottom"][0][1]
+    top.label("met1", "VSS", Box(round(bottom_side.x0 + 0.5, 6), bottom_side.y0, round(bottom_side.x0 + 1.5, 6), bottom_side.y1))
+
+    circuit = Circuit(name, list(PORTS))
+    # Junctions as drawn: each device owns nf / 2 drain stripes and half of nf source stripes.
+    stripes = fingers // 2
+    junction = {"ad": round(stripes * SD * wf, 6), "as": round(stripes * SD * wf, 6),
+                "pd": round(stripes * 2 * (SD + wf), 6), "ps": round(stripes * 2 * (SD + wf), 6)}
+    circuit.add(Device("MA", kit.NFET, ["P", "GA", "TAIL", "VSS"], {"w": round(wf * fingers, 6), "l": l, "nf": fingers} | junction,
+                       needs=("w", "l")))
+    circuit.add(Device("MB", kit.NFET, ["N", "GB", "TAIL", "VSS"], {"w": round(wf * fingers, 6), "l": l, "nf": fingers} | junction,
+                       needs=("w", "l")))
+    circuit.add(Device("CA", kit.MIM, ["GA", "N"], {"w": side, "l": side}, needs=("w", "l")))
+    circuit.add(Device("CB", kit.MIM, ["GB", "P"], {"w": side, "l": side}, needs=("w", "l")))
+    model = res.circuit.devices[0].model
+    circuit.add(Device("RA", model, ["GA", "VG", "VSS"], {"l": bias_l}, needs=("l",)))
+    circuit.add(Device("RB", model, ["GB", "VG", "VSS"], {"l": bias_l}, needs=("l",)))
+    return Primitive(top, circuit, {})
+
+
+def _span(cuts: list) -> Box:
+    return Box(min(c.x0 for c in cuts), min(c.y0 for c in cuts), max(c.x1 for c in cuts), max(c.y1 for c in cuts))

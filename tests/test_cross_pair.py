@@ -1,0 +1,93 @@
+import klayout.db as db
+import pytest
+
+from arlo_bank import cli, kits
+from arlo_bank.layout import Box
+from arlo_bank.primitives import SizeError
+from arlo_bank.primitives.cross_pair import cross_pair, finger_order, stripe_nets
+from arlo_bank.primitives.tap import guard_ring
+
+KIT = kits.get("sky130")
+
+
+def sizes(root):
+    return cli.load_design("sky130", root)["cross_pair"]
+
+
+def centroid(order, device):
+    places = [k for k, name in enumerate(order) if name == device]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("fingers", [4, 8, 12])
+def test_both_devices_share_one_centroid_between_end_dummies(fingers):
+    order = finger_order(fingers)
+    assert order[0] == order[-1] == "dummy" and order.count("dummy") == 2
+    assert order.count("A") == order.count("B") == fingers
+    assert centroid(order, "A") == centroid(order, "B") == (len(order) - 1) / 2
+
+
+def test_stripes_alternate_tail_and_drain():
+    nets = stripe_nets(finger_order(4))
+    assert nets == ["TAIL", "TAIL", "P", "TAIL", "N", "TAIL", "N", "TAIL", "P", "TAIL", "TAIL"]
+    # each active finger has TAIL on one side and its own drain on the other
+    order = finger_order(4)
+    for k, device in enumerate(order):
+        sides = {nets[k], nets[k + 1]}
+        assert sides == ({"TAIL"} if device == "dummy" else {"TAIL", {"A": "P", "B": "N"}[device]})
+
+
+def test_pair_refuses_missing_and_bad_sizes(root):
+    good = sizes(root)
+    with pytest.raises(SizeError, match="lacks bias_l"):
+        cross_pair(KIT, {key: value for key, value in good.items() if key != "bias_l"})
+    with pytest.raises(SizeError, match="multiple of 4"):
+        cross_pair(KIT, good | {"fingers": 6})
+    with pytest.raises(SizeError, match="straps"):
+        cross_pair(KIT, good | {"finger_w": 3.5})
+    with pytest.raises(SizeError, match="needs w"):
+        cross_pair(KIT, good | {"finger_l": 0.145})
+    with pytest.raises(SizeError, match="plate is"):
+        cross_pair(KIT, good | {"coupling_side": 31.0})
+
+
+def test_pair_netlist_is_the_intended_circuit(root):
+    pair = cross_pair(KIT, sizes(root))
+    text = pair.circuit.spice()
+    assert ".subckt cross_pair P N TAIL VG VSS" in text
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert lines["XMA"][1:5] == ["P", "GA", "TAIL", "VSS"] and lines["XMB"][1:5] == ["N", "GB", "TAIL", "VSS"]
+    assert lines["XCA"][1:3] == ["GA", "N"] and lines["XCB"][1:3] == ["GB", "P"]
+    assert lines["XRA"][1:3] == ["GA", "VG"] and lines["XRB"][1:3] == ["GB", "VG"]
+    assert "w=20" in lines["XMA"] and "nf=4" in lines["XMA"]
+
+
+def test_pair_gates_cross_the_diffusion_once_each(root):
+    pair = cross_pair(KIT, sizes(root))
+    gates = (pair.drawing.region("poly") & pair.drawing.region("diff")).merged()
+    assert gates.count() == 2 * 4 + 2
+
+
+def test_ring_is_closed_and_contacted_on_every_side():
+    ring = guard_ring(KIT, Box(0, 0, 4.0, 3.0))
+    tap = ring.drawing.region("tap").merged()
+    assert tap.count() == 1 and next(tap.each()).holes() == 1
+    hole = db.Region(db.Box(0, 0, 4000, 3000))
+    assert (hole & tap).is_empty()
+    metal = ring.drawing.region("met1").merged()
+    assert next(metal.each()).holes() == 1
+    contacts = ring.drawing.region("licon")
+    for side in ("left", "right", "top", "bottom"):
+        box = ring.terminals[side][0][1]
+        assert not (contacts & db.Region(db.Box(*(round(v * 1000) for v in (box.x0, box.y0, box.x1, box.y1))))).is_empty(), side
+
+
+@pytest.mark.parametrize("inner, width, words", [
+    (Box(0, 0, 4.0, 0.4), 0.6, "too small"),
+    (Box(0, 0, 4.0, 3.002), 0.6, "grid"),
+    (Box(0, 0, 4.0, 3.0), 0.25, "can't hold"),
+    (Box(0, 0, 4.0, 3.0), 0.0, "positive"),
+])
+def test_ring_refuses_what_it_cannot_draw(inner, width, words):
+    with pytest.raises(SizeError, match=words):
+        guard_ring(KIT, inner, width)
