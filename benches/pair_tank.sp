@@ -2,20 +2,18 @@
 
 Xdut P N TAIL VG VSS cross_pair
 
-* Band 10's array and varactor, lumped per side: 22 pF, and 2.2 kohm for their loss, which with the inductor's
-* r_tank gives the tank about 0.7 kohm per side at 165 MHz.
-.param c_band10=22p r_band10=2.2k
-
 LP VDD P1 {l_tank}
 RP P1 P {r_tank}
 LN VDD N1 {l_tank}
 RN N1 N {r_tank}
 CPADP P 0 {c_pad}
 CPADN N 0 {c_pad}
-CBP P 0 {c_band10}
-CBN N 0 {c_band10}
-RBP P VDD {r_band10}
-RBN N VDD {r_band10}
+
+* band 10's array and varactor, lumped
+CBP P 0 {band10_c}
+CBN N 0 {band10_c}
+RBP P VDD {band10_r}
+RBN N VDD {band10_r}
 
 VDD VDD 0 dc {vdd}
 ITAIL TAIL 0 dc {pair_itail}
@@ -26,7 +24,7 @@ VSS VSS 0 dc 0
 EDIFF DIFF 0 P N 1
 
 * differential kick of about kick volts, 1 ns after the operating point
-IKICK N P pulse(0 {kick*c_band10/2/1n} 1n 10p 10p 1n 1)
+IKICK N P pulse(0 {kick*band10_c/2/1n} 1n 10p 10p 1n 1)
 
 .tran 20p 600n 0 20p
 

@@ -4,8 +4,8 @@ Design review table
 This table lists every finding on arlo-bank with its failing case, severity, the fix (or the reason
 there is none), the test or run that covers it, and its state. The sources are the three rounds of the
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
-review's cases filed as an issue (SR1 to SR4), and the findings made while the SKY130 varactor was built
-(V1 to V6). Severity follows the design review. High means a row or fault could sign off wrongly, or CI
+review's cases filed as an issue (SR1 to SR4), and the findings made while the SKY130 varactor (V1 to V6)
+and the SKY130 cross-coupled pair (P1 to P3) were built. Severity follows the design review. High means a row or fault could sign off wrongly, or CI
 could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
 
@@ -302,3 +302,47 @@ Findings made while building the SKY130 varactor
      - Sizing reads the measured table, not the plan's figure.
      - designs/tables/sky130/varactor_cv.csv
      - met for the varactor; sizing is not built
+
+Findings made while building the SKY130 cross-coupled pair
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - #
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - P1
+     - plan
+     - medium
+     - The plan ties the dummies' gates off. signoff's lvs drops a dummy only when its gate, source and
+       drain share one net, so a dummy with its gate on VSS and both diffusions on TAIL is kept and lvs
+       counts three nfets against two.
+     - Each dummy's gate is tied to its outer stripe (TAIL), so it is off at Vgs = 0 and lvs drops it.
+     - signoff's lvs on cross_pair
+     - fixed
+   * - P2
+     - ordinary
+     - medium
+     - The pair's 5 um fingers are contacted at one end, so each device has about 130 ohm of gate poly
+       against 1 / gm of 154 ohm at tt. Its thermal noise is comparable with the channel's.
+     - Not yet chosen: narrower fingers with the straps outside the diffusion, or gates contacted at
+       both ends.
+     - the phase-noise bench
+     - open: sizing and the phase-noise bench
+   * - P3
+     - limits
+     - medium
+     - The fault pair_cut cuts the pair's width until start-up fails at ss. The primitive's narrowest
+       device (four fingers of 3.6 um, so that three straps fit) still has a start-up margin of 2.8 at
+       ss, so no width that it can draw makes the fault.
+     - Not yet chosen: the pair_cut issue must let the primitive draw narrower fingers, with the straps
+       outside the diffusion.
+     - faults:pair_cut
+     - open: comes with the core's start-up bench
+

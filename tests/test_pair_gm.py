@@ -1,9 +1,4 @@
-"""The pair's negative conductance at f_q against gm/2 from its operating point, on the committed schematic at tt.
-
-Between P and N the pair conducts -(gm k - gds) / 2, where k is the gate's share of the opposite drain's swing
-through the coupling MIM, less the bias resistors' load k^2 / (2 Rbias). The hand figure takes k from the
-MIM's 2 fF/um2 against a gate of twice cgg, and Rbias as 50 kohm.
-"""
+"""The pair's negative conductance at f_q against gm/2 from its operating point, at tt on the committed schematic."""
 
 import pytest
 
@@ -34,6 +29,8 @@ def test_conductance_is_negative_and_near_gm_over_two(result):
 
 
 def test_conductance_against_the_hand_figure(root, result):
+    # -(gm k - gds) / 2 between P and N, less the bias resistors' load k^2 / (2 Rbias); k is the gate's
+    # share of the opposite drain's swing, from the MIM against a gate of twice cgg.
     sizes = cli.load_design("sky130", root)["cross_pair"]
     coupling = MIM_FF_PER_UM2 * sizes["coupling_side"] ** 2
     k = coupling / (coupling + 2 * result.value("cgg_a_ff"))

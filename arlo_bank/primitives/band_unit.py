@@ -1,18 +1,4 @@
-"""band_unit: one differential band-switched capacitor unit.
-
-    P --| MIM |-- a --[switch, gate B]-- b --| MIM |-- N
-
-The MIMs' bottom plates (metal 3) face the tank nodes P and N, their top plates the switch nodes a and b.
-When the unit is off (B low), a and b are held at VOFF through high-value res_xhigh_po resistors, so they
-swing around VOFF and never below VSS: the off switch stays off, its junctions stay reverse-biased
-(design review DR5). VOFF is a level below VDD (0.6 x VDD from sizing), so that a switch node's peak,
-VOFF plus half the differential swing, stays within the nfet_01v8's rating (second review, case 3). When
-the unit is on (B high), two small NMOS pull-downs gated by B hold a and b at VSS and the switch conducts
-between them. No node floats.
-
-The cell is mirror-symmetric about its vertical centre line but for the switch's two halves, whose
-source and drain are exchanged, so that a and b see the same number of diffusion stripes.
-"""
+"""Differential band-switched capacitor unit."""
 
 from __future__ import annotations
 

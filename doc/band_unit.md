@@ -7,6 +7,12 @@ come from the note "Band unit sizing on SKY130: the first calculation".
     P --| MIM 26x26 |-- SWA --[nfet_01v8 36/0.15, gate B]-- SWB --| MIM 26x26 |-- N
     SWA, SWB --[res_xhigh_po_0p35, 4 x 17 um]-- VOFF        SWA, SWB --[nfet_01v8 0.5/0.15, gate B]-- VSS
 
+When the unit is on (B high), two small pull-downs gated by B hold SWA and SWB at VSS and the switch
+conducts between them. When it is off, the bias resistors hold SWA and SWB at VOFF, so they swing around
+VOFF and never below VSS, and no node floats. The cell is mirror-symmetric about its vertical centre line
+but for the switch's two halves, whose source and drain are exchanged, so that SWA and SWB see the same
+number of diffusion stripes.
+
 Ports: P, N (metal 3, the MIMs' bottom plates), B, VOFF, VSS (metal 1). SWA and SWB are labelled in the top
 cell (metal 3) so that benches can probe them on any extraction. Cell 67.36 by 27.385 um (signoff's lef
 check), 1844.7 um2 (signoff's area figure).
