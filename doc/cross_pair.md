@@ -35,7 +35,8 @@ The stack climbs to the MIM's top plate in met4 and carries the bias resistor's 
 A closed p+ tap ring, 0.6 um wide, encloses the diffusion. It is contacted and strapped in met1 on all four
 sides and is the cell's VSS. The MIMs and the resistors lie outside it. `arlo_bank.primitives.tap` draws
 the ring. The same module also draws the plain substrate taps of the band unit and the varactor, which come
-out as before (their GDS is unchanged byte for byte).
+out as before. `cmp` finds their GDS from `make views KIT=sky130` equal byte for byte before the
+change (7432d97) and after it (6044ac3).
 
 `make check-ring KIT=sky130` reads the built GDS of every cell that holds a pair (`arlo_bank.cli.RINGED`).
 It checks that each transistor diffusion (diffusion crossed by poly) lies inside a hole of one closed p+
