@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables signoff test unit pending check-ring budgets clean
+.PHONY: all setup views install-views tables signoff test unit pending check-ring check-implants budgets clean
 
 all: setup views install-views tables signoff pending
 
@@ -51,16 +51,21 @@ pending:
 check-ring: setup
 	$(PY) -m arlo_bank.checks ring --kit $(KIT)
 
+# Every cell that holds a poly resistor: psdm encloses its poly, body and heads, by rpm.4 (reads the built GDS).
+check-implants: setup
+	$(PY) -m arlo_bank.checks implants --kit $(KIT)
+
 budgets:
 	@$(PY) -m arlo_bank.report build/signoff $(KITS_SIGNED:%=lc_core_%)
 
-# What CI runs: unit tests, then views, sign-off and the ring check for each kit with a configuration, then the open items.
+# What CI runs: unit tests, then views, sign-off and the layout checks for each kit with a configuration, then the open items.
 test: unit
 	@set -e; for kit in $(KITS_SIGNED); do \
 	  $(MAKE) --no-print-directory views KIT=$$kit; \
 	  $(PY) -m arlo_bank tables --kit $$kit --workers $(CORES); \
 	  signoff run signoff/lc_core_$$kit.toml; \
 	  $(MAKE) --no-print-directory check-ring KIT=$$kit; \
+	  $(MAKE) --no-print-directory check-implants KIT=$$kit; \
 	done
 	@$(MAKE) --no-print-directory budgets pending
 

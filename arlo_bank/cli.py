@@ -24,6 +24,7 @@ CELLS = {"band_unit": band_unit, "varactor": varactor_cell, "cross_pair": cross_
 # about with the square of the number of cap_var_lvt instances.
 MERGED = ("varactor",)
 RINGED = ("cross_pair",)  # cells that hold a cross-coupled pair inside its guard ring (make check-ring)
+RESISTED = ("band_unit", "varactor", "cross_pair")  # cells that hold a poly resistor (make check-implants)
 SIZING_PARAMS = ("voff_ratio", "swing_target_v", "var_bias_ratio", "pair_vg_ratio", "pair_itail", "band10_c", "band10_r")  # the [bias] values that reach the benches as .params
 
 

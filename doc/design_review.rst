@@ -16,7 +16,7 @@ Design review, first round
    :header-rows: 1
    :widths: 5 10 7 26 20 20 12
 
-   * - #
+   * - finding
      - kind
      - severity
      - failing case
@@ -107,7 +107,7 @@ Design review, second round
    :header-rows: 1
    :widths: 5 10 7 26 20 20 12
 
-   * - #
+   * - finding
      - kind
      - severity
      - failing case
@@ -153,10 +153,12 @@ Design review, second round
    * - M1
      - limits
      - high
-     - The P+ implant deleted over a bias resistor is caught by no check (one draw of twelve mutations).
-     - A project check that psdm encloses every poly resistor, with its own planted fault.
-     - ``make check-implants`` and the fault bias_implant_deleted
-     - open: filed as the issue on the P+ implant over the bias resistors
+     - The P+ implant deleted over a bias resistor is caught by no check (one draw of twelve mutations):
+       drc, lvs, pex and spec give the same result as without it.
+     - ``make check-implants``: psdm encloses each poly resistor's poly, body and heads, by rpm.4's
+       0.11 um, in every cell that holds one. The kit's decks still don't check it (a 'tool:' row).
+     - the fault bias_implant_deleted (``signoff run ... --only faults``); tests/test_check_implant.py
+     - fixed in the project; the kit's gap stands as pending checks:sky130:rpm.4
 
 Design review, third round (SG13G2)
 -----------------------------------
@@ -165,7 +167,7 @@ Design review, third round (SG13G2)
    :header-rows: 1
    :widths: 5 10 7 26 20 20 12
 
-   * - #
+   * - finding
      - kind
      - severity
      - failing case
@@ -201,7 +203,7 @@ Second review, cases filed as an issue
    :header-rows: 1
    :widths: 5 10 7 26 20 20 12
 
-   * - #
+   * - finding
      - kind
      - severity
      - failing case
@@ -244,7 +246,7 @@ Findings made while building the SKY130 varactor
    :header-rows: 1
    :widths: 5 10 7 26 20 20 12
 
-   * - #
+   * - finding
      - kind
      - severity
      - failing case
@@ -310,7 +312,7 @@ Findings made while building the SKY130 cross-coupled pair
    :header-rows: 1
    :widths: 5 10 7 26 20 20 12
 
-   * - #
+   * - finding
      - kind
      - severity
      - failing case

@@ -312,7 +312,7 @@ def test_a_check_that_crashes_cannot_run(tmp_path, capsys, monkeypatch):
         raise ZeroDivisionError("division by zero")
 
     gds(tmp_path, pair())
-    monkeypatch.setitem(CHECKS, "ring", (crash, ("cross_pair",), ring.OK))
+    monkeypatch.setitem(CHECKS, "ring", (crash, ("cross_pair",), "diffusion", ring.OK))
     assert main(["ring", "--kit", "sky130", "--root", str(tmp_path)]) == 2
     assert "check-ring: cross_pair: can't run: the check crashed (ZeroDivisionError: division by zero)" in capsys.readouterr().err
 

@@ -6,10 +6,12 @@ import traceback
 from pathlib import Path
 
 from .. import kits
-from ..cli import RINGED
-from . import CheckError, ring
+from ..cli import RESISTED, RINGED
+from . import CheckError, implant, ring
 
-CHECKS = {"ring": (ring.check, RINGED, ring.OK)}
+# name: (check, the cells it is for, what it counts, what ok means)
+CHECKS = {"ring": (ring.check, RINGED, "diffusion", ring.OK),
+          "implants": (implant.check, RESISTED, "poly resistor stripe", implant.OK)}
 
 
 def main(argv=None) -> int:
@@ -21,7 +23,7 @@ def main(argv=None) -> int:
         check.add_argument("--root", default=".")
         check.add_argument("cells", nargs="*", help="cells to check (default: every cell the check is for)")
     args = parser.parse_args(argv)
-    run, default_cells, ok = CHECKS[args.check]
+    run, default_cells, noun, ok = CHECKS[args.check]
     prefix = f"check-{args.check}"
     try:
         kit = kits.get(args.kit)
@@ -50,7 +52,7 @@ def main(argv=None) -> int:
         if result.findings:
             status = max(status, 1)
         else:
-            count = f"{result.checked} diffusion{'' if result.checked == 1 else 's'}"
+            count = f"{result.checked} {noun}{'' if result.checked == 1 else 's'}"
             print(f"{prefix}: {name}: ok ({count} {ok})")
     return status
 

@@ -16,7 +16,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "urpm": (79, 20), "polyres": (66, 13), "boundary": (235, 4),
+    "urpm": (79, 20), "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
     "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "met4_pin": (71, 16),
 }
@@ -52,6 +52,7 @@ RULES = {
     "capm.1": 1.0, "capm.2a": 0.84, "capm.2b": 1.2, "capm.3": 0.14, "capm.4": 0.14, "capm.5": 0.14, "capm.11": 0.5,
     # extra-high poly resistor
     "urpm.1a": 1.27, "urpm.2": 0.84,
+    "rpm.4": 0.11,  # psdm over a poly resistor; the project holds res_xhigh_po to it too (make check-implants)
     # n+ tap in its n-well
     "difftap.10": 0.18,
     # varactor (cap_var_lvt): channel length and width, tap contact to channel, nwell over its poly

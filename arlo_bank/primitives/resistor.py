@@ -14,7 +14,7 @@ from . import Primitive, SizeError, count, positive
 
 HEAD = 2.08  # poly from the body's end to the poly's end: the contact's 2.0 and 0.08 beyond it
 LI_OVER = 0.08  # local interconnect beyond the head contact, towards the body (li.5)
-NPC_OVER, PSDM_OVER, URPM_OVER_X, URPM_OVER_Y = 0.095, 0.11, 0.46, 0.2
+NPC_OVER, URPM_OVER_X, URPM_OVER_Y = 0.095, 0.46, 0.2
 MCON_PITCH = 0.36
 M1_HALF = 0.125
 
@@ -47,7 +47,7 @@ def resistor(kit, l: float, segments: int = 1, w: float = 0.35, pitch: float = 0
         heads.append(pair)
     whole = Box(polys[0].x0, 0, polys[-1].x1, length)
     drawing.rect("npc", whole.grown(NPC_OVER))
-    drawing.rect("psdm", whole.grown(PSDM_OVER))
+    drawing.rect("psdm", whole.grown(kit.RULES["rpm.4"]))
     drawing.rect("urpm", Box(whole.x0 - URPM_OVER_X, -URPM_OVER_Y, whole.x1 + URPM_OVER_X, length + URPM_OVER_Y))
     # The series string: segment k joins k + 1 at the top where k is even, at the bottom where k is odd.
     for k in range(segments - 1):

@@ -7,10 +7,10 @@ SG13G2. The plan is the project's architecture; its open items are `signoff/pend
 ## The two commands
 
     make          # the main job, KIT=sky130 by default: set-up, views, committed views refreshed, sign-off
-    make test     # what CI runs (.ci/run): set-up, unit tests, views, sign-off and ring check of each kit, open items
+    make test     # what CI runs (.ci/run): set-up, unit tests, views, sign-off and layout checks of each kit, open items
 
 Both set up everything they use on a fresh machine of the project's kind: a Python venv (`.venv`) with the
-project's imports (klayout, spicelib, numpy, matplotlib, pytest) from PyPI. `.ci/run` first installs the
+project's imports (klayout, spicelib, numpy, matplotlib, pytest, docutils) from PyPI. `.ci/run` first installs the
 Debian packages that the flow calls, if missing, then runs `make test`.
 
 ## Tools the project needs
@@ -32,6 +32,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make check-ring KIT=sky130     every cell that holds the cross-coupled pair (build/sky130/gds/): a closed,
                                    contacted p+ tap ring with a closed metal-1 strap encloses its diffusion;
                                    prints "guard ring does not enclose" and exits non-zero where it does not
+    make check-implants KIT=sky130 every cell that holds a poly resistor: psdm encloses each resistor's poly,
+                                   body and heads, by rpm.4's 0.11 um; prints "implant does not enclose" and
+                                   exits non-zero where it does not (the kit's decks and Magic don't check it)
     make unit                      the unit tests alone
     make budgets                   seconds per sign-off check (from report.json), ms per transient step of
                                    the simulated netlists, and disk under build/
@@ -48,7 +51,7 @@ It prints each run's folder and the values that the deck printed; `--at NAME=VAL
     arlo_bank/kits/        one module a kit: layers, the rules the primitives use, devices, models
     arlo_bank/layout/      small helpers on klayout.db: boxes on the grid, cut arrays, via stacks, labels
     arlo_bank/primitives/  mos, mim, resistor, tap and guard_ring, band_unit, varactor, cross_pair
-    arlo_bank/checks/      layout checks on the built GDS (check-ring)
+    arlo_bank/checks/      layout checks on the built GDS (check-ring, check-implants)
     arlo_bank/netlist.py   Circuit (ports, devices, instances) to SPICE subcircuits
     arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m
     arlo_bank/compiler/    the view writers (GDS, SPICE, LEF); the array compiler comes here
