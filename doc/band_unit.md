@@ -73,6 +73,38 @@ why the switch is 36 um wide, not the 25 um that the first calculation with the 
 20 % allowance (DR7) gives. Wider source and drain stripes with two contact columns would cut it, at the
 cost of junction capacitance on every off node; that trade is left to the sizing step.
 
+## The P+ implant over the bias resistors
+
+Each res_xhigh_po stripe carries psdm over its poly, body and heads, by rpm.4's 0.11 um. Without it the head
+contacts land on poly that is not the modelled device, and the two bias resistors no longer match. Nothing in
+sign-off sees its loss (design review M1). The fault bias_implant_deleted (tests/faults/sky130/bias_implant_deleted.patch)
+removes the psdm of the right-hand resistor; on the faulted build, drc, lvs, pex and spec give what they give
+without it, and Magic's netlist of the unit is the same file (run 4). The kit's KLayout deck holds psdm to
+rpm.4 over rpm only, and as an enclosure it flags no missing shape; Magic's extraction finds the same device without it. That gap
+stands as the 'tool:' row checks:sky130:rpm.4 on signoff/pending.
+
+`make check-implants KIT=sky130` stands in. It reads the built GDS of every cell that holds a poly resistor
+(`arlo_bank.cli.RESISTED`: band_unit, varactor, cross_pair), takes each poly shape under urpm or rpm as one
+resistor stripe, and requires psdm over that shape grown by 0.11 um. Where psdm falls short it prints a line
+containing "implant does not enclose" with the cell, the stripe and the uncovered place, and exits 1. A
+missing GDS, cell or poly layer, a garbled file or a cell with no poly resistor is a check that can't run
+(exit 2). tests/test_check_implant.py holds it to small layouts that it draws itself: an exact 0.11 um
+passes, 0.105 um on any one side fails, as do no psdm, psdm over one of two resistors (each order), psdm
+over another poly shape and psdm over the body only.
+
+| cell or case | check-implants | run |
+|---|---|---|
+| band_unit, varactor, cross_pair as built | ok: 8, 1 and 2 stripes | 5 |
+| band_unit with bias_implant_deleted | 4 stripes "no psdm over it", exit 1 | 4 |
+| faults:bias_implant_deleted | caught | 5 |
+
+Runs:
+4. A clean clone at 95eecd9 with tests/faults/sky130/bias_implant_deleted.patch applied: `make views KIT=sky130`,
+   `make check-implants KIT=sky130`, `signoff run signoff/lc_core_sky130.toml --only drc,lvs,pex,spec`, and
+   `diff` of build/signoff/lc_core_sky130/netlists/band_unit.spice against run 5's.
+5. `make views KIT=sky130`, `signoff run signoff/lc_core_sky130.toml` and `make check-implants KIT=sky130` at
+   commit 95eecd9.
+
 ## Not done here
 
 - The bench's off-state figures (q_off, c_off_ff) are printed for the sizing step; no row judges them.
