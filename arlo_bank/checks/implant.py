@@ -47,4 +47,3 @@ def check(path, cell_name: str, kit) -> Result:
             detail = f"{shortfall(shape, implant, enclosure)}; uncovered: {', '.join(place_text(box) for box in short)}"
             findings.append(Finding(cell_name, place(resistor, dbu), MESSAGE, detail))
     return Result(cell_name, len(resistors), findings)
-
