@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables signoff test unit pending check-ring check-implants budgets clean
+.PHONY: all setup views install-views tables signoff test unit pending check-ring check-implants check-taps budgets clean
 
 all: setup views install-views tables signoff pending
 
@@ -55,6 +55,10 @@ check-ring: setup
 check-implants: setup
 	$(PY) -m arlo_bank.checks implants --kit $(KIT)
 
+# Every cell that holds a varactor array: each tap region beside or between its gates holds a licon (reads the built GDS).
+check-taps: setup
+	$(PY) -m arlo_bank.checks taps --kit $(KIT)
+
 budgets:
 	@$(PY) -m arlo_bank.report build/signoff $(KITS_SIGNED:%=lc_core_%)
 
@@ -66,6 +70,7 @@ test: unit
 	  signoff run signoff/lc_core_$$kit.toml; \
 	  $(MAKE) --no-print-directory check-ring KIT=$$kit; \
 	  $(MAKE) --no-print-directory check-implants KIT=$$kit; \
+	  $(MAKE) --no-print-directory check-taps KIT=$$kit; \
 	done
 	@$(MAKE) --no-print-directory budgets pending
 

@@ -8,23 +8,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import kits
+from . import kits, registry
 from .compiler import writers
 from .extraction import ExtractionError, write_merged
 from .measure import MeasureError
 from .measure.cv import TABLE_COLUMNS, sizing_rows
 from .primitives import SizeError
-from .primitives.band_unit import band_unit
-from .primitives.cross_pair import cross_pair
-from .primitives.varactor import varactor_cell
 from .sim import Job, Runner, SimError, write_table
 
-CELLS = {"band_unit": band_unit, "varactor": varactor_cell, "cross_pair": cross_pair}
-# Cells signed off on Magic's extraction with identical parallel devices merged: ngspice's cost grows
-# about with the square of the number of cap_var_lvt instances.
-MERGED = ("varactor",)
-RINGED = ("cross_pair",)  # cells that hold a cross-coupled pair inside its guard ring (make check-ring)
-RESISTED = ("band_unit", "varactor", "cross_pair")  # cells that hold a poly resistor (make check-implants)
 SIZING_PARAMS = ("voff_ratio", "swing_target_v", "var_bias_ratio", "pair_vg_ratio", "pair_itail", "band10_c", "band10_r")  # the [bias] values that reach the benches as .params
 
 
@@ -51,10 +42,11 @@ def sizing_spice(design: dict, command: str) -> str:
 
 def build_views(kit_name: str, root: Path, cells=None) -> list:
     kit = kits.get(kit_name)
+    chosen = [registry.cell(kit_name, name) for name in cells] if cells else registry.cells(kit_name)
     design = load_design(kit_name, root)
     command = f"make views KIT={kit_name}"
     # Everything is drawn and checked before anything is written.
-    built = {name: CELLS[name](kit, design.get(name, {})) for name in (cells or CELLS)}
+    built = {cell.name: cell.build(kit, design.get(cell.name, {})) for cell in chosen}
     sizing = sizing_spice(design, command)
     written = []
     for name, primitive in built.items():
@@ -66,9 +58,11 @@ def build_views(kit_name: str, root: Path, cells=None) -> list:
     return written
 
 
-def merge_extracted(kit_name: str, root: Path, cells=MERGED) -> list:
-    """build/<kit>/extracted/<cell>.spice: signoff's extraction of each cell, parallel devices merged."""
-    kits.get(kit_name)
+def merge_extracted(kit_name: str, root: Path) -> list:
+    """build/<kit>/extracted/<cell>.spice: signoff's extraction of each merged cell, parallel devices merged."""
+    cells = registry.merged(kit_name)
+    if not cells:
+        return []
     config = f"signoff/lc_core_{kit_name}.toml"
     unset = [f"-D{cell}_extracted=" for cell in cells]
     done = subprocess.run(["signoff", "extract", config, *cells, *unset, "--out", f"build/signoff/extract_{kit_name}"],

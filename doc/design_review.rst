@@ -4,9 +4,10 @@ Design review table
 This table lists every finding on arlo-bank with its failing case, severity, the fix (or the reason
 there is none), the test or run that covers it, and its state. The sources are the three rounds of the
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
-review's cases filed as an issue (SR1 to SR4), and the findings made while the SKY130 varactor (V1 to V6)
-and the SKY130 cross-coupled pair (P1 to P3) were built. Severity follows the design review. High means a row or fault could sign off wrongly, or CI
-could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
+review's cases filed as an issue (SR1 to SR4), the findings made while the SKY130 varactor (V1 to V6) and
+the SKY130 cross-coupled pair (P1 to P3) were built, and the layout-fault draw on the signed-off cells at
+commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
+or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
 
 Design review, first round
@@ -259,7 +260,7 @@ Findings made while building the SKY130 varactor
      - Magic's full rules flag every cap_var_lvt channel as an uncontacted tap (licon.16), also on the
        kit's own Magic generator's varactor, so no varactor can pass signoff's drc.
      - None in the project: the rule is the kit's. A 'tool:' row on signoff/pending.
-     - tests/test_varactor.py: every tap stripe holds a contact, and a stripe without one is found
+     - ``make check-taps`` on the built GDS stands in (M2); tests/test_check_taps.py
      - open (tool)
    * - V2
      - budget
@@ -348,3 +349,36 @@ Findings made while building the SKY130 cross-coupled pair
      - faults:pair_cut
      - open: comes with the core's start-up bench
 
+Layout-fault draw on the signed-off cells
+-----------------------------------------
+
+The draw made 26 random mutations of the built GDS of cross_pair, varactor and band_unit at commit 08f6b85,
+and five targeted probes beside them. Each faulted build was extracted again and run through
+``signoff run ... --only drc,lvs,pex,spec``, ``make check-ring`` and ``make check-implants``. Every harmful
+random mutation and four of the probes were caught. M2 is the fifth probe. The draw is taken from the
+issue that filed it and was not repeated here; M2 itself was reproduced (the varactor's design record,
+runs 9 and 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - finding
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - M2
+     - limits
+     - high
+     - Every licon of the varactor's fifth tap row erased (854 contacts, 61 tap regions) is caught by
+       nothing. Magic's licon.16 gives the same 480 markers, all on channels (V1), the KLayout deck that
+       signoff runs has no licon.16, lvs still matches through the n-well, and the cell is extracted with
+       capacitance only.
+     - ``make check-taps``: in every cell that holds a varactor array, each tap region beside or between
+       the gates holds a licon wholly inside it, read from the built GDS. It replaces V1's unit test,
+       which read the drawing function only.
+     - the fault varactor_tap_uncontacted (``signoff run ... --only faults``); tests/test_check_taps.py
+     - fixed in the project; Magic's licon.16 stands as pending lc_core_sky130:drc:varactor/licon.16

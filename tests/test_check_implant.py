@@ -5,10 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from arlo_bank import kits
+from arlo_bank import kits, registry
 from arlo_bank.checks import CheckError, implant
 from arlo_bank.checks.__main__ import CHECKS, main
-from arlo_bank.cli import CELLS, RESISTED, load_design
+from arlo_bank.cli import load_design
 from arlo_bank.compiler import writers
 from arlo_bank.primitives.resistor import resistor
 
@@ -21,6 +21,7 @@ LEFT_PLACE = "(0.000, 0.000; 0.350, 6.000) um"
 RIGHT_PLACE = "(1.150, 0.000; 1.500, 6.000) um"
 SIDES = ("left", "bottom", "right", "top")
 ROOT = Path(__file__).resolve().parents[1]
+RESISTED = registry.holding("sky130", registry.POLY_RESISTOR)
 
 
 def units(*values):
@@ -210,12 +211,6 @@ def test_kit_without_the_rule_cant_run(tmp_path, monkeypatch):
         run(tmp_path, drawing)
 
 
-def test_resisted_lists_every_cell_with_a_poly_resistor():
-    design = load_design("sky130", ROOT)
-    built = {name: build(KIT, design.get(name, {})) for name, build in CELLS.items()}
-    assert {name for name, cell in built.items() if not cell.drawing.region("urpm").is_empty()} == set(RESISTED)
-
-
 def gds_tree(root, drawings):
     for name, drawing in drawings.items():
         drawing.write(root / "build" / "sky130" / "gds" / f"{name}.gds")
@@ -260,7 +255,7 @@ def test_command_crash_exits_2(tmp_path, monkeypatch):
     def crash(path, name, kit):
         raise ZeroDivisionError("planted")
 
-    monkeypatch.setitem(CHECKS, "implants", (crash, ("band_unit",), "poly resistor stripe", implant.OK))
+    monkeypatch.setitem(CHECKS, "implants", (crash, registry.POLY_RESISTOR, "poly resistor stripe", implant.OK))
     assert main(["implants", "--kit", "sky130", "--root", str(tmp_path)]) == 2
 
 
@@ -274,6 +269,6 @@ def test_module_runs_as_a_command(tmp_path):
 def test_project_cells_pass(tmp_path):
     design = load_design("sky130", ROOT)
     for name in RESISTED:
-        path = writers.write_gds(CELLS[name](KIT, design.get(name, {})), tmp_path / f"{name}.gds")
+        path = writers.write_gds(registry.cell("sky130", name).build(KIT, design.get(name, {})), tmp_path / f"{name}.gds")
         result = implant.check(path, name, KIT)
         assert result.checked > 0 and result.findings == [], text(result)

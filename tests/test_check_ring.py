@@ -5,7 +5,7 @@ import types
 import klayout.db as db
 import pytest
 
-from arlo_bank import kits
+from arlo_bank import kits, registry
 from arlo_bank.checks import CheckError, read_cell, region, ring
 from arlo_bank.checks.__main__ import CHECKS, main
 
@@ -312,7 +312,7 @@ def test_a_check_that_crashes_cannot_run(tmp_path, capsys, monkeypatch):
         raise ZeroDivisionError("division by zero")
 
     gds(tmp_path, pair())
-    monkeypatch.setitem(CHECKS, "ring", (crash, ("cross_pair",), "diffusion", ring.OK))
+    monkeypatch.setitem(CHECKS, "ring", (crash, registry.PAIR, "diffusion", ring.OK))
     assert main(["ring", "--kit", "sky130", "--root", str(tmp_path)]) == 2
     assert "check-ring: cross_pair: can't run: the check crashed (ZeroDivisionError: division by zero)" in capsys.readouterr().err
 

@@ -1,4 +1,3 @@
-import klayout.db as db
 import pytest
 
 from arlo_bank import cli, kits
@@ -54,26 +53,6 @@ def test_the_varactor_at_its_smallest_rules(root):
     assert region(array, "nwell").enclosing_check(poly, dbu(KIT.rule("varac.5"))).count() == 0
     assert region(array, "nwell").enclosing_check(poly, dbu(KIT.rule("varac.5") + 0.005)).count() > 0
     assert region(array, "nwell").enclosing_check(region(array, "tap"), dbu(KIT.rule("difftap.10"))).count() == 0
-
-
-def test_every_tap_stripe_of_the_array_is_contacted(root):
-    """Stands in for Magic's licon.16, which flags every cap_var_lvt channel (signoff/pending)."""
-    cell = varactor_cell(KIT, sizes(root))
-    tap, poly, licon = region(cell, "tap"), region(cell, "poly"), region(cell, "licon")
-    stripes = (tap - poly).merged()
-    fingers, rows = sizes(root)["fingers"], sizes(root)["rows"]
-    assert stripes.count() == (fingers + 1) * rows + 1  # and the substrate tap
-    bare = stripes.not_interacting(licon)
-    assert bare.count() == 0, f"tap stripes with no contact at {[str(box) for box in bare.each()][:3]}"
-
-
-def test_a_stripe_without_contacts_is_seen(root):
-    cell = varactor_cell(KIT, sizes(root))
-    tap, poly = region(cell, "tap"), region(cell, "poly")
-    licon = region(cell, "licon")
-    first = (tap - poly).merged().each().__next__().bbox()
-    licon -= db.Region(first)
-    assert (tap - poly).merged().not_interacting(licon).count() == 1
 
 
 def test_cell_netlist_and_labels(root):

@@ -5,13 +5,13 @@ import sys
 import traceback
 from pathlib import Path
 
-from .. import kits
-from ..cli import RESISTED, RINGED
-from . import CheckError, implant, ring
+from .. import kits, registry
+from . import CheckError, implant, ring, taps
 
-# name: (check, the cells it is for, what it counts, what ok means)
-CHECKS = {"ring": (ring.check, RINGED, "diffusion", ring.OK),
-          "implants": (implant.check, RESISTED, "poly resistor stripe", implant.OK)}
+# name: (check, the part whose cells it reads, what it counts, what ok means)
+CHECKS = {"ring": (ring.check, registry.PAIR, "diffusion", ring.OK),
+          "implants": (implant.check, registry.POLY_RESISTOR, "poly resistor stripe", implant.OK),
+          "taps": (taps.check, registry.VARACTOR_ARRAY, "tap region", taps.OK)}
 
 
 def main(argv=None) -> int:
@@ -23,12 +23,16 @@ def main(argv=None) -> int:
         check.add_argument("--root", default=".")
         check.add_argument("cells", nargs="*", help="cells to check (default: every cell the check is for)")
     args = parser.parse_args(argv)
-    run, default_cells, noun, ok = CHECKS[args.check]
+    run, part, noun, ok = CHECKS[args.check]
     prefix = f"check-{args.check}"
     try:
         kit = kits.get(args.kit)
+        default_cells = registry.holding(args.kit, part)
     except kits.KitError as error:
         print(f"{prefix}: {error}", file=sys.stderr)
+        return 2
+    if not (args.cells or default_cells):
+        print(f"{prefix}: can't run: kit {args.kit} builds no cell that holds a {part}", file=sys.stderr)
         return 2
 
     # 1 for a finding, 2 where a check can't run

@@ -1,0 +1,68 @@
+"""The cells that each kit builds, and the parts that the layout checks look for in them."""
+
+from __future__ import annotations
+
+import dataclasses
+
+from . import kits
+from .primitives.band_unit import band_unit
+from .primitives.cross_pair import cross_pair
+from .primitives.varactor import varactor_cell
+
+# parts
+PAIR = "cross-coupled pair"
+POLY_RESISTOR = "poly resistor"
+VARACTOR_ARRAY = "varactor array"
+PARTS = (PAIR, POLY_RESISTOR, VARACTOR_ARRAY)
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    build: object  # function of a kit and the cell's table of designs/lc_core/<kit>.toml
+    holds: frozenset = frozenset()
+    merged: bool = False
+
+    def __post_init__(self):
+        unknown = set(self.holds) - set(PARTS)
+        if unknown:
+            raise ValueError(f"cell {self.name}: no such part {', '.join(sorted(unknown))}")
+
+
+# A merged cell is signed off on Magic's extraction with identical parallel devices merged: ngspice's cost
+# grows about with the square of the number of cap_var_lvt instances.
+BUILT = {
+    "sky130": (
+        Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
+        Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR, VARACTOR_ARRAY}), merged=True),
+        Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
+    ),
+}
+
+
+def cells(kit_name: str) -> tuple:
+    kits.get(kit_name)
+    if kit_name not in BUILT:
+        raise kits.KitError(f"kit {kit_name} builds no cells yet")
+    return BUILT[kit_name]
+
+
+def names(kit_name: str) -> tuple:
+    return tuple(cell.name for cell in cells(kit_name))
+
+
+def cell(kit_name: str, name: str) -> Cell:
+    for candidate in cells(kit_name):
+        if candidate.name == name:
+            return candidate
+    raise kits.KitError(f"kit {kit_name} builds no cell {name!r}: its cells are {', '.join(names(kit_name))}")
+
+
+def merged(kit_name: str) -> tuple:
+    return tuple(cell.name for cell in cells(kit_name) if cell.merged)
+
+
+def holding(kit_name: str, part: str) -> tuple:
+    if part not in PARTS:
+        raise ValueError(f"no such part {part!r}")
+    return tuple(cell.name for cell in cells(kit_name) if part in cell.holds)

@@ -35,6 +35,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make check-implants KIT=sky130 every cell that holds a poly resistor: psdm encloses each resistor's poly,
                                    body and heads, by rpm.4's 0.11 um; prints "implant does not enclose" and
                                    exits non-zero where it does not (the kit's decks and Magic don't check it)
+    make check-taps KIT=sky130     every cell that holds a varactor array: each tap region beside or between
+                                   its gates holds a licon wholly inside it (licon.16); prints "tap is not
+                                   contacted" and exits non-zero where one does not (Magic's licon.16 flags
+                                   every channel, so it stands on pending as a tool row)
     make unit                      the unit tests alone
     make budgets                   seconds per sign-off check (from report.json), ms per transient step of
                                    the simulated netlists, and disk under build/
@@ -51,7 +55,9 @@ It prints each run's folder and the values that the deck printed; `--at NAME=VAL
     arlo_bank/kits/        one module a kit: layers, the rules the primitives use, devices, models
     arlo_bank/layout/      small helpers on klayout.db: boxes on the grid, cut arrays, via stacks, labels
     arlo_bank/primitives/  mos, mim, resistor, tap and guard_ring, band_unit, varactor, cross_pair
-    arlo_bank/checks/      layout checks on the built GDS (check-ring, check-implants)
+    arlo_bank/checks/      layout checks on the built GDS (check-ring, check-implants, check-taps)
+    arlo_bank/registry.py  the cells each kit builds, which are merged after extraction, and which parts
+                           (pair, poly resistor, varactor array) the layout checks look for in them
     arlo_bank/netlist.py   Circuit (ports, devices, instances) to SPICE subcircuits
     arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m
     arlo_bank/compiler/    the view writers (GDS, SPICE, LEF); the array compiler comes here
