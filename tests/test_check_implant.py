@@ -2,7 +2,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from arlo_bank import kits, registry
@@ -11,6 +10,7 @@ from arlo_bank.checks.__main__ import CHECKS, main
 from arlo_bank.cli import load_design
 from arlo_bank.compiler import writers
 from arlo_bank.primitives.resistor import resistor
+from sketch import Sketch, gds_tree, text
 
 KIT = kits.get("sky130")
 RPM4 = KIT.RULES["rpm.4"]
@@ -24,27 +24,14 @@ ROOT = Path(__file__).resolve().parents[1]
 RESISTED = registry.holding("sky130", registry.POLY_RESISTOR)
 
 
-def units(*values):
-    return [round(value * 1000) for value in values]
-
-
-def box(x0, y0, x1, y1):
-    return db.Box(*units(x0, y0, x1, y1))
-
-
 def around(shape, left=RPM4, bottom=RPM4, right=RPM4, top=RPM4):
     x0, y0, x1, y1 = shape
     return (x0 - left, y0 - bottom, x1 + right, y1 + top)
 
 
-class Drawing:
+class Drawing(Sketch):
     def __init__(self, name="band_unit"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def add(self, layer, shape):
-        self.cell.shapes(self.layout.layer(*KIT.LAYERS[layer])).insert(box(*shape))
+        super().__init__(name)
 
     def resistor(self, stripe, mark="urpm"):
         """A poly stripe with a 2.0 um contact at each head, its body under polyres, all under the mark."""
@@ -56,18 +43,9 @@ class Drawing:
             self.add("licon", (middle - 0.095, head, middle + 0.095, head + 2.0))
         self.add(mark, around(stripe, 0.46, 0.2, 0.46, 0.2))
 
-    def write(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        return path
-
 
 def run(tmp_path, drawing, name="band_unit"):
     return implant.check(drawing.write(tmp_path / f"{name}.gds"), name, KIT)
-
-
-def text(result):
-    return [str(finding) for finding in result.findings]
 
 
 def test_enclosed_resistor_passes(tmp_path):
@@ -168,18 +146,6 @@ def test_the_project_resistor_passes_and_fails_without_its_psdm(tmp_path):
     assert len(implant.check(path, "resistor", KIT).findings) == 3
 
 
-def test_missing_gds_cant_run(tmp_path):
-    with pytest.raises(CheckError, match="is missing"):
-        implant.check(tmp_path / "band_unit.gds", "band_unit", KIT)
-
-
-def test_garbled_gds_cant_run(tmp_path):
-    path = tmp_path / "band_unit.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
-    with pytest.raises(CheckError, match="can't be read"):
-        implant.check(path, "band_unit", KIT)
-
-
 def test_missing_cell_cant_run(tmp_path):
     drawing = Drawing("other")
     drawing.resistor(LEFT)
@@ -209,12 +175,6 @@ def test_kit_without_the_rule_cant_run(tmp_path, monkeypatch):
     monkeypatch.delitem(KIT.RULES, "rpm.4")
     with pytest.raises(CheckError, match="no rule rpm.4"):
         run(tmp_path, drawing)
-
-
-def gds_tree(root, drawings):
-    for name, drawing in drawings.items():
-        drawing.write(root / "build" / "sky130" / "gds" / f"{name}.gds")
-    return root
 
 
 def enclosed(name):

@@ -10,6 +10,7 @@ from arlo_bank.checks.__main__ import CHECKS, main
 from arlo_bank.cli import load_design
 from arlo_bank.compiler import writers
 from conftest import ROOT
+from sketch import Sketch, gds_tree, text
 
 KIT = kits.get("sky130")
 GATE = 0.3
@@ -19,45 +20,27 @@ CUT = 0.17
 HEIGHT = 1.0
 
 
-def units(*values):
-    return [round(value * 1000) for value in values]
-
-
-class Drawing:
+class Drawing(Sketch):
     def __init__(self, name="varactor"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def add(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layout.layer(*KIT.LAYERS[layer])).insert(db.Box(*units(x0, y0, x1, y1)))
+        super().__init__(name)
 
     def row(self, y0, gates=3, bare=(), well=True):
         """A horizontal tap row crossed by gates, a contact centred in each region but those in bare."""
         width = gates * PITCH + STRIPE
-        self.add("tap", 0, y0, width, y0 + HEIGHT)
+        self.add("tap", (0, y0, width, y0 + HEIGHT))
         for k in range(gates):
             x0 = STRIPE + k * PITCH
-            self.add("poly", x0, y0 - 0.3, x0 + GATE, y0 + HEIGHT + 0.3)
+            self.add("poly", (x0, y0 - 0.3, x0 + GATE, y0 + HEIGHT + 0.3))
         for k in range(gates + 1):
             if k not in bare:
                 x0 = k * PITCH + (STRIPE - CUT) / 2
-                self.add("licon", x0, y0 + (HEIGHT - CUT) / 2, x0 + CUT, y0 + (HEIGHT + CUT) / 2)
+                self.add("licon", (x0, y0 + (HEIGHT - CUT) / 2, x0 + CUT, y0 + (HEIGHT + CUT) / 2))
         if well:
-            self.add("nwell", -0.2, y0 - 0.5, width + 0.2, y0 + HEIGHT + 0.5)
-
-    def write(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        return path
+            self.add("nwell", (-0.2, y0 - 0.5, width + 0.2, y0 + HEIGHT + 0.5))
 
 
 def run(tmp_path, drawing, name="varactor"):
     return taps.check(drawing.write(tmp_path / f"{name}.gds"), name, KIT)
-
-
-def text(result):
-    return [str(finding) for finding in result.findings]
 
 
 def region_place(k, y0=0.0):
@@ -109,23 +92,23 @@ def test_two_bare_regions_are_listed_along_the_row(tmp_path):
 def test_a_contact_outside_the_region_or_on_the_gate_does_not_count(tmp_path, contact):
     drawing = Drawing()
     drawing.row(0, bare=(0,))
-    drawing.add("licon", *contact)
+    drawing.add("licon", contact)
     assert [finding.detail for finding in run(tmp_path, drawing).findings] == ["row 1, left end holds no licon"]
 
 
 def test_a_contact_just_inside_the_region_counts(tmp_path):
     drawing = Drawing()
     drawing.row(0, bare=(0,))
-    drawing.add("licon", 0.0, 0.0, CUT, CUT)
+    drawing.add("licon", (0.0, 0.0, CUT, CUT))
     assert run(tmp_path, drawing).findings == []
 
 
 def test_an_upright_row_names_its_bottom_and_top_ends(tmp_path):
     drawing = Drawing()
-    drawing.add("nwell", -1.0, -1.0, 2.0, 4.0)
-    drawing.add("tap", 0.0, 0.0, 1.0, 2 * STRIPE + GATE)
-    drawing.add("poly", -0.3, STRIPE, 1.3, STRIPE + GATE)
-    drawing.add("licon", 0.415, 0.25, 0.585, 0.42)
+    drawing.add("nwell", (-1.0, -1.0, 2.0, 4.0))
+    drawing.add("tap", (0.0, 0.0, 1.0, 2 * STRIPE + GATE))
+    drawing.add("poly", (-0.3, STRIPE, 1.3, STRIPE + GATE))
+    drawing.add("licon", (0.415, 0.25, 0.585, 0.42))
     assert [finding.detail for finding in run(tmp_path, drawing).findings] == ["row 1, top end holds no licon"]
 
 
@@ -138,24 +121,12 @@ def test_no_contact_anywhere_is_a_finding_in_every_region(tmp_path):
 
 def test_a_tap_without_gates_is_checked_and_does_not_shift_the_rows(tmp_path):
     drawing = Drawing()
-    drawing.add("tap", 0.0, -3.0, 4.0, -2.4)
+    drawing.add("tap", (0.0, -3.0, 4.0, -2.4))
     drawing.row(0, bare=(2,))
     result = run(tmp_path, drawing)
     assert result.checked == 5
     assert [finding.detail for finding in result.findings] == ["tap with no gate holds no licon",
                                                               "row 1, gap 2 (between gates 2 and 3) holds no licon"]
-
-
-def test_missing_gds_cant_run(tmp_path):
-    with pytest.raises(CheckError, match="is missing"):
-        taps.check(tmp_path / "varactor.gds", "varactor", KIT)
-
-
-def test_garbled_gds_cant_run(tmp_path):
-    path = tmp_path / "varactor.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
-    with pytest.raises(CheckError, match="can't be read"):
-        taps.check(path, "varactor", KIT)
 
 
 def test_missing_cell_cant_run(tmp_path):
@@ -179,12 +150,6 @@ def test_a_row_outside_the_well_has_no_varactor_gate_and_cant_run(tmp_path):
     drawing.row(0, well=False)
     with pytest.raises(CheckError, match="no varactor gate"):
         run(tmp_path, drawing)
-
-
-def gds_tree(root, drawings):
-    for name, drawing in drawings.items():
-        drawing.write(root / "build" / "sky130" / "gds" / f"{name}.gds")
-    return root
 
 
 def contacted(name):

@@ -84,7 +84,7 @@ rpm.4 over rpm only, and as an enclosure it flags no missing shape; Magic's extr
 stands as the 'tool:' row checks:sky130:rpm.4 on signoff/pending.
 
 `make check-implants KIT=sky130` stands in. It reads the built GDS of every cell that holds a poly resistor
-(`arlo_bank.cli.RESISTED`: band_unit, varactor, cross_pair), takes each poly shape under urpm or rpm as one
+(the registry's poly resistor cells: band_unit, varactor, cross_pair), takes each poly shape under urpm or rpm as one
 resistor stripe, and requires psdm over that shape grown by 0.11 um. Where psdm falls short it prints a line
 containing "implant does not enclose" with the cell, the stripe and the uncovered place, and exits 1. A
 missing GDS, cell or poly layer, a garbled file or a cell with no poly resistor is a check that can't run

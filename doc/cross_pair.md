@@ -38,7 +38,7 @@ the ring. The same module also draws the plain substrate taps of the band unit a
 out as before. `cmp` finds their GDS from `make views KIT=sky130` equal byte for byte before the
 change (7432d97) and after it (6044ac3).
 
-`make check-ring KIT=sky130` reads the built GDS of every cell that holds a pair (`arlo_bank.cli.RINGED`).
+`make check-ring KIT=sky130` reads the built GDS of every cell that holds a pair (the registry's pair cells, `arlo_bank.registry`).
 It checks that each transistor diffusion (diffusion crossed by poly) lies inside a hole of one closed p+
 substrate tap ring, that the ring carries contacts facing every side of the hole, and that a closed met1
 ring runs over it. Where any of these fails, it prints a line containing "guard ring does not enclose"

@@ -144,10 +144,17 @@ simulates:
 ## Departures
 
 - **Magic's licon.16 on every channel.** Magic's full rules treat a cap_var_lvt channel as a tap that
-  must carry a contact. They flag all 480 channels, and the varactor that the kit's own Magic generator
-  draws gets the same marker. The kit's KLayout deck passes the cell. The item stands on signoff/pending as
-  a 'tool:' row. tests/test_varactor.py stands in: every tap stripe of the array holds a contact, and a
-  stripe with its contacts taken away is found.
+  must carry a contact. They flag all 480 channels, and a two-finger cap_var_lvt drawn by the kit's own
+  Magic generator gets the same marker on both of its channels (run 8). The item stands on
+  signoff/pending as a 'tool:' row. Magic's markers do not see a tap that really lacks its contacts. With
+  every contact of the fifth row erased, Magic gives the same 480 markers on the channels and none on the
+  61 bare tap regions, and the KLayout deck that signoff runs (sky130A_mr.drc) has no licon.16 (run 10).
+  lvs still matches, since the bare row reaches VTUNE through the n-well, and the figures do not move.
+  `make check-taps` stands in on the built GDS. It splits every tap of the cell at the poly that crosses
+  it and requires a licon wholly inside each region, so a contact astride the tap's edge or on a gate does
+  not count. On this cell it checks 489 regions, eight rows of 61 and the substrate tap (run 9). The fault
+  varactor_tap_uncontacted erases that row's 854 contacts in the drawing, and the check reports each of
+  its 61 regions by row and gap (run 10).
 - **The varactor's third pin is the substrate.** Magic's ngspice extraction style names the substrate
   (pwell), not the well, as cap_var_lvt's third terminal, so the schematic does the same. The model puts
   only 0.15 fF on that pin.
@@ -208,3 +215,26 @@ simulates:
        end
        .endc
        .end
+8. From a shell: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` on
+   the script below, which draws one cap_var_lvt with the kit's generator and runs Magic's full rules. It
+   printed two licon.16 markers, with four varac.5 and twelve met1.6 markers that come from the
+   generator's defaults.
+
+       load top
+       sky130::sky130_fd_pr__cap_var_lvt_draw [dict merge [sky130::sky130_fd_pr__cap_var_lvt_defaults] {nf 2 w 5 l 0.3}]
+       select top cell top
+       drc style drc(full)
+       drc check
+       drc catchup
+       foreach {why boxes} [drc listall why] { puts "[llength $boxes] $why" }
+       quit -noprompt
+
+9. `bash .ci/run` on a clean clone at commit 092d4b0, which runs `make check-taps KIT=sky130` on the
+   built varactor: 489 tap regions, each holding a licon. Then, in the same clone,
+   `signoff run signoff/lc_core_sky130.toml --only faults -v`: varactor_tap_uncontacted passes (the
+   command exited non-zero and printed "tap is not contacted").
+10. On a clean clone at commit 092d4b0 with tests/faults/sky130/varactor_tap_uncontacted.patch applied:
+    `make views KIT=sky130`, `signoff run signoff/lc_core_sky130.toml --only drc,lvs,pex,spec -v` and
+    `make check-taps KIT=sky130`. drc, lvs, pex and spec give the same items and figures as run 9
+    (Magic's 480 licon.16 markers, 1078.1 fF of wiring, varactor_range 2446.5 fF at ss_hot), and the check
+    exits 1 with 61 lines of "tap is not contacted", all in row 5.
