@@ -178,6 +178,13 @@ def test_command_cant_run_exits_2(tmp_path):
     assert main(["taps", "--kit", "sky130", "--root", str(tmp_path)]) == 2
 
 
+def test_command_without_a_varactor_cell_cant_run(tmp_path, monkeypatch, capsys):
+    kept = tuple(cell for cell in registry.BUILT["sky130"] if registry.VARACTOR_ARRAY not in cell.holds)
+    monkeypatch.setitem(registry.BUILT, "sky130", kept)
+    assert main(["taps", "--kit", "sky130", "--root", str(tmp_path)]) == 2
+    assert "builds no cell that holds a varactor array" in capsys.readouterr().err
+
+
 def test_command_crash_exits_2(tmp_path, monkeypatch):
     def crash(path, name, kit):
         raise ZeroDivisionError("planted")
