@@ -29,6 +29,7 @@ class Device:
     nets: list
     params: dict
     needs: tuple = ()
+    units: dict = dataclasses.field(default_factory=dict)  # suffix of a parameter's number, such as u for metres
 
     def line(self) -> str:
         missing = [key for key in self.needs if key not in self.params]
@@ -37,7 +38,7 @@ class Device:
         for key, value in self.params.items():
             if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
                 raise NetlistError(f"device {self.name}: parameter {key} = {value!r} is not a number")
-        words = " ".join(f"{key}={_number(value)}" for key, value in self.params.items())
+        words = " ".join(f"{key}={_number(value)}{self.units.get(key, '')}" for key, value in self.params.items())
         return f"X{self.name} {' '.join(self.nets)} {self.model}" + (f" {words}" if words else "")
 
 

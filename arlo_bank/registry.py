@@ -37,6 +37,9 @@ BUILT = {
         Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR, VARACTOR_ARRAY}), merged=True),
         Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
     ),
+    "sg13g2": (
+        Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
+    ),
 }
 
 

@@ -1,4 +1,4 @@
-"""P+ implant over poly resistors: psdm encloses each resistor's poly, body and heads, by rpm.4."""
+"""P+ implant over poly resistors: it encloses each resistor's poly, body and heads, by the kit's rule."""
 
 from __future__ import annotations
 
@@ -7,35 +7,40 @@ import klayout.db as db
 from . import CheckError, Finding, Result, place, place_text, read_cell, region
 
 MESSAGE = "implant does not enclose the poly resistor"
-OK = "enclosed by psdm by rpm.4"
-RULE = "rpm.4"
+OK = "enclosed by the P+ implant by the kit's rule"
 
 
-def shortfall(poly: db.Region, implant: db.Region, enclosure: float) -> str:
+def shortfall(poly: db.Region, implant: db.Region, enclosure: float, rule: str, layer: str = "psdm") -> str:
     if (poly & implant).is_empty():
-        return "no psdm over it"
+        return f"no {layer} over it"
     if not (poly - implant).is_empty():
-        return "psdm covers only part of it"
-    return f"psdm encloses it by less than {RULE}'s {enclosure:.3f} um"
+        return f"{layer} covers only part of it"
+    return f"{layer} encloses it by less than {rule}'s {enclosure:.3f} um"
 
 
 def check(path, cell_name: str, kit) -> Result:
     layout, cell = read_cell(path, cell_name)
     dbu = layout.dbu
-    if RULE not in kit.RULES:
-        raise CheckError(f"kit {kit.NAME} has no rule {RULE}")
-    enclosure = kit.RULES[RULE]
+    what = getattr(kit, "RESISTOR_IMPLANT", None)
+    if what is None:
+        raise CheckError(f"kit {kit.NAME} names no implant rule for its poly resistors")
+    rule, layer = what["rule"], what["implant"]
+    if rule not in kit.RULES:
+        raise CheckError(f"kit {kit.NAME} has no rule {rule}")
+    enclosure = kit.RULES[rule]
     grow = round(enclosure / dbu)
 
-    # resistors: each poly polygon under urpm (res_xhigh_po) or rpm (res_high_po), heads included
+    # resistors: each poly polygon under one of the kit's resistor marks, heads included
     poly = region(layout, cell, kit, "poly")
-    marks = region(layout, cell, kit, "urpm", needed=False) + region(layout, cell, kit, "rpm", needed=False)
+    marks = db.Region()
+    for mark in what["marks"]:
+        marks += region(layout, cell, kit, mark, needed=False)
     resistors = sorted(poly.overlapping(marks.merged()).each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
     if not resistors:
-        raise CheckError(f"{cell_name} has no poly resistor (poly under urpm or rpm) to check")
+        raise CheckError(f"{cell_name} has no poly resistor (poly under {' or '.join(what['marks'])}) to check")
 
     # A deleted implant can take psdm out of the file, so it is read as empty where absent.
-    implant = region(layout, cell, kit, "psdm", needed=False)
+    implant = region(layout, cell, kit, layer, needed=False)
 
     findings = []
     for resistor in resistors:
@@ -44,6 +49,6 @@ def check(path, cell_name: str, kit) -> Result:
         uncovered = shape.sized(grow) - implant
         if not uncovered.is_empty():
             short = sorted(place(polygon, dbu) for polygon in uncovered.each())
-            detail = f"{shortfall(shape, implant, enclosure)}; uncovered: {', '.join(place_text(box) for box in short)}"
+            detail = f"{shortfall(shape, implant, enclosure, rule, layer)}; uncovered: {', '.join(place_text(box) for box in short)}"
             findings.append(Finding(cell_name, place(resistor, dbu), MESSAGE, detail))
     return Result(cell_name, len(resistors), findings)

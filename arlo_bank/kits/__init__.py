@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sky130": "arlo_bank.kits.sky130"}
+KITS = {"sky130": "arlo_bank.kits.sky130", "sg13g2": "arlo_bank.kits.sg13g2"}
 
 
 class KitError(ValueError):

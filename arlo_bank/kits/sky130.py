@@ -4,6 +4,9 @@ Every rule is cited by the kit's own rule name (the periphery rules, as the kit'
 tech file name them). Lengths are in um; the primitives turn them into database units on the grid.
 """
 
+from ..layout import Box
+from ..netlist import Device
+
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
 VDD = 1.8
@@ -114,3 +117,146 @@ PASSIVE_CORNERS = {
 MODEL_PARAMS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1, "mismatch_factor": 1}
 MISMATCH_PARAMS = {"MC_MM_SWITCH": 1}
 SPICEINIT = ("set ngbehavior=hsa",)
+
+
+# Drawing that differs between the kits. Lengths in um.
+LENGTH_SUFFIX = ""
+FINGERS = "nf"
+
+MOS = {
+    "sd": 0.36,  # source/drain stripe: contact 0.17 plus 0.095 to each gate (licon.11 asks 0.055)
+    "m1_stripe": 0.26,  # a via's 0.15 with 0.055 each side (via.4a)
+    "gate_gap": 0.30,  # diffusion top to the poly bar: beyond poly.4 and licon.14
+    "endcap": RULES["poly.7"],
+    "bar_h": RULES["licon.1"] + 2 * RULES["licon.8a"],
+}
+
+TAP_IMPLANT = ("psdm", RULES["psd.5a"])
+RESISTOR_IMPLANT = {"rule": "rpm.4", "implant": "psdm", "marks": ("urpm", "rpm")}  # res_xhigh_po and res_high_po
+JUNCTIONS = True  # the netlist gives each MOS its drawn junction areas and perimeters
+
+# band unit: MIM plates on met3 and met4; the spines carry a and b from the top plates down to the met2
+# straps and up to the bias resistors
+BAND = {
+    "spine": 1.0, "plate_gap": 1.2,  # a bottom plate to other metal 3 (capm.2b)
+    "bar_h": 1.1,  # the top-metal bar from a plate to its spine, over the strap
+    "bar_overlap": 1.0,  # that bar's reach into the bottom plate's extent
+    "head_h": 0.9, "voff_bar": (0.1, 0.5), "res_y": 5.0, "res_w": 0.35, "res_pitch": 0.8,
+    "via_enclosure": RULES["via.4a"],
+}
+
+MIM_DRAW = {
+    "plate": "capm", "bottom": "met3", "top": "met4", "via": "via3",
+    "margin": 0.2,  # metal 3 around the top plate (capm.3 asks 0.14)
+    "inset": 0.195,  # metal 4 inside the top plate's edge
+    "via_pitch": 0.8,
+    "via_inset": RULES["m4.3"],  # vias inside metal 4
+}
+
+
+def mos_implant(drawing, diff):
+    r = RULES
+    drawing.rect("nsdm", diff.grown(max(r["nsd.5a"], (r["nsdm.2"] - min(diff.w, diff.h)) / 2 + 0.005)))
+
+
+def gate_contacts(drawing, bar):
+    """Contacts, npc, local interconnect and metal 1 over a poly bar; the metal-1 box."""
+    r = RULES
+    contacts = drawing.cuts("licon", bar, r["licon.8a"])
+    drawing.rect("npc", Box(min(c.x0 for c in contacts), min(c.y0 for c in contacts),
+                            max(c.x1 for c in contacts), max(c.y1 for c in contacts)).grown(r["licon.15"]))
+    drawing.rect("li", bar)
+    drawing.cuts("mcon", bar, 0.06)
+    return drawing.rect("met1", bar)
+
+
+def stripe_contacts(drawing, area):
+    """A source or drain stripe's contacts, local interconnect and metal-1 stripe; the metal-1 box."""
+    r = RULES
+    cuts = drawing.cuts("licon", area, r["licon.5c"])
+    span = Box(cuts[0].x0, min(c.y0 for c in cuts), cuts[0].x1, max(c.y1 for c in cuts))
+    li = drawing.rect("li", span.grown(0, r["li.5"]))
+    mcons = drawing.cuts("mcon", Box(li.x0, li.y0, li.x1, li.y1), 0.0)
+    top, bottom = max(c.y1 for c in mcons), min(c.y0 for c in mcons)
+    half = MOS["m1_stripe"] / 2
+    return drawing.rect("met1", Box(round(area.cx - half, 6), round(bottom - r["m1.5"], 6),
+                                    round(area.cx + half, 6), round(top + r["m1.5"], 6)))
+
+
+def tap_contacts(drawing, box, vertical=False, corners=True):
+    """Contacts, local interconnect and metal 1 over a tap bar; the metal-1 box. A vertical bar's contacts
+    run along y; corners=False keeps the metal-1 contacts clear of the bar's two ends."""
+    r = RULES
+    along, across = r["licon.7"], r["licon.5c"]
+    mcon_along = 0.06 if corners else 0.13  # clear of the top and bottom rows' contacts (ct.2)
+    if vertical:
+        drawing.cuts("licon", box, (across, along))
+        drawing.rect("li", box)
+        drawing.cuts("mcon", box, (0.06, mcon_along))
+    else:
+        drawing.cuts("licon", box, (along, across))
+        drawing.rect("li", box)
+        drawing.cuts("mcon", box, (mcon_along, 0.06))
+    return drawing.rect("met1", box)
+
+
+# res_xhigh_po: each segment a vertical poly stripe of the kit's fixed width between two heads that carry a
+# 0.19 by 2.0 um contact (licon.1b, licon.1c); neighbours are joined head to head in local interconnect
+RESISTOR = {"head": 2.08, "li_over": 0.08, "npc_over": 0.095, "urpm_over": (0.46, 0.2), "mcon_pitch": 0.36,
+            "m1_half": 0.125, "least_gap": 0.45}
+
+
+def resistor_model(w):
+    if w not in XHIGH_PO_WIDTHS:
+        return None, f"the kit's res_xhigh_po comes in widths {sorted(XHIGH_PO_WIDTHS)} um, not {w!r}"
+    return XHIGH_PO_WIDTHS[w], None
+
+
+def poly_resistor(drawing, l, segments, w, pitch):
+    """Segments of l um from y = 0 at x = k * pitch, in series; (poly boxes, the two ends' metal-1 boxes)."""
+    geometry = RESISTOR
+    head = geometry["head"]
+    length = round(l + 2 * head, 6)
+    polys, heads = [], []
+    for k in range(segments):
+        x0 = round(k * pitch, 6)
+        poly = drawing.rect("poly", Box(x0, 0, round(x0 + w, 6), length))
+        polys.append(poly)
+        drawing.rect("polyres", Box(x0, head, poly.x1, round(length - head, 6)))
+        pair = []
+        for y0 in (0.0, round(length - head, 6)):  # bottom head, then top head
+            contact_y0 = y0 + 0.08 if y0 == 0 else y0
+            cx = round(x0 + w / 2, 6)
+            half = RULES["licon.1b"] / 2
+            drawing.rect("licon", Box(round(cx - half, 6), round(contact_y0, 6), round(cx + half, 6), round(contact_y0 + 2.0, 6)))
+            li = Box(x0, round(contact_y0 - geometry["li_over"], 6), poly.x1, round(contact_y0 + 2.0 + geometry["li_over"], 6))
+            drawing.rect("li", li)
+            pair.append(li)
+        heads.append(pair)
+    whole = Box(polys[0].x0, 0, polys[-1].x1, length)
+    drawing.rect("npc", whole.grown(geometry["npc_over"]))
+    drawing.rect("psdm", whole.grown(RULES["rpm.4"]))
+    over_x, over_y = geometry["urpm_over"]
+    drawing.rect("urpm", Box(whole.x0 - over_x, -over_y, whole.x1 + over_x, length + over_y))
+
+    # series string: segment k joins k + 1 at the top where k is even, at the bottom where k is odd
+    for k in range(segments - 1):
+        end = 1 if k % 2 == 0 else 0
+        a, b = heads[k][end], heads[k + 1][end]
+        drawing.rect("li", Box(a.x0, a.y0, b.x1, a.y1))
+    ends = [heads[0][0], heads[-1][0 if segments % 2 == 0 else 1]]
+    terminals = []
+    for li in ends:
+        mcons = []
+        for j in range(6):
+            y = round(li.y0 + 0.095 + j * geometry["mcon_pitch"], 6)
+            mcons.append(drawing.rect("mcon", Box(round(li.cx - 0.085, 6), y, round(li.cx + 0.085, 6), round(y + 0.17, 6))))
+        half = geometry["m1_half"]
+        terminals.append(drawing.rect("met1", Box(round(li.cx - half, 6), round(mcons[0].y0 - 0.065, 6),
+                                                  round(li.cx + half, 6), round(mcons[-1].y1 + 0.065, 6))))
+    return polys, terminals
+
+
+def resistor_devices(name, model, l, segments, w, nets):
+    """The drawn string as one device of the whole length: Magic and netgen merge the series segments."""
+    return [Device(name, model, list(nets), {"l": round(l * segments, 6)}, needs=("l",))]

@@ -39,10 +39,15 @@ def table_sizes(table: dict, section: str, wanted: tuple) -> dict:
     return {key: table[key] for key in wanted}
 
 
+def lengths(kit, *names) -> dict:
+    """The netlist suffix of each named length parameter in the kit's units."""
+    return {name: kit.LENGTH_SUFFIX for name in names if kit.LENGTH_SUFFIX}
+
+
 def count(name: str, value) -> int:
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise SizeError(f"{name} must be a whole number of at least 1, not {value!r}")
     return value
 
 
-__all__ = ["Box", "Drawing", "LayoutError", "Primitive", "SizeError", "count", "positive", "table_sizes"]
+__all__ = ["Box", "Drawing", "LayoutError", "Primitive", "SizeError", "count", "lengths", "positive", "table_sizes"]

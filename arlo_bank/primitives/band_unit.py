@@ -4,19 +4,17 @@ from __future__ import annotations
 
 from ..layout import Box, Drawing, snap
 from ..netlist import Circuit, Device
-from . import Primitive, SizeError, count, positive, table_sizes
-from .mim import BOTTOM_MARGIN, mim
-from .mos import SD, mos
+from . import Primitive, SizeError, count, lengths, positive, table_sizes
+from .mim import mim
+from .mos import mos
 from .resistor import resistor
 from .tap import substrate_tap
 
 PORTS = ["P", "N", "B", "VOFF", "VSS"]
-PLATE_GAP = 1.2  # a bottom plate to other metal 3 (capm.2b)
-SPINE = 1.0  # width of the via stacks that bring a and b down from the top plates
 DEVICE_GAP = 0.6  # between neighbouring diffusions
 TAP_GAP, TAP_H = 0.5, 0.4
-RES_Y = 5.0  # the bias resistors' poly starts here, clear of the gate bars and the diffusion
 STRAP_A, STRAP_B = (0.3, 1.4), (2.1, 3.2)  # metal-2 straps of a and b over the switch, as y ranges
+STRING_GAP = 1.0  # between the two bias resistors' strings
 
 
 def sizes_of(table: dict) -> dict:
@@ -39,29 +37,37 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
     if wf < max(STRAP_B[1] + 0.3, wpd):
         raise SizeError(f"switch_w_finger must be at least {STRAP_B[1] + 0.3:g} um to carry the a and b straps")
 
+    band, geometry = kit.BAND, kit.MOS
+    bottom_metal, top_metal = kit.MIM_DRAW["bottom"], kit.MIM_DRAW["top"]
+    margin, spine_w, sd = kit.MIM_DRAW["margin"], band["spine"], geometry["sd"]
+    res_w, res_pitch = band["res_w"], band["res_pitch"]
     top = Drawing(kit, name)
     half_nf = nf // 2
-    sw_width = half_nf * lsw + (half_nf + 1) * SD
-    pd_width = lpd + 2 * SD
-    plate = round(side + 2 * BOTTOM_MARGIN, 6)
+    sw_width = half_nf * lsw + (half_nf + 1) * sd
+    pd_width = lpd + 2 * sd
+    plate = round(side + 2 * margin, 6)
 
-    # x positions, left to right; the cell is symmetric about xc.
-    spine_a = round(plate + PLATE_GAP, 6)
-    pd_a = round(spine_a + SPINE + 0.4, 6)
+    # x positions, left to right; the cell is symmetric about xc. The two bias strings meet over the devices,
+    # which move apart from the spines where the strings need more room.
+    spine_a = round(plate + band["plate_gap"], 6)
+    devices = 2 * pd_width + 2 * sw_width + 3 * DEVICE_GAP
+    strings = 2 * ((segments - 1) * res_pitch + res_w) + STRING_GAP - spine_w
+    spread = max(0.0, snap((strings - devices - 0.8) / 2, kit.GRID))
+    pd_a = round(spine_a + spine_w + 0.4 + spread, 6)
     sw_1 = round(pd_a + pd_width + DEVICE_GAP, 6)
     sw_2 = round(sw_1 + sw_width + DEVICE_GAP, 6)
     pd_b = round(sw_2 + sw_width + DEVICE_GAP, 6)
-    spine_b = round(pd_b + pd_width + 0.4, 6)
-    right_plate = round(spine_b + SPINE + PLATE_GAP, 6)
+    spine_b = round(pd_b + pd_width + 0.4 + spread, 6)
+    right_plate = round(spine_b + spine_w + band["plate_gap"], 6)
     xc = (right_plate + plate) / 2
 
-    # The two MIMs: bottom plates from y = -0.5, top plates facing a and b.
+    # MIMs: bottom plates from y = -0.5, top plates facing a and b
     y_plate = -0.5
     for x0, node in ((0.0, "a"), (right_plate, "b")):
         cap = mim(kit, side, side, name=f"mim_{node}")
-        top.place(cap.drawing, x0 + BOTTOM_MARGIN, y_plate + BOTTOM_MARGIN)
+        top.place(cap.drawing, x0 + margin, y_plate + margin)
 
-    # The switch in two halves, and the pull-downs, all with their diffusion tops level.
+    # switch halves and pull-downs, diffusion tops level
     ytop = wf
     sw = mos(kit, wf, lsw, half_nf, name="switch_half")
     top.place(sw.drawing, sw_1, 0)
@@ -70,24 +76,24 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
     top.place(pd.drawing, pd_a, round(ytop - wpd, 6))
     top.place(pd.drawing, round(pd_b + pd_width, 6), round(ytop - wpd, 6), mirror_x=True)
     nmos = Box(pd_a, 0, round(pd_b + pd_width, 6), ytop)
-    top.rect("nsdm", nmos.grown(kit.RULES["nsd.5a"]))
+    kit.mos_implant(top, nmos)
 
-    # Gate bars joined in metal 1: the bit B.
+    # gate bars joined in metal 1: the bit B
     gate = sw.terminals["gate"][0][1]
     pd_gate = pd.terminals["gate"][0][1]
     bar = top.rect("met1", Box(round(pd_a + pd_gate.x0, 6), round(gate.y0, 6), round(2 * xc - pd_a - pd_gate.x0, 6), round(gate.y1, 6)))
     top.label("met1", "B", Box(round(snap(xc, kit.GRID) - 0.2, 6), bar.y0, round(snap(xc, kit.GRID) + 0.2, 6), bar.y1))
 
-    # Metal-2 straps of a (low) and b (high) over the switch, with vias on each stripe of their net.
+    # metal-2 straps of a (low) and b (high) over the switch, vias on each stripe of their net
     top.rect("met2", Box(spine_a, STRAP_A[0], round(sw_2 + sw_width, 6), STRAP_A[1]))
-    top.rect("met2", Box(sw_1, STRAP_B[0], round(spine_b + SPINE, 6), STRAP_B[1]))
+    top.rect("met2", Box(sw_1, STRAP_B[0], round(spine_b + spine_w, 6), STRAP_B[1]))
     for x0, first in ((sw_1, "a"), (sw_2, "b")):
         for role, stripe in sw.terminals["stripes"]:
             net = first if role == "s" else ("b" if first == "a" else "a")
             y0, y1 = STRAP_A if net == "a" else STRAP_B
-            top.cuts("via", Box(round(x0 + stripe.x0, 6), y0, round(x0 + stripe.x1, 6), y1), 0.055)
+            top.cuts("via", Box(round(x0 + stripe.x0, 6), y0, round(x0 + stripe.x1, 6), y1), band["via_enclosure"])
 
-    # The pull-downs' stripes: drain (right on the left one) to its strap, source down to the tap.
+    # pull-down drains to their straps, sources down to the tap
     tap = Box(pd_a, round(-TAP_GAP - TAP_H, 6), round(pd_b + pd_width, 6), -TAP_GAP)
     y_pd = round(ytop - wpd, 6)
     for role, stripe in pd.terminals["stripes"]:
@@ -98,61 +104,70 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
             if role == "d":
                 y0, y1 = STRAP_A if node == "a" else STRAP_B
                 top.rect("met1", Box(box.x0, y0, box.x1, box.y1))
-                top.cuts("via", Box(box.x0, y0, box.x1, y1), 0.055)
+                top.cuts("via", Box(box.x0, y0, box.x1, y1), band["via_enclosure"])
             else:
                 top.rect("met1", Box(box.x0, tap.y0, box.x1, box.y1))
 
-    # The substrate tap under the devices: VSS.
+    # substrate tap under the devices: VSS
     vss = substrate_tap(top, tap)
     top.label("met1", "VSS", Box(round(snap(xc, kit.GRID) - 0.2, 6), vss.y0, round(snap(xc, kit.GRID) + 0.2, 6), vss.y1))
 
-    # The bias resistors, a to VOFF on the left and b to VOFF on the right (mirrored), segment 0 over its spine.
-    res = resistor(kit, lseg, segments, name="bias")
-    x_res = round(spine_a + SPINE / 2 - 0.175, 6)
-    top.place(res.drawing, x_res, RES_Y)
-    top.place(res.drawing, round(2 * xc - x_res, 6), RES_Y, mirror_x=True)
-    end_a = res.terminals["r0"][0][1].moved(x_res, RES_Y)
-    end_voff = res.terminals["r1"][0][1].moved(x_res, RES_Y)
-    voff = top.rect("met1", Box(end_voff.x0, round(RES_Y + 0.1, 6), round(2 * xc - end_voff.x0, 6), round(RES_Y + 0.5, 6)))
+    # bias resistors: a to VOFF on the left, b to VOFF on the right (mirrored), segment 0 over its spine
+    res_y = band["res_y"]
+    res = resistor(kit, lseg, segments, res_w, res_pitch, name="bias")
+    x_res = round(spine_a + spine_w / 2 - res_w / 2, 6)
+    top.place(res.drawing, x_res, res_y)
+    top.place(res.drawing, round(2 * xc - x_res, 6), res_y, mirror_x=True)
+    end_a = res.terminals["r0"][0][1].moved(x_res, res_y)
+    end_voff = res.terminals["r1"][0][1].moved(x_res, res_y)
+    low, high = band["voff_bar"]
+    voff = top.rect("met1", Box(end_voff.x0, round(res_y + low, 6), round(2 * xc - end_voff.x0, 6), round(res_y + high, 6)))
     top.label("met1", "VOFF", Box(round(snap(xc, kit.GRID) - 0.2, 6), voff.y0, round(snap(xc, kit.GRID) + 0.2, 6), voff.y1))
 
-    # The spines: metal 4 from each top plate down to metal 2 (its strap) and up to the resistor's end in metal 1.
+    # spines: the top plate's metal down to the strap's metal 2 and up to the resistor's end in metal 1
+    head_h = band["head_h"]
     for x0, strap, sign in ((spine_a, STRAP_A, 1), (spine_b, STRAP_B, -1)):
-        spine = Box(x0, strap[0], round(x0 + SPINE, 6), round(end_a.y0 + 0.9, 6))
-        top.rect("met3", spine)
-        foot = Box(x0, strap[0], round(x0 + SPINE, 6), strap[1])
-        top.via("via2", foot)
-        top.via("via3", foot)
-        plate_edge = round(plate - 1.0, 6) if sign > 0 else round(right_plate + 1.0, 6)
-        top.rect("met4", Box(min(plate_edge, x0), strap[0], max(plate_edge, round(x0 + SPINE, 6)), strap[1]))
-        head = Box(x0, round(end_a.y0, 6), round(x0 + SPINE, 6), round(end_a.y0 + 0.9, 6))
-        top.via("via2", head)
-        top.via("via", head)
+        x1 = round(x0 + spine_w, 6)
+        top.rect(bottom_metal, Box(x0, strap[0], x1, round(end_a.y0 + head_h, 6)))
+        top.via("via2", Box(x0, strap[0], x1, strap[1]))
+        foot = Box(x0, strap[0], x1, round(strap[0] + band["bar_h"], 6))
+        top.stack("met3", top_metal, foot)
+        plate_edge = round(plate - band["bar_overlap"], 6) if sign > 0 else round(right_plate + band["bar_overlap"], 6)
+        top.rect(top_metal, Box(min(plate_edge, x0), foot.y0, max(plate_edge, x1), foot.y1))
+        head = Box(x0, round(end_a.y0, 6), x1, round(end_a.y0 + head_h, 6))
+        top.stack("met1", bottom_metal, head)
 
-    # The switch nodes are labelled too (not ports), so that a bench can probe them on any extraction
+    # Switch nodes are labelled too (not ports), so that a bench can probe them on any extraction
     # (design review DR3).
     for x0, text in ((spine_a, "SWA"), (spine_b, "SWB")):
         y0 = round(STRAP_B[1] + 0.5, 6)
-        box = Box(x0, y0, round(x0 + SPINE, 6), round(y0 + 1.0, 6))
-        top.name_net("met3", text, box)
+        top.name_net(bottom_metal, text, Box(x0, y0, round(x0 + spine_w, 6), round(y0 + 1.0, 6)))
 
-    # Ports on the plates: P and N in the bottom plates' margin, outside the top plates.
-    for x0, text in ((0.0, "P"), (round(right_plate + plate - BOTTOM_MARGIN, 6), "N")):
-        top.label("met3", text, Box(x0, round(y_plate + plate / 2 - 0.5, 6), round(x0 + BOTTOM_MARGIN, 6), round(y_plate + plate / 2 + 0.5, 6)))
+    # ports P and N in the bottom plates' margin, outside the top plates
+    for x0, text in ((0.0, "P"), (round(right_plate + plate - margin, 6), "N")):
+        top.label(bottom_metal, text, Box(x0, round(y_plate + plate / 2 - 0.5, 6), round(x0 + margin, 6), round(y_plate + plate / 2 + 0.5, 6)))
 
+    units = lengths(kit, "w", "l")
     circuit = Circuit(name, list(PORTS))
-    circuit.add(Device("CA", kit.MIM, ["SWA", "P"], {"w": side, "l": side}, needs=("w", "l")))
-    circuit.add(Device("CB", kit.MIM, ["SWB", "N"], {"w": side, "l": side}, needs=("w", "l")))
-    # Junction areas and perimeters as drawn: each switch node has half_nf + 1 stripes of SD by wf um,
+    circuit.add(Device("CA", kit.MIM, ["SWA", "P"], {"w": side, "l": side}, needs=("w", "l"), units=units))
+    circuit.add(Device("CB", kit.MIM, ["SWB", "N"], {"w": side, "l": side}, needs=("w", "l"), units=units))
+    # Junction areas and perimeters as drawn: each switch node has half_nf + 1 stripes of sd by wf um,
     # counted with their whole perimeter as Magic counts them; each pull-down has one stripe a side.
     stripes = half_nf + 1
-    sw_junction = {"ad": round(stripes * SD * wf, 6), "as": round(stripes * SD * wf, 6),
-                   "pd": round(stripes * 2 * (SD + wf), 6), "ps": round(stripes * 2 * (SD + wf), 6)}
-    pd_junction = {"ad": round(SD * wpd, 6), "as": round(SD * wpd, 6), "pd": round(2 * (SD + wpd), 6), "ps": round(2 * (SD + wpd), 6)}
-    circuit.add(Device("MSW", kit.NFET, ["SWA", "B", "SWB", "VSS"], {"w": round(wf * nf, 6), "l": lsw, "nf": nf} | sw_junction,
-                       needs=("w", "l")))
-    circuit.add(Device("MPDA", kit.NFET, ["SWA", "B", "VSS", "VSS"], {"w": wpd, "l": lpd, "nf": 1} | pd_junction, needs=("w", "l")))
-    circuit.add(Device("MPDB", kit.NFET, ["SWB", "B", "VSS", "VSS"], {"w": wpd, "l": lpd, "nf": 1} | pd_junction, needs=("w", "l")))
-    circuit.add(Device("RA", res.circuit.devices[0].model, ["SWA", "VOFF", "VSS"], {"l": round(lseg * segments, 6)}, needs=("l",)))
-    circuit.add(Device("RB", res.circuit.devices[0].model, ["SWB", "VOFF", "VSS"], {"l": round(lseg * segments, 6)}, needs=("l",)))
+    sw_junction = {"ad": round(stripes * sd * wf, 6), "as": round(stripes * sd * wf, 6),
+                   "pd": round(stripes * 2 * (sd + wf), 6), "ps": round(stripes * 2 * (sd + wf), 6)}
+    pd_junction = {"ad": round(sd * wpd, 6), "as": round(sd * wpd, 6), "pd": round(2 * (sd + wpd), 6), "ps": round(2 * (sd + wpd), 6)}
+    if not kit.JUNCTIONS:
+        sw_junction, pd_junction = {}, {}
+    fingers = kit.FINGERS
+    circuit.add(Device("MSW", kit.NFET, ["SWA", "B", "SWB", "VSS"], {"w": round(wf * nf, 6), "l": lsw, fingers: nf} | sw_junction,
+                       needs=("w", "l"), units=units))
+    circuit.add(Device("MPDA", kit.NFET, ["SWA", "B", "VSS", "VSS"], {"w": wpd, "l": lpd, fingers: 1} | pd_junction, needs=("w", "l"),
+                       units=units))
+    circuit.add(Device("MPDB", kit.NFET, ["SWB", "B", "VSS", "VSS"], {"w": wpd, "l": lpd, fingers: 1} | pd_junction, needs=("w", "l"),
+                       units=units))
+    model = res.circuit.devices[0].model
+    for device in [*kit.resistor_devices("RA", model, lseg, segments, res_w, ["SWA", "VOFF", "VSS"]),
+                   *kit.resistor_devices("RB", model, lseg, segments, res_w, ["SWB", "VOFF", "VSS"])]:
+        circuit.add(device)
     return Primitive(top, circuit, {})

@@ -5,8 +5,7 @@ from __future__ import annotations
 from ..layout import Box, Drawing, snap
 from ..netlist import Circuit, Device
 from . import Primitive, SizeError, count, positive, table_sizes
-from .mim import BOTTOM_MARGIN, M4_INSET, plate_size, plate_vias
-from .mos import M1_STRIPE, SD
+from .mim import plate_size, plate_vias
 from .resistor import resistor
 from .tap import guard_ring
 
@@ -47,6 +46,7 @@ def stripe_nets(order: list) -> list:
 def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     sizes = sizes_of(sizes)
     r = kit.RULES
+    sd, m1_stripe, margin, inset = kit.MOS["sd"], kit.MOS["m1_stripe"], kit.MIM_DRAW["margin"], kit.MIM_DRAW["inset"]
     wf, l = positive("finger_w", sizes["finger_w"], kit), positive("finger_l", sizes["finger_l"], kit)
     fingers = count("fingers", sizes["fingers"])
     if fingers % 4:
@@ -61,8 +61,8 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
 
     order = finger_order(fingers)
     nets = stripe_nets(order)
-    pitch = round(l + SD, 6)
-    width = round(len(order) * l + (len(order) + 1) * SD, 6)
+    pitch = round(l + sd, 6)
+    width = round(len(order) * l + (len(order) + 1) * sd, 6)
     xc = width / 2
     diff = top.rect("diff", Box(0, 0, width, wf))
     top.rect("nsdm", diff.grown(r["nsd.5a"]))
@@ -72,7 +72,7 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     top_bar_y, bottom_bar_y = round(wf + GATE_GAP, 6), round(-GATE_GAP - bar_h, 6)
     gates = {"A": [], "B": [], "dummy": []}
     for k, device in enumerate(order):
-        x0 = round(SD + k * pitch, 6)
+        x0 = round(sd + k * pitch, 6)
         y0 = bottom_bar_y if device == "B" else -r["poly.7"]
         y1 = round(top_bar_y + bar_h, 6) if device in ("A", "dummy") else round(wf + r["poly.7"], 6)
         gates[device].append(top.rect("poly", Box(x0, y0, round(x0 + l, 6), y1)))
@@ -97,7 +97,7 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
         cut = top.rect("licon", Box(cut_x0, round(pad.y0 + r["licon.8a"], 6), round(cut_x0 + r["licon.1"], 6),
                                     round(pad.y0 + r["licon.8a"] + r["licon.1"], 6)))
         top.rect("npc", cut.grown(r["licon.15"]))
-        stripe = Box(0, 0, SD, wf) if outward < 0 else Box(round(width - SD, 6), 0, width, wf)
+        stripe = Box(0, 0, sd, wf) if outward < 0 else Box(round(width - sd, 6), 0, width, wf)
         top.rect("li", Box(round(min(stripe.cx, cut.x0 - 0.08), 6), pad.y0, round(max(stripe.cx, cut.x1 + 0.08), 6), pad.y1))
         top.rect("li", Box(round(stripe.cx - 0.085, 6), round(wf / 2, 6), round(stripe.cx + 0.085, 6), pad.y1))
 
@@ -108,12 +108,12 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
         strap_y[net] = (y0, round(y0 + STRAP_H, 6))
     for k, net in enumerate(nets):
         x0 = round(k * pitch, 6)
-        area = Box(x0, 0, round(x0 + SD, 6), wf)
+        area = Box(x0, 0, round(x0 + sd, 6), wf)
         cuts = top.cuts("licon", area, r["licon.5c"])
         li = top.rect("li", _span(cuts).grown(0, r["li.5"]))
         mcons = top.cuts("mcon", li, 0.0)
-        stripe = Box(round(area.cx - M1_STRIPE / 2, 6), round(min(c.y0 for c in mcons) - r["m1.5"], 6),
-                     round(area.cx + M1_STRIPE / 2, 6), round(max(c.y1 for c in mcons) + r["m1.5"], 6))
+        stripe = Box(round(area.cx - m1_stripe / 2, 6), round(min(c.y0 for c in mcons) - r["m1.5"], 6),
+                     round(area.cx + m1_stripe / 2, 6), round(max(c.y1 for c in mcons) + r["m1.5"], 6))
         top.rect("met1", stripe)
         y0, y1 = strap_y[net]
         top.cuts("via", Box(stripe.x0, y0, stripe.x1, y1), (0.055, 0.085))
@@ -123,7 +123,7 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     outer = ring_inner.grown(RING_WIDTH)
 
     # coupling MIMs: N to GA on the left, P to GB on the right
-    plate = round(side + 2 * BOTTOM_MARGIN, 6)
+    plate = round(side + 2 * margin, 6)
     stack_left = round(outer.x0 - 0.6 - STACK, 6)
     plate_left = round(stack_left - STACK_GAP - plate, 6)
     stack_right = round(outer.x1 + 0.6, 6)
@@ -131,10 +131,10 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     plate_y = snap(wf / 2 - plate / 2, kit.GRID)
     tops = {}
     for x0, gate in ((plate_left, "A"), (plate_right, "B")):
-        capm = top.rect("capm", Box(round(x0 + BOTTOM_MARGIN, 6), round(plate_y + BOTTOM_MARGIN, 6),
-                                    round(x0 + BOTTOM_MARGIN + side, 6), round(plate_y + BOTTOM_MARGIN + side, 6)))
+        capm = top.rect("capm", Box(round(x0 + margin, 6), round(plate_y + margin, 6),
+                                    round(x0 + margin + side, 6), round(plate_y + margin + side, 6)))
         top.rect("met3", Box(x0, plate_y, round(x0 + plate, 6), round(plate_y + plate, 6)))
-        tops[gate] = top.rect("met4", capm.grown(-M4_INSET))
+        tops[gate] = top.rect("met4", capm.grown(-inset))
         plate_vias(top, kit, capm)
 
     # drain straps out to their bottom plates' tabs, TAIL down to its pin
@@ -194,8 +194,8 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     circuit = Circuit(name, list(PORTS))
     # Junctions as drawn: each device owns nf / 2 drain stripes and half of nf source stripes.
     stripes = fingers // 2
-    junction = {"ad": round(stripes * SD * wf, 6), "as": round(stripes * SD * wf, 6),
-                "pd": round(stripes * 2 * (SD + wf), 6), "ps": round(stripes * 2 * (SD + wf), 6)}
+    junction = {"ad": round(stripes * sd * wf, 6), "as": round(stripes * sd * wf, 6),
+                "pd": round(stripes * 2 * (sd + wf), 6), "ps": round(stripes * 2 * (sd + wf), 6)}
     circuit.add(Device("MA", kit.NFET, ["P", "GA", "TAIL", "VSS"], {"w": round(wf * fingers, 6), "l": l, "nf": fingers} | junction,
                        needs=("w", "l")))
     circuit.add(Device("MB", kit.NFET, ["N", "GB", "TAIL", "VSS"], {"w": round(wf * fingers, 6), "l": l, "nf": fingers} | junction,

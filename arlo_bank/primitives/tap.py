@@ -6,26 +6,14 @@ from ..layout import Box, Drawing, snap
 from ..netlist import Circuit
 from . import Primitive, SizeError, positive
 
-MCON_END = 0.13  # a side's mcon array held back from the corners, so that it clears the top and bottom rows (ct.2)
-
-
 def substrate_tap(drawing: Drawing, box: Box, vertical: bool = False, corners: bool = True) -> Box:
-    """Tap, p+ implant, contacts, local interconnect and metal 1 over box; the metal-1 box. A vertical bar's
-    contacts run along y; corners=False keeps them clear of the bar's two ends, where other bars meet it."""
-    r = drawing.kit.RULES
-    along, across = r["licon.7"], r["licon.5c"]
-    mcon_along = 0.06 if corners else MCON_END
+    """Tap, p+ implant, contacts and metal 1 over box; the metal-1 box. A vertical bar's contacts run along
+    y; corners=False keeps them clear of the bar's two ends, where other bars meet it."""
+    kit = drawing.kit
+    implant, enclosure = kit.TAP_IMPLANT
     drawing.rect("tap", box)
-    drawing.rect("psdm", box.grown(r["psd.5a"]))
-    if vertical:
-        drawing.cuts("licon", box, (across, along))
-        drawing.rect("li", box)
-        drawing.cuts("mcon", box, (0.06, mcon_along))
-    else:
-        drawing.cuts("licon", box, (along, across))
-        drawing.rect("li", box)
-        drawing.cuts("mcon", box, (mcon_along, 0.06))
-    return drawing.rect("met1", box)
+    drawing.rect(implant, box.grown(enclosure))
+    return kit.tap_contacts(drawing, box, vertical, corners)
 
 
 def guard_ring(kit, inner: Box, width: float = 0.6, net: str = "VSS", name: str = "guard_ring", layout=None) -> Primitive:

@@ -5,13 +5,12 @@ from __future__ import annotations
 from ..layout import Box, Drawing, snap
 from ..netlist import Circuit, Device
 from . import Primitive, SizeError, count, positive, table_sizes
-from .mim import BOTTOM_MARGIN, M4_INSET, plate_size, plate_vias
+from .mim import plate_size, plate_vias
 from .resistor import resistor
 from .tap import substrate_tap
 
 PORTS = ["TANK", "VTUNE", "VBIAS", "VSS"]
 GATE_GAP = 0.30  # tap edge to the poly bar, so the bar's contacts clear licon.14
-M1_STRIPE = 0.26
 STRAP_MARGIN = 1.0  # the well strap sits this far inside each row's tap
 BUS = 1.0  # width of the gate and well buses
 CAPM_GAP = 1.2
@@ -71,7 +70,7 @@ def varactor(kit, w: float, l: float, fingers: int, rows: int, nets: dict | None
             span = Box(cuts[0].x0, min(c.y0 for c in cuts), cuts[0].x1, max(c.y1 for c in cuts))
             li = drawing.rect("li", span.grown(0, r["li.5"]))
             mcons = drawing.cuts("mcon", li, 0.0)
-            half = M1_STRIPE / 2
+            half = kit.MOS["m1_stripe"] / 2
             metal = drawing.rect("met1", Box(round(area.cx - half, 6), round(min(c.y0 for c in mcons) - r["m1.5"], 6),
                                              round(area.cx + half, 6), round(max(c.y1 for c in mcons) + r["m1.5"], 6)))
             drawing.cuts("via", Box(metal.x0, strap.y0, metal.x1, strap.y1), (0.055, 0.085))
@@ -100,23 +99,24 @@ def varactor_cell(kit, sizes: dict, name: str = "varactor") -> Primitive:
     """Coupling MIM from TANK to the gate VARG, the varactor from VARG to the well VTUNE, and a bias
     resistor from VARG to VBIAS."""
     sizes = sizes_of(sizes)
+    margin, inset = kit.MIM_DRAW["margin"], kit.MIM_DRAW["inset"]
     side, _ = plate_size(kit, sizes["coupling_side"], sizes["coupling_side"], f"{name} coupling_side")
     columns, plate_rows = count("coupling_columns", sizes["coupling_columns"]), count("coupling_rows", sizes["coupling_rows"])
     bias_l = positive("bias_l", sizes["bias_l"], kit)
     top = Drawing(kit, name)
 
     # coupling MIM: top plates on one bottom plate, joined in metal 4
-    x_capm = round(TANK_STRIP + BOTTOM_MARGIN, 6)
+    x_capm = round(TANK_STRIP + margin, 6)
     plates = []
     for i in range(columns):
         for j in range(plate_rows):
-            x0, y0 = round(x_capm + i * (side + CAPM_GAP), 6), round(BOTTOM_MARGIN + j * (side + CAPM_GAP), 6)
+            x0, y0 = round(x_capm + i * (side + CAPM_GAP), 6), round(margin + j * (side + CAPM_GAP), 6)
             plates.append(top.rect("capm", Box(x0, y0, round(x0 + side, 6), round(y0 + side, 6))))
             plate_vias(top, kit, plates[-1])
     capms = Box(plates[0].x0, plates[0].y0, plates[-1].x1, plates[-1].y1)
-    bottom = top.rect("met3", Box(0, 0, round(capms.x1 + BOTTOM_MARGIN, 6), round(capms.y1 + BOTTOM_MARGIN, 6)))
+    bottom = top.rect("met3", Box(0, 0, round(capms.x1 + margin, 6), round(capms.y1 + margin, 6)))
     top.label("met3", "TANK", Box(0.2, round(bottom.cy - 1.0, 6), round(TANK_STRIP - 0.2, 6), round(bottom.cy + 1.0, 6)))
-    plate_metal = top.rect("met4", capms.grown(-M4_INSET))
+    plate_metal = top.rect("met4", capms.grown(-inset))
 
     # varactor array right of the MIM, its gate bus on a via stack to metal 4
     array = varactor(kit, sizes["finger_w"], sizes["finger_l"], sizes["fingers"], sizes["rows"], name="varactor_array")
