@@ -2,14 +2,17 @@
 # Set-up (the project's venv) is part of both; .ci/run installs the Debian packages first.
 
 KIT ?= sky130
-KITS_SIGNED := sky130
+KITS_SIGNED := sky130 sg13g2
+# the layout checks of each kit: those of the parts it builds
+CHECKS_sky130 := check-ring check-implants check-taps
+CHECKS_sg13g2 := check-implants klayout-lvs kpex-rows
 CORES := $(shell nproc)
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables signoff test unit pending check-ring check-implants check-taps budgets clean
+.PHONY: all setup views install-views tables signoff test kit-test unit pending check-ring check-implants check-taps klayout-lvs kpex-rows budgets clean
 
 all: setup views install-views tables signoff pending
 
@@ -21,8 +24,18 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# GDS, SPICE and LEF views and sizing.spice under build/$(KIT)/. A planted fault's build runs this.
-views: setup
+# klayout-pex, for the SG13G2 cells' extraction. It supports Python 3.12 and not the 3.11 of the project's venv,
+# so it has a venv of its own, filled by uv (pip takes minutes to resolve its dependencies).
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := .kpex-venv
+$(KPEX_VENV)/bin/kpex:
+	$(KPEX_PYTHON) -m venv --clear $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet uv
+	$(KPEX_VENV)/bin/uv pip install --quiet --no-cache --python $(KPEX_VENV)/bin/python klayout-pex==0.11.1
+
+# GDS, SPICE and LEF views and sizing.spice under build/$(KIT)/; on SG13G2 also klayout-pex's netlist of every
+# cell. A planted fault's build runs this.
+views: setup $(if $(filter sg13g2,$(KIT)),$(KPEX_VENV)/bin/kpex)
 	$(PY) -m arlo_bank views --kit $(KIT)
 	$(PY) -m arlo_bank extracted --kit $(KIT)
 
@@ -40,7 +53,7 @@ tables: views
 signoff: views
 	signoff run signoff/lc_core_$(KIT).toml
 
-unit: setup
+unit: setup $(KPEX_VENV)/bin/kpex
 	$(PY) -m pytest -q tests
 
 pending:
@@ -59,20 +72,27 @@ check-implants: setup
 check-taps: setup
 	$(PY) -m arlo_bank.checks taps --kit $(KIT)
 
+# The kit's KLayout LVS deck on every cell of the kit (SG13G2), beside signoff's own LVS.
+klayout-lvs: setup
+	$(PY) -m arlo_bank.checks.klayout_lvs --kit $(KIT)
+
+# The binding rows of the kit's cells on klayout-pex's netlists, which signoff refuses (signoff/pending).
+kpex-rows: setup
+	$(PY) -m arlo_bank.checks.kpex_rows --kit $(KIT) --workers $(CORES)
+
 budgets:
 	@$(PY) -m arlo_bank.report build/signoff $(KITS_SIGNED:%=lc_core_%)
 
 # What CI runs: unit tests, then views, sign-off and the layout checks for each kit with a configuration, then the open items.
 test: unit
-	@set -e; for kit in $(KITS_SIGNED); do \
-	  $(MAKE) --no-print-directory views KIT=$$kit; \
-	  $(PY) -m arlo_bank tables --kit $$kit --workers $(CORES); \
-	  signoff run signoff/lc_core_$$kit.toml; \
-	  $(MAKE) --no-print-directory check-ring KIT=$$kit; \
-	  $(MAKE) --no-print-directory check-implants KIT=$$kit; \
-	  $(MAKE) --no-print-directory check-taps KIT=$$kit; \
-	done
+	@set -e; for kit in $(KITS_SIGNED); do $(MAKE) --no-print-directory kit-test KIT=$$kit; done
 	@$(MAKE) --no-print-directory budgets pending
+
+kit-test:
+	$(MAKE) --no-print-directory views KIT=$(KIT)
+	$(PY) -m arlo_bank tables --kit $(KIT) --workers $(CORES)
+	signoff run signoff/lc_core_$(KIT).toml
+	@set -e; for check in $(CHECKS_$(KIT)); do $(MAKE) --no-print-directory $$check KIT=$(KIT); done
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import kits, registry
+from . import kits, pex, registry
 from .compiler import writers
 from .extraction import ExtractionError, write_merged
 from .measure import MeasureError
@@ -58,8 +58,33 @@ def build_views(kit_name: str, root: Path, cells=None) -> list:
     return written
 
 
+def schematic_ports(path: Path) -> list:
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise ValueError(f"{path} holds no .subckt")
+
+
+def kpex_extracted(kit_name: str, root: Path) -> list:
+    """build/<kit>/extracted/<cell>.spice: klayout-pex's netlist of every cell, with resistance, fingers merged."""
+    command = f"make views KIT={kit_name}"
+    written = []
+    for name in registry.names(kit_name):
+        spice = root / "build" / kit_name / "spice" / f"{name}.spice"
+        if not spice.is_file():
+            raise ValueError(f"{spice} is missing: run make views KIT={kit_name}")
+        written.append(pex.extract(kit_name, root / "build" / kit_name / "gds" / f"{name}.gds", name, schematic_ports(spice),
+                                   root / "build" / kit_name / "extracted" / f"{name}.spice",
+                                   root / "build" / kit_name / "kpex" / name, command))
+    return written
+
+
 def merge_extracted(kit_name: str, root: Path) -> list:
-    """build/<kit>/extracted/<cell>.spice: signoff's extraction of each merged cell, parallel devices merged."""
+    """build/<kit>/extracted/<cell>.spice: on SG13G2 klayout-pex's netlist of every cell; on SKY130 signoff's
+    extraction of each merged cell, parallel devices merged."""
+    if kit_name in pex.PDKS:
+        return kpex_extracted(kit_name, root)
     cells = registry.merged(kit_name)
     if not cells:
         return []
@@ -90,6 +115,8 @@ def install_views(kit_name: str, root: Path) -> list:
 
 def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
     """build/<kit>/tables/varactor_cv.csv: the cv bench on the extracted varactor at every corner."""
+    if "varactor" not in registry.names(kit_name):
+        return []
     runner = Runner(kit_name, root)
     jobs = [Job("benches/cv.sp", corner, ("varactor",), extracted=True) for corner in runner.setup.corners]
     rows = []

@@ -57,13 +57,17 @@ def step_cost(log_text: str) -> tuple:
 
 def step_costs(kit_name: str, root: Path, name: str) -> list:
     """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
+    from . import registry
     from .cli import load_design
     from .sim import Job, Runner, SimError
 
     runner = Runner(kit_name, root)
     params, bias = dict(runner.setup.corner("tt").params), load_design(kit_name, root).get("bias", {})
     found = []
+    built = registry.names(kit_name)
     for cell, bench, conditions in STEP_RUNS:
+        if cell not in built:
+            continue
         netlist = Path("build/signoff") / name / "netlists" / f"{cell}.spice"
         if not (root / netlist).is_file():
             raise ReportError(f"{netlist} is missing: signoff has not run")

@@ -169,9 +169,31 @@ LENGTH_SUFFIX = "u"
 NFET_MIN = {"w": DEVICE_LIMITS["nmos_minW"], "l": DEVICE_LIMITS["nmos_minL"]}
 MIM_LIMITS = {"min": max(RULES["Mim_a"], DEVICE_LIMITS["cmim_minLW"]), "max": 75.0}  # um a side; Mim.g caps the area at 5625 um2
 
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-PASSIVE_SECTIONS = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+# Simulation models per corner, as signoff writes them: the kit's corner libraries by section.
+MODELS = "libs.tech/ngspice/models"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "wcs", "bcs")
+MODEL_PARAMS = {}
+MISMATCH_PARAMS = {}
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+SPICEINIT = tuple(f"osdi '{kit_path('libs.tech/ngspice/osdi/' + name)}'" for name in OSDI)
+
+
+def model_lines(process, res="typ", cap="typ"):
+    if process not in PROCESSES:
+        raise ValueError(f"process {process} is not a corner of {NAME}: {', '.join(PROCESSES)}")
+    for what, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise ValueError(f"{what} {value} is not a corner of {NAME}: {', '.join(PASSIVES)}")
+    models = kit_path(MODELS)
+    sections = (("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"), ("cornerRES.lib", f"res_{res}"),
+                ("cornerCAP.lib", f"cap_{cap}"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{process}"))
+    lines = []
+    for name, section in sections:
+        if not (models / name).is_file():
+            raise ValueError(f"the model file {models / name} is missing")
+        lines.append(f".lib {models / name} {section}")
+    return lines + [f".include {models / 'sg13g2_bondpad.lib'}"]
 
 
 # Drawing that differs between the kits. Lengths in um.
@@ -196,12 +218,13 @@ MIM_DRAW = {
     "via_inset": RULES["TV1_d"],
 }
 
-# band unit: MIM plates on Metal5 and TopMetal1; TopMetal1's width and the TopVia1 stack set the spine
+# band unit: MIM plates on Metal5 and TopMetal1. The spine and its TopMetal1 bar hold two by two TopVia1.
+TWO_BY_TWO = round(2 * RULES["TV1_a"] + RULES["TV1_b"] + 2 * RULES["TV1_d"], 6)
 BAND = {
-    "spine": RULES["TM1_a"], "plate_gap": 1.2,
-    "bar_h": RULES["TM1_a"],
+    "spine": TWO_BY_TWO, "plate_gap": 1.2,
+    "bar_h": TWO_BY_TWO,
     "bar_overlap": 2.0,  # into the plate's TopMetal1, which stops 1.08 um inside the bottom plate
-    "head_h": 0.9, "voff_bar": (0.0, 0.3), "res_y": 5.0, "res_w": 0.5, "res_pitch": 1.2,
+    "head_h": 0.9, "voff_bar": (0.0, 0.3), "res_y": 5.0, "res_w": 0.5, "res_pitch": 1.5,
     "via_enclosure": RULES["V1_c1"],
 }
 

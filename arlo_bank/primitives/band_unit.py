@@ -18,9 +18,11 @@ STRING_GAP = 1.0  # between the two bias resistors' strings
 
 
 def sizes_of(table: dict) -> dict:
-    """The unit's sizes from the [band_unit] table of designs/lc_core/<kit>.toml, each checked."""
-    return table_sizes(table, "band_unit", ("mim_side", "switch_w_finger", "switch_l", "switch_nf", "pulldown_w", "pulldown_l",
-                                            "bias_segments", "bias_l_segment"))
+    """The unit's sizes from the [band_unit] table of designs/lc_core/<kit>.toml, each checked; bias_w, the bias
+    resistors' width, is the kit's where the table has none."""
+    sizes = table_sizes(table, "band_unit", ("mim_side", "switch_w_finger", "switch_l", "switch_nf", "pulldown_w", "pulldown_l",
+                                             "bias_segments", "bias_l_segment"))
+    return sizes | ({"bias_w": table["bias_w"]} if "bias_w" in table else {})
 
 
 def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
@@ -40,7 +42,8 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
     band, geometry = kit.BAND, kit.MOS
     bottom_metal, top_metal = kit.MIM_DRAW["bottom"], kit.MIM_DRAW["top"]
     margin, spine_w, sd = kit.MIM_DRAW["margin"], band["spine"], geometry["sd"]
-    res_w, res_pitch = band["res_w"], band["res_pitch"]
+    res_w = positive("bias_w", sizes.get("bias_w", band["res_w"]), kit)
+    res_pitch = round(max(band["res_pitch"], res_w + kit.RESISTOR["least_gap"]), 6)
     top = Drawing(kit, name)
     half_nf = nf // 2
     sw_width = half_nf * lsw + (half_nf + 1) * sd

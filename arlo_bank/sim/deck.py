@@ -124,6 +124,11 @@ def model_params(setup: Setup, sample: int | None = None) -> list:
 def model_lines(setup: Setup, corner: Corner, sample: int | None = None) -> list:
     if not os.environ.get("PDK_ROOT"):
         raise SimError("PDK_ROOT is not set, so the kit's models can't be found")
+    if hasattr(setup.kit, "model_lines"):
+        try:
+            return model_params(setup, sample) + setup.kit.model_lines(corner.process, corner.res, corner.cap)
+        except ValueError as error:
+            raise SimError(f"corner {corner.name}: {error}") from None
     passives = setup.kit.PASSIVE_CORNERS.get((corner.res, corner.cap))
     if passives is None:
         raise SimError(f"corner {corner.name}: res {corner.res} with cap {corner.cap} is not a corner of {setup.kit_name}")

@@ -1,0 +1,410 @@
+"""The kit's own KLayout LVS deck on each built cell: its GDS against its SPICE view."""
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import traceback
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kits, registry
+from . import CheckError
+
+PREFIX = "klayout-lvs"
+TIMEOUT = 600.0  # seconds a cell
+
+# kit: its deck under $PDK_ROOT
+DECKS = {"sg13g2": "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"}
+INTERPRETER = "/opt/eda/bin/python"
+
+# The deck reads devices as SPICE elements (M, C, R), never as X calls of model subcircuits, so the
+# schematic is copied with each device's X turned into the letter of its element.
+ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
+            "cap_cmim": "C", "rppd": "R", "rsil": "R", "rhigh": "R"}
+
+# the deck's own verdict lines in its log
+MATCH = "Congratulations! Netlists match."
+MISMATCH = "ERROR : Netlists don't match"
+
+# the comparison's log and parameters
+UNMATCHED_NET = re.compile(r"Net (\S+) is not matching any net")
+UNITS = {"w": "um", "l": "um", "W": "um", "L": "um", "ps": "um", "A": "um2", "P": "um"}
+
+STATUS = {db.NetlistCrossReference.Match: "match", db.NetlistCrossReference.MatchWithWarning: "warning",
+          db.NetlistCrossReference.Mismatch: "mismatch", db.NetlistCrossReference.NoMatch: "no match",
+          db.NetlistCrossReference.Skipped: "skipped", db.NetlistCrossReference.None_: "none"}
+PAIRED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+
+
+@dataclasses.dataclass(frozen=True)
+class Outcome:
+    cell: str
+    matched: bool
+    reasons: list
+    layout_devices: dict
+    schematic_devices: dict
+    seconds: float = 0.0
+
+    def __str__(self):
+        if self.matched:
+            return f"{self.cell}: match ({counts_text(self.layout_devices)}; {self.seconds:.1f} s)"
+        return f"{self.cell}: mismatch ({'; '.join(self.reasons)})"
+
+
+def counts_text(counts: dict) -> str:
+    return ", ".join(f"{number} {name}" for name, number in sorted(counts.items())) or "no devices"
+
+
+# schematic
+
+def deck_schematic(source: Path, cell: str) -> str:
+    """The schematic as the deck reads it: kit devices as M, C and R elements, subcircuit calls kept."""
+    if not source.is_file():
+        raise CheckError(f"{source} is missing")
+    try:
+        text = source.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{source} can't be read: {error}") from None
+
+    # continuation lines joined, comments dropped
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CheckError(f"{source}:{number}: a continuation line opens the file")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
+            continue
+        lines.append((number, line))
+
+    subcircuits = {line.split()[1].lower() for _, line in lines
+                   if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if cell.lower() not in subcircuits:
+        raise CheckError(f"{source} has no subcircuit {cell}")
+
+    out = []
+    for number, line in lines:
+        words = line.split()
+        first = words[0].lower()
+        if first in (".include", ".inc", ".lib"):
+            raise CheckError(f"{source}:{number}: {words[0]} reads another file, and the deck is given this one alone")
+        if first[0] != "x":
+            out.append(line)
+            continue
+        positional = [word for word in words if "=" not in word]
+        params = [word for word in words if "=" in word]
+        if len(positional) < 3:
+            raise CheckError(f"{source}:{number}: can't read the instance {line!r}")
+        name, nets, model = positional[0], positional[1:-1], positional[-1]
+        if model.lower() in subcircuits:
+            out.append(line)
+        elif model.lower() in ELEMENTS:
+            out.append(" ".join([ELEMENTS[model.lower()] + name[1:], *nets, model, *params]))
+        else:
+            raise CheckError(f"{source}:{number}: {name} calls {model}, which is neither a subcircuit of the file "
+                             f"nor a device the deck reads ({', '.join(sorted(ELEMENTS))})")
+    return "\n".join(out) + "\n"
+
+
+# the deck's run
+
+def deck_path(kit_name: str) -> Path:
+    if kit_name not in DECKS:
+        raise CheckError(f"kit {kit_name} has no KLayout LVS deck here (only {', '.join(sorted(DECKS))})")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise CheckError("PDK_ROOT is not set, so the kit's LVS deck can't be found")
+    deck = Path(pdk) / DECKS[kit_name]
+    if not deck.is_file():
+        raise CheckError(f"the kit's LVS deck {deck} is missing")
+    return deck
+
+
+def interpreter() -> str:
+    """The Python that runs the deck: $PYTHON_EXE, else the tool image's."""
+    chosen = os.environ.get("PYTHON_EXE") or INTERPRETER
+    found = shutil.which(chosen)
+    if not found:
+        raise CheckError(f"the deck's interpreter {chosen} is missing")
+    return found
+
+
+def run_deck(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> Path:
+    """Run the deck on one cell in its own folder, emptied first; the folder."""
+    root = Path(root)
+    gds = root / "build" / kit_name / "gds" / f"{cell}.gds"
+    source = root / "build" / kit_name / "spice" / f"{cell}.spice"
+    if not gds.is_file():
+        raise CheckError(f"{gds} is missing")
+    deck = deck_path(kit_name)
+    python = interpreter()
+    if not shutil.which("klayout"):
+        raise CheckError("klayout is not on PATH, and the deck runs it")
+    schematic = deck_schematic(source, cell)
+
+    folder = root / "build" / kit_name / "klayout_lvs" / cell
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    netlist = folder / f"{cell}.cdl"
+    netlist.write_text(f"* Generated by arlo_bank.checks.klayout_lvs from {source.name} for the kit's LVS deck; "
+                       f"do not edit.\n{schematic}")
+
+    # Series resistors are not merged, so each rppd segment's length is compared, not only a chain's sum.
+    command = [python, str(deck), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
+               f"--run_dir={folder.resolve()}", f"--topcell={cell}", "--run_mode=deep", "--no_series_res"]
+    # The deck starts klayout in a shell of its own: on a time-out the whole group is killed, not just the
+    # interpreter, to leave no klayout behind.
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise CheckError(f"the deck ran past its time-out of {timeout:g} s") from None
+    (folder / "run_lvs.out").write_text(output)
+    if process.returncode != 0:
+        errors = [line.strip() for line in output.splitlines() if "ERROR" in line]
+        said = errors[-1] if errors else (output.strip().splitlines() or ["no output"])[-1]
+        raise CheckError(f"the deck stopped with exit code {process.returncode}: {said[-300:]}")
+    return folder
+
+
+# the deck's report
+
+TOKEN = re.compile(r"\s*(?:(\()|(\))|'((?:[^'\\]|\\.)*)'|\"((?:[^\"\\]|\\.)*)\"|([^\s(),'\"]+)|(,))")
+
+
+def parse_tree(text: str) -> list:
+    """The lvsdb's bracketed text as nested lists of words; a quoted word stays a str, unescaped."""
+    body = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("#"))
+    stack = [[]]
+    position = 0
+    while position < len(body):
+        match = TOKEN.match(body, position)
+        if match is None:
+            if body[position:].strip():
+                raise ValueError(f"unreadable text at character {position}")
+            break
+        position = match.end()
+        opening, closing, single, double, word, _comma = match.groups()
+        if opening:
+            stack.append([])
+        elif closing:
+            if len(stack) == 1:
+                raise ValueError(f"a bracket closes nothing at character {position}")
+            done = stack.pop()
+            stack[-1].append(done)
+        elif single is not None or double is not None:
+            stack[-1].append(re.sub(r"\\(.)", r"\1", single if single is not None else double))
+        elif word is not None:
+            stack[-1].append(word)
+    if len(stack) != 1:
+        raise ValueError("the text ends inside a bracket")
+    return stack[0]
+
+
+def groups(items: list):
+    """(key, body) of each bracketed group in items: a word followed by a list."""
+    for index in range(len(items) - 1):
+        if isinstance(items[index], str) and isinstance(items[index + 1], list):
+            yield items[index], items[index + 1]
+
+
+def xref_messages(tree: list, cell: str) -> list:
+    """The comparison's log of the cell: (level, text) for each entry, errors first."""
+    found = None
+    for key, body in groups(tree):
+        if key in ("Z", "xref"):
+            for inner_key, circuit in groups(body):
+                named = circuit and isinstance(circuit[0], str) and circuit[0].lower() == cell.lower()
+                if inner_key in ("X", "circuit") and named:
+                    found = circuit
+    if found is None:
+        raise CheckError(f"the report compares no layout circuit {cell}")
+    messages = []
+    for key, body in groups(found):
+        if key not in ("L", "log"):
+            continue
+        for entry_key, entry in groups(body):
+            if entry_key not in ("M", "entry") or not entry:
+                continue
+            level = {"E": "error", "W": "warning", "I": "info"}.get(entry[0], entry[0])
+            text = next((words[0] for name, words in groups(entry) if name in ("B", "description") and words), "")
+            messages.append((level, text))
+    order = {"error": 0, "warning": 1}
+    return sorted(messages, key=lambda message: order.get(message[0], 2))
+
+
+def net_name(pair) -> str:
+    net = pair.first() or pair.second()
+    return net.expanded_name()
+
+
+def device_counts(circuit) -> dict:
+    counts = {}
+    for device in circuit.each_device():
+        name = device.device_class().name.lower()
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+def device_text(device) -> str:
+    return f"{device.device_class().name.lower()} {device.expanded_name()}"
+
+
+def parameter_difference(layout_device, schematic_device) -> str:
+    """The primary parameters that differ, layout's value first."""
+    differences = []
+    for definition in layout_device.device_class().parameter_definitions():
+        if not definition.is_primary:
+            continue
+        drawn = layout_device.parameter(definition.name)
+        meant = schematic_device.parameter(definition.name)
+        if abs(drawn - meant) > 1e-6 * max(abs(drawn), abs(meant), 1e-12):
+            unit = f" {UNITS[definition.name]}" if definition.name in UNITS else ""
+            differences.append(f"{definition.name} {drawn:g}{unit} in layout, {meant:g}{unit} in schematic")
+    return ", ".join(differences) or "parameters differ"
+
+
+def read_report(folder: Path, cell: str, seconds: float = 0.0) -> Outcome:
+    """The deck's verdict from its log, with the reasons read from its report (.lvsdb)."""
+    folder = Path(folder)
+    log = folder / f"{cell}.log"
+    report = folder / f"{cell}.lvsdb"
+    if not log.is_file():
+        raise CheckError(f"the deck wrote no log {log}")
+    verdict = log.read_text(errors="replace")
+    if MISMATCH in verdict:
+        matched = False
+    elif MATCH in verdict:
+        matched = True
+    else:
+        raise CheckError(f"the deck's log {log} holds no verdict")
+    if not report.is_file():
+        raise CheckError(f"the deck wrote no report {report}")
+
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(report))
+        tree = parse_tree(report.read_text(errors="replace"))
+    except (RuntimeError, ValueError) as error:
+        said = str(error).split(" in LayoutVsSchematic.read")[0].splitlines()[0]
+        raise CheckError(f"the report {report} can't be read: {said[:200]}") from None
+    xref = lvs.xref()
+    pair = None
+    if xref is not None:
+        pair = next((one for one in xref.each_circuit_pair()
+                     if one.first() and one.first().name.lower() == cell.lower()), None)
+    if pair is None:
+        raise CheckError(f"the report {report} compares no layout circuit {cell}")
+    messages = xref_messages(tree, cell)
+
+    layout_circuit, schematic_circuit = pair.first(), pair.second()
+    layout_devices = device_counts(layout_circuit)
+    schematic_devices = device_counts(schematic_circuit) if schematic_circuit else {}
+    extraction = [entry.message for entry in lvs.each_log_entry() if entry.severity == db.LogEntryData.Error]
+
+    # The deck logs each unmatched net on its own line; those are summed up with the net pairs below.
+    logged_nets = set()
+    logged = []
+    for level, said in messages:
+        net = UNMATCHED_NET.match(said)
+        if net:
+            logged_nets.add(net.group(1))
+        elif level == "error" and said:
+            logged.append(said)
+
+    reasons = [f"extraction: {message}" for message in extraction]
+    if schematic_circuit is None:
+        reasons.append(f"the schematic has no circuit {cell}")
+    for name in sorted(set(layout_devices) | set(schematic_devices)):
+        drawn, meant = layout_devices.get(name, 0), schematic_devices.get(name, 0)
+        if drawn != meant:
+            reasons.append(f"{drawn} {name} in layout, {meant} in schematic")
+    unpaired, changed = [], []
+    for devices in xref.each_device_pair(pair):
+        status = devices.status()
+        drawn, meant = devices.first(), devices.second()
+        if drawn is None or meant is None:
+            unpaired.append(f"{device_text(drawn or meant)} only in {'layout' if meant is None else 'schematic'}")
+        elif status == db.NetlistCrossReference.MatchWithWarning:
+            changed.append(f"{device_text(meant)}: {parameter_difference(drawn, meant)}")
+        elif status != db.NetlistCrossReference.Match:
+            unpaired.append(f"{device_text(meant)} {STATUS.get(status, 'unmatched')}")
+    reasons += changed + unpaired + logged
+    nets = sorted(logged_nets | {net_name(one) for one in xref.each_net_pair(pair) if one.status() not in PAIRED})
+    if nets:
+        shown = ", ".join(nets[:4]) + (f" and {len(nets) - 4} more" if len(nets) > 4 else "")
+        reasons.append(f"net{'s' if len(nets) != 1 else ''} {shown} unmatched")
+
+    if matched and (pair.status() not in PAIRED or any(level == "error" for level, _ in messages)):
+        raise CheckError(f"the deck's log says the netlists match, but its report {report} shows "
+                         f"{'; '.join(reasons) or STATUS.get(pair.status(), 'no match')}")
+    if not matched and not reasons:
+        reasons.append(f"the deck found no match ({STATUS.get(pair.status(), 'no match')}) and named no difference")
+    if len(reasons) > 4:
+        reasons = reasons[:4] + [f"{len(reasons) - 4} more"]
+    return Outcome(cell, matched, reasons, layout_devices, schematic_devices, seconds)
+
+
+def check(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> Outcome:
+    start = time.monotonic()
+    folder = run_deck(kit_name, root, cell, timeout)
+    return read_report(folder, cell, time.monotonic() - start)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m arlo_bank.checks.klayout_lvs", description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help=f"seconds a cell (default {TIMEOUT:g})")
+    parser.add_argument("cells", nargs="*", help="cells to check (default: every cell the kit builds)")
+    args = parser.parse_args(argv)
+    try:
+        kits.get(args.kit)
+        cells = args.cells or registry.names(args.kit)
+    except kits.KitError as error:
+        print(f"{PREFIX}: {error}", file=sys.stderr)
+        return 2
+    try:
+        deck_path(args.kit)
+    except CheckError as error:
+        print(f"{PREFIX}: can't run: {error}", file=sys.stderr)
+        return 2
+
+    # 1 for a mismatch, 2 where the deck can't run or its report can't be read
+    status = 0
+    for name in cells:
+        try:
+            outcome = check(args.kit, Path(args.root), name, args.timeout)
+        except CheckError as error:
+            print(f"{PREFIX}: {name}: can't run: {error}", file=sys.stderr)
+            status = 2
+            continue
+        except Exception as error:
+            # A crash is a check that can't run, never a mismatch or a match.
+            traceback.print_exc()
+            print(f"{PREFIX}: {name}: can't run: the check crashed ({type(error).__name__}: {error})", file=sys.stderr)
+            status = 2
+            continue
+        print(outcome)
+        if not outcome.matched:
+            status = max(status, 1)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
