@@ -57,7 +57,7 @@ def step_cost(log_text: str) -> tuple:
 
 def step_costs(kit_name: str, root: Path, name: str) -> list:
     """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
-    from . import registry
+    from . import pex, registry
     from .cli import load_design
     from .sim import Job, Runner, SimError
 
@@ -65,12 +65,15 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
     params, bias = dict(runner.setup.corner("tt").params), load_design(kit_name, root).get("bias", {})
     found = []
     built = registry.names(kit_name)
-    for cell, bench, conditions in STEP_RUNS:
-        if cell not in built:
-            continue
-        netlist = Path("build/signoff") / name / "netlists" / f"{cell}.spice"
+    netlists = [(cell, bench, conditions, Path("build/signoff") / name / "netlists" / f"{cell}.spice", cell)
+                for cell, bench, conditions in STEP_RUNS if cell in built]
+    if kit_name in pex.PDKS:
+        # klayout-pex's netlists too, which signoff does not simulate (signoff/pending, brief:sg13g2:kpex)
+        netlists += [(cell, bench, conditions, Path("build") / kit_name / "extracted" / f"{cell}.spice", f"{cell} (klayout-pex)")
+                     for cell, bench, conditions in STEP_RUNS if cell in built]
+    for cell, bench, conditions, netlist, label in netlists:
         if not (root / netlist).is_file():
-            raise ReportError(f"{netlist} is missing: signoff has not run")
+            raise ReportError(f"{netlist} is missing: signoff or make views has not run")
         runner.setup.extracted_paths[cell] = str(netlist)
         text = (root / bench).read_text()
         if text.count(".endc") != 1:
@@ -80,12 +83,12 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
         timed.write_text(text.replace(".endc", "rusage all\n.endc"))
         try:
             at = conditions(params, bias)
-            result = runner.run(Job(timed, "tt", (cell,), extracted=True, folder=root / "build" / "budgets" / cell, at=at))
+            result = runner.run(Job(timed, "tt", (cell,), extracted=True, folder=root / "build" / "budgets" / label.split()[0], at=at))
         except SimError as error:
             raise ReportError(str(error)) from None
         except KeyError as error:
             raise ReportError(f"the step runs need {error} from the tt corner's params or the design's [bias]") from None
-        found.append((cell, *step_cost(result.log.read_text(errors="replace"))))
+        found.append((label, *step_cost(result.log.read_text(errors="replace"))))
     return found
 
 
@@ -109,7 +112,7 @@ def main(argv=None) -> int:
             costs = step_costs(name.removeprefix("lc_core_"), base.parent.parent, name)
             print(f"== ms per transient step at tt, one core, on the netlists that {name} simulated")
             for cell, cost, steps in costs:
-                print(f"  {cell:10s} {cost:8.3f} ms over {steps} steps")
+                print(f"  {cell:24s} {cost:8.3f} ms over {steps} steps")
         except ReportError as error:
             print(f"budgets: {error}", file=sys.stderr)
             failed = True

@@ -1,8 +1,8 @@
 # arlo-bank
 
 A Python library of layout primitives (klayout.db) and an array compiler, proved on a band-switched LC
-oscillator core: the integrated half of a low-IF FM receiver's local oscillator, on SKY130 and (later)
-SG13G2. The plan is the project's architecture; its open items are `signoff/pending`.
+oscillator core: the integrated half of a low-IF FM receiver's local oscillator, on SKY130 and SG13G2. The
+plan is the project's architecture; its open items are `signoff/pending`.
 
 ## The two commands
 
@@ -10,14 +10,17 @@ SG13G2. The plan is the project's architecture; its open items are `signoff/pend
     make test     # what CI runs (.ci/run): set-up, unit tests, views, sign-off and layout checks of each kit, open items
 
 Both set up everything they use on a fresh machine of the project's kind: a Python venv (`.venv`) with the
-project's imports (klayout, spicelib, numpy, matplotlib, pytest, docutils) from PyPI. `.ci/run` first installs the
-Debian packages that the flow calls, if missing, then runs `make test`.
+project's imports (klayout, spicelib, numpy, matplotlib, pytest, docutils) from PyPI, and for SG13G2 a second
+venv (`.kpex-venv`) with klayout-pex 0.11.1, filled by uv. klayout-pex needs Python 3.12, which the project's
+3.11 is not, so its venv is made with the machine's `/root/.pyenv/versions/3.12.1/bin/python` (`make
+KPEX_PYTHON=...` names another). `.ci/run` first installs the Debian packages that the flow calls, if missing,
+then runs `make test`.
 
 ## Tools the project needs
 
 The machine's image provides ngspice, Magic, Netgen, KLayout, the kits under `$PDK_ROOT`, and **`signoff`**,
 the project's sign-off command (`signoff help`). `make signoff KIT=sky130` runs
-`signoff run signoff/lc_core_sky130.toml`. Only a run whose last line is **SIGNOFF PASS** is signed off;
+`signoff run signoff/lc_core_sky130.toml`, and `KIT=sg13g2` runs `signoff/lc_core_sg13g2.toml`. Only a run whose last line is **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Other targets
@@ -25,6 +28,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make views KIT=sky130          build/sky130/: gds/*.gds (never committed), spice/*.spice, lef/*.lef,
                                    sizing.spice (the .params that benches read), and extracted/*.spice
                                    (Magic's netlist through `signoff extract`, parallel devices merged)
+    make views KIT=sg13g2          the same under build/sg13g2/, where extracted/*.spice is klayout-pex's netlist
+                                   of every cell, with resistance, fingers merged (arlo_bank.pex)
     make install-views KIT=sky130  copy the built SPICE and LEF views to cells/sky130/ and lef/sky130/
                                    (committed; signoff's [[rebuilt]] holds them to the built ones)
     make tables KIT=sky130         characterisation tables for sizing, from the extracted cells at every
@@ -39,6 +44,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
                                    its gates holds a licon wholly inside it (licon.16); prints "tap is not
                                    contacted" and exits non-zero where one does not (Magic's licon.16 flags
                                    every channel, so it stands on pending as a tool row)
+    make klayout-lvs KIT=sg13g2    the kit's KLayout LVS deck on every cell, its GDS against its SPICE view;
+                                   a line a cell, non-zero on any mismatch and when it can't run
+    make kpex-rows KIT=sg13g2      the binding rows of the kit's cells at every corner on klayout-pex's
+                                   netlists, which signoff refuses (the 'tool:' row brief:sg13g2:kpex)
     make unit                      the unit tests alone
     make budgets                   seconds per sign-off check (from report.json), ms per transient step of
                                    the simulated netlists, and disk under build/
@@ -55,11 +64,13 @@ It prints each run's folder and the values that the deck printed; `--at NAME=VAL
     arlo_bank/kits/        one module a kit: layers, the rules the primitives use, devices, models
     arlo_bank/layout/      small helpers on klayout.db: boxes on the grid, cut arrays, via stacks, labels
     arlo_bank/primitives/  mos, mim, resistor, tap and guard_ring, band_unit, varactor, cross_pair
-    arlo_bank/checks/      layout checks on the built GDS (check-ring, check-implants, check-taps)
+    arlo_bank/checks/      layout checks on the built GDS (check-ring, check-implants, check-taps), the kit's
+                           KLayout LVS deck (klayout_lvs) and the rows on klayout-pex's netlists (kpex_rows)
     arlo_bank/registry.py  the cells each kit builds, which are merged after extraction, and which parts
                            (pair, poly resistor, varactor array) the layout checks look for in them
     arlo_bank/netlist.py   Circuit (ports, devices, instances) to SPICE subcircuits
     arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m
+    arlo_bank/pex.py       klayout-pex's netlist of a cell as its extracted view
     arlo_bank/compiler/    the view writers (GDS, SPICE, LEF); the array compiler comes here
     arlo_bank/measure/     figures from simulation data (switch_q, cv)
     arlo_bank/sim/         ngspice runs through spicelib at the locked corners, and CSV tables
