@@ -52,3 +52,23 @@ def project_copy(tmp_path_factory):
     (copy / "build/sky130").mkdir(parents=True)
     (copy / "build/sky130/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sky130", copy), "test"))
     return copy
+
+
+def hand_q_deck(models, vdd, f_q, switch, pulldown, plate):
+    """A deck that prints ron, rpd (gate at vdd, 10 mV across) and cmim (AC at f_q) of a band unit's switch,
+    pull-down and MIM lines, each split into words; and Q = 2 / (w R Cmim) from what it prints."""
+    omega = 2 * 3.141592653589793 * f_q
+    deck = "\n".join([
+        "* Ron, Rpd and Cmim of the band unit's devices", models,
+        f"Vg g 0 {vdd}", "Vd d 0 0.01", f"XSW d g 0 0 {' '.join(switch[5:])}",
+        "Vd2 d2 0 0.01", f"XPD d2 g 0 0 {' '.join(pulldown[5:])}",
+        "Vc c 0 dc 0 ac 1", f"XC c 0 {' '.join(plate[3:])}",
+        ".control", "op", "let ron = 0.01 / (-i(vd))", "let rpd = 0.01 / (-i(vd2))",
+        "print ron rpd", f"ac lin 1 {f_q} {f_q}", f"let cmim = -imag(i(vc)) / {omega}", "print cmim", ".endc", ".end"])
+
+    def q(ron, rpd, cmim):
+        # the two pull-downs in series across the switch, through VSS
+        across = 1 / (1 / ron + 1 / (2 * rpd))
+        return 2 / (omega * across * cmim)
+
+    return deck, q

@@ -10,7 +10,7 @@ import pytest
 
 from arlo_bank import cli
 from arlo_bank.measure.q import switch_q
-from conftest import need
+from conftest import hand_q_deck, need
 
 F_Q, VDD, W = 200e6, 1.2, 2 * math.pi * 200e6
 SCHEMATIC = "cells/sg13g2/band_unit.spice"
@@ -70,19 +70,11 @@ def test_q_on_against_ron_and_cmim(root, tmp_path):
     switch = device_line(schematic, "MSW").split()
     pulldown = device_line(schematic, "MPDA").split()
     plate = device_line(schematic, "CA").split()
-    parts = "\n".join([
-        "* Ron, Rpd and Cmim of the band unit's devices", models(),
-        f"Vg g 0 {VDD}", "Vd d 0 0.01", f"XSW d g 0 0 {' '.join(switch[5:])}",
-        "Vd2 d2 0 0.01", f"XPD d2 g 0 0 {' '.join(pulldown[5:])}",
-        "Vc c 0 dc 0 ac 1", f"XC c 0 {' '.join(plate[3:])}",
-        ".control", "op", "let ron = 0.01 / (-i(vd))", "let rpd = 0.01 / (-i(vd2))",
-        "print ron rpd", f"ac lin 1 {F_Q} {F_Q}", f"let cmim = -imag(i(vc)) / {W}", "print cmim", ".endc", ".end"])
+    parts, hand_q = hand_q_deck(models(), VDD, F_Q, switch, pulldown, plate)
     log = run(tmp_path / "hand", parts)
     ron, rpd, cmim = value(log, "ron"), value(log, "rpd"), value(log, "cmim")
 
-    # the two pull-downs in series across the switch, through VSS
-    across = 1 / (1 / ron + 1 / (2 * rpd))
-    q_hand = 2 / (W * across * cmim)
+    q_hand = hand_q(ron, rpd, cmim)
     assert 1e-12 < cmim < 2e-12 and 5 < ron < 100, (ron, cmim)
     print(f"q_on bench {q_bench:.3f}; Ron {ron:.3f} ohm, Rpd {rpd:.1f} ohm, Cmim {cmim * 1e12:.4f} pF, Q {q_hand:.3f}")
     assert q_bench == pytest.approx(q_hand, rel=0.05), f"bench {q_bench:.2f}, second calculation {q_hand:.2f}"

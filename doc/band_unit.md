@@ -1,8 +1,11 @@
-# SKY130 band unit: design and sign-off record
+# Band unit: design and sign-off record
 
 One differential band-switched capacitor unit (the architecture, section 2, band bank), drawn by
-`arlo_bank.primitives.band_unit` in klayout.db from the sizes in designs/lc_core/sky130.toml. Its sizes
-come from the note "Band unit sizing on SKY130: the first calculation".
+`arlo_bank.primitives.band_unit` in klayout.db from the sizes in designs/lc_core/<kit>.toml. The same
+function draws it on both kits; what differs (layers, rules, contact stacks, the MIM's metals, the bias
+resistor) lives in the kit modules. Its sizes come from the notes "Band unit sizing on SKY130: the first
+calculation" and "Band unit sizing on SG13G2: the first calculation". The SKY130 unit is drawn below; the
+SG13G2 unit has the same topology, and its record follows the SKY130 one.
 
     P --| MIM 26x26 |-- SWA --[nfet_01v8 36/0.15, gate B]-- SWB --| MIM 26x26 |-- N
     SWA, SWB --[res_xhigh_po_0p35, 4 x 17 um]-- VOFF        SWA, SWB --[nfet_01v8 0.5/0.15, gate B]-- VSS
@@ -105,10 +108,79 @@ Runs:
 5. `make views KIT=sky130`, `signoff run signoff/lc_core_sky130.toml` and `make check-implants KIT=sky130` at
    commit 95eecd9.
 
+## SG13G2
+
+The SG13G2 unit uses cap_cmim plates between Metal5 (the bottom plate, on P and N) and TopMetal1 (the top
+plate, on SWA and SWB), an sg13_lv_nmos switch and pull-downs, and rppd bias strings. Each spine carries its
+switch node from the top plate's TopMetal1 down through a two-by-two TopVia1 array and the Via4 to Via2 stack
+to the Metal2 strap, and up to its bias string in Metal1. Each bias resistor is eight rppd segments in
+series, each drawn and netlisted as its own device, so that each segment's body capacitance sits at its own
+ends (design review DR17). The two strings run over the devices, which the drawing moves apart from the
+spines until both strings fit.
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| MIM, square | cap_mim_m3_1, side 26 um | cap_cmim, side 30.2 um |
+| switch | nfet_01v8, 10 x 3.6/0.15 um | sg13_lv_nmos, 10 x 3.6/0.13 um |
+| pull-downs, each | 0.5/0.15 um | 0.5/0.13 um |
+| bias resistor, each | res_xhigh_po_0p35, 4 x 17 um | rppd 0.5 um wide, 8 x 30 um |
+| VOFF | 0.6 x 1.8 V | 0.6 x 1.2 V |
+| cell (signoff's lef check) | 67.36 by 27.385 um | 90.3 by 36.97 um |
+| area (signoff's figure) | 1844.7 um2 | 3338.4 um2 |
+| off-node peak bound | none cited (stretch row) | 1.65 V, cited below |
+
+Ports are as on SKY130, with P and N on Metal5 and SWA and SWB labelled on Metal5 at the spines.
+
+**Sign-off.** SG13G2's DRC is the kit's KLayout deck, run by signoff. Signoff's LVS is Magic and netgen, and
+`make klayout-lvs KIT=sg13g2` also runs the kit's own KLayout LVS deck (run 7). The unit is extracted with
+klayout-pex by `make views`, but signoff's pex check refuses that netlist. It holds 53.7 fF of wiring,
+under half of the 111.7 fF that Magic finds. Magic books the rppd strings' body capacitance to substrate as
+wiring (54.4 fF on their inner nets) and marks each rppd postsim=1, and with that flag the kit's model
+still holds 2.56 of a 30 um segment's 2.96 fF (run 9, an AC run of one segment). Magic's netlist therefore
+counts the bodies about twice, while klayout-pex leaves them to the model. On every other pair of nets the
+two agree within 2.2 fF. The unit is therefore signed off on Magic's rc netlist, and `make kpex-rows
+KIT=sg13g2` measures the same rows at every corner on klayout-pex's netlist as the stand-in. This is the
+'tool:' row brief:sg13g2:kpex on signoff/pending.
+
+| item | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| drc (the kit's KLayout deck) | no violation | | | 6 |
+| lvs (Magic and netgen) | 21 devices and 5 ports match | | | 6 |
+| lvs (the kit's KLayout deck) | match: 2 cap_cmim, 16 rppd, 3 sg13_lv_nmos | | | 7 |
+| pex, parasitics = "rc" | 111.7 fF and 117 resistors of wiring | | | 6 |
+| spec:switch_q, Magic's netlist | 42.4 | 32.7 | 50.6 | 6 |
+| switch_q, klayout-pex's netlist | 42.5 | 32.8 | 50.7 | 8 |
+| spec:off_node_low_a / _b, Magic's | 0.373 / 0.375 V | 0.372 / 0.374 V | 0.374 / 0.376 V | 6 |
+| spec:off_node_high_a / _b, Magic's | 1.065 / 1.068 V | 1.066 / 1.069 V | 1.064 / 1.067 V | 6 |
+| off_node_low and _high, klayout-pex's | 0.371 to 1.069 V | 0.370 to 1.070 V | 0.372 to 1.068 V | 8 |
+| faults:switch_shrunk (switch cut to 4 fingers, W = 14.4 um) | | caught: 15.5 | | 6 |
+
+Magic's and klayout-pex's netlists give the same Q within 0.3 % at every corner, although their wiring
+capacitance differs by half, so the on-state loss lies in the resistance that both extract. The switch's
+series resistance at ss_hot is 2/(w Q C) = 32.2 ohm with the MIM's 1510 fF, of which the schematic has
+22.7 ohm (q_on 46.4, run F of the SG13G2 sizing note), so the layout adds about 9.5 ohm. A first drawing with
+the same sizes and one TopVia1 per spine (not committed) gave 28.0 at ss_hot. klayout-pex put 2.25 ohm per
+side in that via, and the two-by-two array raised Q to 32.7.
+
+**The off node's bound.** The peak of an off node is the off switch's gate-drain voltage. The SG13G2
+Process Specification (Rev. 1.2, section 2.1, NMOS) states "VGS ≤ 1,65 V @ 125°C" for sg13_lv_nmos, so
+the SG13G2 rows off_node_high_a and _b are binding at 1.65 V (design review DR18). SKY130's 1.95 V is not
+used.
+
+Runs:
+6. `signoff run signoff/lc_core_sg13g2.toml -v` at commit d483371 (figures per corner from its
+   spec/values.csv).
+7. `make klayout-lvs KIT=sg13g2` at commit d483371.
+8. `make kpex-rows KIT=sg13g2` at commit d483371.
+9. ngspice on one rppd of 0.5 by 30 um with both ends joined, at 1 MHz and tt, with postsim=0 and
+   postsim=1 (the capacitance to the substrate: 2.957 and 2.556 fF), at commit d483371.
+10. `make budgets` at commit d483371: a transient step of unit_stress at tt costs 0.363 ms on SG13G2's Magic
+    netlist, 0.837 ms on its klayout-pex netlist (704 resistors and 1120 capacitors, against Magic's 133 and 170) and 0.469 ms on SKY130's Magic netlist, each on one ngspice thread.
+
 ## Not done here
 
 - The bench's off-state figures (q_off, c_off_ff) are printed for the sizing step; no row judges them.
-- The peak of an off node is printed as a stretch row: the kit's files under $PDK_ROOT state no operating
-  maximum for nfet_01v8 to cite, which the architecture (section 2) asks for.
+- On SKY130 the peak of an off node is printed as a stretch row: the kit's files under $PDK_ROOT state no
+  operating maximum for nfet_01v8 to cite, which the architecture (section 2) asks for.
 - `make budgets` prints the extracted unit's cost a transient step: 0.476 ms at commit c7e2704 (run 4 of
   "SKY130 varactor: design and characterisation record").
