@@ -5,8 +5,8 @@ This table lists every finding on arlo-bank with its failing case, severity, the
 there is none), the test or run that covers it, and its state. The sources are the three rounds of the
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
 review's cases filed as an issue (SR1 to SR4), the findings made while the SKY130 varactor (V1 to V6) and
-the SKY130 cross-coupled pair (P1 to P3) were built, and the layout-fault draw on the signed-off cells at
-commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
+the SKY130 cross-coupled pair (P1 to P3) and the SG13G2 band unit (G1 to G5) were built, and the
+layout-fault draw on the signed-off cells at commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
 
@@ -37,8 +37,11 @@ Design review, first round
      - On SG13G2 nothing rebuilds the klayout-pex netlist, so faults meet a stale netlist.
      - ``make views KIT=sg13g2`` runs klayout-pex into each cell's ``extracted`` path.
      - SG13G2 faults in CI; a test that a patched size changes the extracted netlist
-     - open: SG13G2 is not begun (pending: brief:sg13g2:kpex). On SKY130, ``make views`` already rebuilds
-       the varactor's merged netlist that signoff simulates.
+     - part: ``make views KIT=sg13g2`` writes klayout-pex's netlist of every cell, and
+       tests/test_kpex_rows.py applies switch_shrunk to a copy, finds a new netlist and its switch_q row
+       failing at ss_hot. Signoff refuses that netlist (G1), so the signed-off faults run on Magic's
+       netlist, which signoff extracts again for each fault. On SKY130, ``make views`` rebuilds the
+       varactor's merged netlist that signoff simulates.
    * - DR3
      - ordinary, limits
      - high
@@ -181,21 +184,91 @@ Design review, third round (SG13G2)
      - sg13_lv_nmos's Ron rises 19.5 % at 1.08 V, so a unit signed at Q = 23 gives 20.2 there.
      - The SG13G2 switch is sized at ss 125 °C, passives wcs, 1.08 V gate.
      - switch_q at that crossing
-     - open: SG13G2 is not begun
+     - fixed: the switch (36 um) is sized at that crossing with 15 ohm of layout allowed ("Band unit
+       sizing on SG13G2", section 2). On the extracted unit switch_q there gives 29.0 on both klayout-pex's
+       and Magic's netlists (the band unit's record, SG13G2 crossings, run 11); 32.7 at ss_hot is signed
+       off. At 10 mV across the switch Ron rises 18.0 %, not 19.5 %, which is the 0.1 V figure.
    * - DR17
      - ordinary
      - high
      - One 960 um rppd puts its body capacitance at its ends, and the swing row could sign off 13 % high.
      - Bias resistors drawn in at least eight segments; q_off and c_off printed.
      - q_off with one device against sixteen segments
-     - open: SG13G2 is not begun
+     - fixed: each bias resistor is eight rppd segments of 0.5 by 30 um, each its own device in the
+       schematic and the layout. tests/test_bias_segments_sg13g2.py at commit d191933 gives q_off at tt of
+       3.557 as drawn, 3.538 with sixteen segments and 5.080 as one device, and holds the drawn count within
+       10 % of sixteen. switch_q prints q_off and c_off_ff at every corner.
    * - DR18
      - limits
      - medium
      - SKY130's 1.95 V peak bound copied to SG13G2 passes an off node at 1.56 V on a 1.2 V device.
      - The SG13G2 bound is cited from the kit's process specification.
      - unit_stress with voff_ratio = 1.0 at ss_hot breaks the row
-     - open: SG13G2 is not begun
+     - part: the rows off_node_high_a and _b are binding at 1.65 V, sg13_lv_nmos's "VGS ≤ 1,65 V @ 125°C"
+       in the SG13G2 Process Specification, Rev. 1.2, section 2.1 (NMOS). The covering case does not
+       hold: with voff_ratio = 1.0 at ss_hot the node peaks at 1.551 V on klayout-pex's netlist and
+       1.549 V on Magic's (run 11 of the band unit's record), under 1.65 V as under 1.95 V. It stands
+       as miss:sg13g2:dr18_voff_at_vdd on signoff/pending.
+
+Findings made while building the SG13G2 band unit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - finding
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - G1
+     - tool
+     - high
+     - Signoff refuses klayout-pex's netlist of band_unit: 53.7 fF of wiring, under half of Magic's
+       111.7 fF. Magic books the rppd strings' body capacitance as wiring (54.4 fF) and marks each rppd
+       postsim=1, with which the kit's model still holds 2.56 of a segment's 2.96 fF, so Magic's netlist
+       counts the bodies about twice.
+     - None in the project: the unit is signed off on Magic's rc netlist, and ``make kpex-rows`` measures
+       the binding rows at every corner on klayout-pex's netlist. Both give Q within 0.3 %.
+     - ``make kpex-rows KIT=sg13g2`` in ``make test``; tests/test_kpex_rows.py (switch_shrunk fails on its
+       fresh netlist)
+     - open: the 'tool:' row brief:sg13g2:kpex
+   * - G2
+     - limits
+     - medium
+     - Ten off units' rppd strings lower band 0's tank resistance by 16 to 18 %, against 3.4 to 4.5 % on
+       SKY130. Past about 240 um a 0.5 um rppd string adds capacitance and no parallel resistance at 230 MHz,
+       and 0.5 um is the kit's least width.
+     - The sizing step takes the figure into band 0's tail current. The kit's rhigh would about halve the
+       loss; the architecture names rppd, so it is not adopted here.
+     - "Band unit sizing on SG13G2", section 3 (runs E, H and I)
+     - open: brief:sizing
+   * - G3
+     - ordinary
+     - medium
+     - An off unit adds 57.7 fF per side at tt on klayout-pex's netlist (63.0 fF on Magic's), against
+       30.0 fF on the schematic. The band plan's step took about 30 fF, so f_high would come out low.
+     - The sizing step takes c_off from the extracted unit, which switch_q prints at every corner.
+     - the band unit's record, SG13G2 crossings (run 11)
+     - open: brief:sizing
+   * - G4
+     - ordinary
+     - medium
+     - One TopVia1 per spine put 2.25 ohm in series on each side (klayout-pex); Q at ss_hot was 28.0.
+     - A two-by-two TopVia1 array under a 2.1 um spine and its TopMetal1 bar.
+     - spec:switch_q, 32.7 at ss_hot (the band unit's record, run 6)
+     - fixed
+   * - G5
+     - tool
+     - low
+     - The kit's KLayout LVS deck adds a MOS's fingers into its total W and does not compare ng, so a
+       wrong finger count with the same total W matches.
+     - None in the project; signoff's own LVS compares the same W.
+     - tests/test_klayout_lvs.py (a changed W and a removed device fail)
+     - open: not covered
 
 Second review, cases filed as an issue
 --------------------------------------

@@ -177,6 +177,92 @@ Runs:
 10. `make budgets` at commit d483371: a transient step of unit_stress at tt costs 0.363 ms on SG13G2's Magic
     netlist, 0.837 ms on its klayout-pex netlist (704 resistors and 1120 capacitors, against Magic's 133 and 170) and 0.469 ms on SKY130's Magic netlist, each on one ngspice thread.
 
+## SG13G2 crossings
+
+The locked corners pair each process with one temperature and one set of passives. The crossings below
+pair them otherwise, and two of them lower VDD to 1.08 V, which is both the on switch's gate and what VOFF
+scales from. switch_q and unit_stress ran once at each, on klayout-pex's netlist and on Magic's, with the
+0.72 V differential target swing on the off nodes (run 11). The locked corners are listed first.
+
+On klayout-pex's netlist:
+
+| crossing | run | q_on | q_off | c_off (fF) | SWA min (V) | SWA max (V) | SWB min (V) | SWB max (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt (27 °C, 1.2 V, typ) | `tt` | 42.49 | 7.156 | 57.7 | 0.371 | 1.067 | 0.374 | 1.069 |
+| ss_hot (125 °C, 1.2 V, wcs) | `ss_hot` | 32.78 | 7.638 | 58.0 | 0.370 | 1.068 | 0.372 | 1.070 |
+| ff_cold (-40 °C, 1.2 V, bcs) | `ff_cold` | 50.74 | 6.688 | 57.6 | 0.372 | 1.065 | 0.375 | 1.068 |
+| ss, -40 °C, 1.2 V, wcs | `ss_hot+temp=-40` | 40.04 | 7.498 | 57.8 | 0.370 | 1.068 | 0.372 | 1.070 |
+| ff, 125 °C, 1.08 V, bcs | `ff_cold+temp=125+vdd=1.08` | 38.14 | 6.861 | 57.9 | 0.300 | 0.993 | 0.303 | 0.996 |
+| ss, 125 °C, 1.08 V, wcs (DR16) | `ss_hot+vdd=1.08` | 29.04 | 7.680 | 58.3 | 0.298 | 0.996 | 0.300 | 0.998 |
+| ss, 125 °C, 1.2 V, bcs | `ss_hot+res=bcs+cap=bcs` | 39.99 | 6.890 | 58.2 | 0.372 | 1.065 | 0.375 | 1.068 |
+| ff, -40 °C, 1.2 V, wcs | `ff_cold+res=wcs+cap=wcs` | 41.55 | 7.432 | 57.4 | 0.370 | 1.068 | 0.372 | 1.070 |
+| ss_hot, voff_ratio = 1.0 (DR18) | `ss_hot, --at voff_ratio=1.0` | not run | not run | not run | 0.850 | 1.548 | 0.852 | 1.551 |
+
+On Magic's netlist:
+
+| crossing | run | q_on | q_off | c_off (fF) | SWA min (V) | SWA max (V) | SWB min (V) | SWB max (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt (27 °C, 1.2 V, typ) | `tt` | 42.38 | 8.328 | 63.0 | 0.373 | 1.065 | 0.375 | 1.068 |
+| ss_hot (125 °C, 1.2 V, wcs) | `ss_hot` | 32.71 | 8.977 | 63.5 | 0.372 | 1.066 | 0.374 | 1.069 |
+| ff_cold (-40 °C, 1.2 V, bcs) | `ff_cold` | 50.61 | 7.709 | 62.6 | 0.374 | 1.064 | 0.376 | 1.067 |
+| ss, -40 °C, 1.2 V, wcs | `ss_hot+temp=-40` | 39.93 | 8.786 | 63.3 | 0.372 | 1.067 | 0.374 | 1.069 |
+| ff, 125 °C, 1.08 V, bcs | `ff_cold+temp=125+vdd=1.08` | 38.06 | 7.920 | 63.0 | 0.302 | 0.991 | 0.304 | 0.994 |
+| ss, 125 °C, 1.08 V, wcs (DR16) | `ss_hot+vdd=1.08` | 28.98 | 9.016 | 63.7 | 0.300 | 0.994 | 0.302 | 0.997 |
+| ss, 125 °C, 1.2 V, bcs | `ss_hot+res=bcs+cap=bcs` | 39.91 | 7.991 | 63.5 | 0.374 | 1.063 | 0.377 | 1.067 |
+| ff, -40 °C, 1.2 V, wcs | `ff_cold+res=wcs+cap=wcs` | 41.44 | 8.680 | 62.6 | 0.371 | 1.067 | 0.373 | 1.069 |
+| ss_hot, voff_ratio = 1.0 (DR18) | `ss_hot, --at voff_ratio=1.0` | not run | not run | not run | 0.851 | 1.547 | 0.853 | 1.549 |
+
+No row is missed at any crossing on either netlist. The lowest q_on is at DR16's crossing (ss, 125 °C,
+1.08 V gate, passives wcs): 29.0 on both netlists, 45 % over the floor. The sizing note predicted 24.0
+there with 15 ohm of layout; the layout adds about 9.5 ohm. The lowest trough is 0.298 V and the highest
+peak at the target swing 1.070 V, 0.58 V under the bound.
+
+With voff_ratio = 1.0 at ss_hot the off node peaks at 1.551 V on klayout-pex's netlist and 1.549 V on
+Magic's, about 0.1 V under 1.65 V. That run does not break the off_node_high rows, as design review DR18
+expected it to. At the target swing it passes SKY130's 1.95 V and the kit's 1.65 V alike, so it cannot tell
+which bound a row holds. It stands as the listed miss miss:sg13g2:dr18_voff_at_vdd; the row breaks only
+where the differential swing exceeds about 0.9 V.
+
+An off unit adds about twice the schematic's capacitance per side: 57.7 fF at tt on klayout-pex's netlist
+and 63.0 fF on Magic's, against 30.0 fF on the schematic (the sizing note, run F). Magic's extra 5 fF is the
+rppd body capacitance that it counts twice. The band plan's step took about 30 fF, so the sizing step must
+take the extracted figure (design review G3).
+
+Run 11: at commit d483371 with ngspice 45, where N is build/sg13g2/extracted/band_unit.spice (`make views
+KIT=sg13g2`) or build/extracted/band_unit.spice (`signoff extract signoff/lc_core_sg13g2.toml band_unit`).
+The options --vary and --netlist were then an uncommitted change of arlo_bank/sim/__main__.py, committed
+unchanged in d191933. The run folder is named after the corner only, so each run's folder was measured
+before the next run wrote it.
+
+```sh
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner tt --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/tt' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner tt --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ss_hot' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ff_cold --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ff_cold' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ff_cold --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --vary temp=-40 --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ss_hot+temp=-40' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --vary temp=-40 --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ff_cold --vary temp=125 --vary vdd=1.08 --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ff_cold+temp=125+vdd=1.08' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ff_cold --vary temp=125 --vary vdd=1.08 --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --vary vdd=1.08 --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ss_hot+vdd=1.08' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --vary vdd=1.08 --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --vary res=bcs --vary cap=bcs --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ss_hot+res=bcs+cap=bcs' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --vary res=bcs --vary cap=bcs --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ff_cold --vary res=wcs --vary cap=wcs --bench benches/switch_q.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.measure switch_q 'build/sim/switch_q/extracted/ff_cold+res=wcs+cap=wcs' --f-q 200e6
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ff_cold --vary res=wcs --vary cap=wcs --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot --at voff_ratio=1.0 --bench benches/unit_stress.sp --cell band_unit --extracted --netlist band_unit=$N
+```
+
+
 ## Not done here
 
 - The bench's off-state figures (q_off, c_off_ff) are printed for the sizing step; no row judges them.

@@ -25,9 +25,9 @@ and `norefvalue`. The models come from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/m
 
 Every corner is at VDD = 1.2 V. The switch is also sized at ss_hot with a 1.08 V gate, the low-supply
 crossing of the design review (DR16). Run A writes the model lines, and they match the sign-off tool's
-own lines at all three corners. No figure here comes from an extracted unit, because klayout-pex with
-resistance has not yet run on this cell. The layout's share of the series resistance is therefore an
-assumption (section 2).
+own lines at all three corners. Every figure here comes from the schematic, so the layout's share of the
+series resistance is an assumption (section 2). The extracted unit's figures are in "Band unit: design and
+sign-off record" (SG13G2): the layout adds about 9.5 ohm, and Q at the low-supply crossing is 29.0.
 
 ## 1. Unit capacitance
 
