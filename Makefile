@@ -31,7 +31,7 @@ KPEX_VENV := .kpex-venv
 $(KPEX_VENV)/bin/kpex:
 	$(KPEX_PYTHON) -m venv --clear $(KPEX_VENV)
 	$(KPEX_VENV)/bin/python -m pip install --quiet uv
-	$(KPEX_VENV)/bin/uv pip install --quiet --no-cache --python $(KPEX_VENV)/bin/python klayout-pex==0.11.1
+	$(KPEX_VENV)/bin/uv pip install --quiet --no-cache --native-tls --python $(KPEX_VENV)/bin/python klayout-pex==0.11.1
 
 # GDS, SPICE and LEF views and sizing.spice under build/$(KIT)/; on SG13G2 also klayout-pex's netlist of every
 # cell. A planted fault's build runs this.

@@ -11,7 +11,7 @@ plan is the project's architecture; its open items are `signoff/pending`.
 
 Both set up everything they use on a fresh machine of the project's kind: a Python venv (`.venv`) with the
 project's imports (klayout, spicelib, numpy, matplotlib, pytest, docutils) from PyPI, and for SG13G2 a second
-venv (`.kpex-venv`) with klayout-pex 0.11.1, filled by uv. klayout-pex needs Python 3.12, which the project's
+venv (`.kpex-venv`) with klayout-pex 0.11.1, filled by uv (with the system's certificates). klayout-pex needs Python 3.12, which the project's
 3.11 is not, so its venv is made with the machine's `/root/.pyenv/versions/3.12.1/bin/python` (`make
 KPEX_PYTHON=...` names another). `.ci/run` first installs the Debian packages that the flow calls, if missing,
 then runs `make test`.
@@ -57,7 +57,9 @@ composed as signoff composes it:
 
     .venv/bin/python -m arlo_bank.sim run --kit sky130 --corner tt,ss_hot --bench benches/cv.sp --cell varactor --extracted
 
-It prints each run's folder and the values that the deck printed; `--at NAME=VALUE` sets a .param last.
+It prints each run's folder and the values that the deck printed; `--at NAME=VALUE` sets a .param last,
+`--vary KEY=VALUE` changes the corner's process, vdd, temp, res or cap (a crossing, in a folder of its own),
+and `--netlist CELL=PATH` takes that extracted netlist, such as klayout-pex's build/sg13g2/extracted/ on SG13G2.
 
 ## Layout of the repository
 
