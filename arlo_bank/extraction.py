@@ -56,7 +56,7 @@ class _Device:
         return [" ".join([self.name, *self.nets, self.model, *assignments])]
 
 
-def _number(text: str) -> float | None:
+def number(text: str) -> float | None:
     match = NUMBER.fullmatch(text)
     if not match:
         return None
@@ -68,16 +68,16 @@ def _format(value: float) -> str:
     return str(int(value)) if value.is_integer() else repr(value)
 
 
-def _lines(text: str) -> list:
+def lines_of(text: str) -> list:
     lines = []
-    for number, physical in enumerate(text.splitlines(), 1):
+    for count, physical in enumerate(text.splitlines(), 1):
         if physical.startswith("+"):
             previous = lines[-1] if lines else None
             if previous is None or not previous.physical[0].strip() or previous.physical[0].startswith("*"):
-                raise ExtractionError(f"line {number}: a continuation with no line to continue: {physical}")
+                raise ExtractionError(f"line {count}: a continuation with no line to continue: {physical}")
             previous.physical.append(physical)
         else:
-            lines.append(_Line(number, [physical]))
+            lines.append(_Line(count, [physical]))
     return lines
 
 
@@ -96,7 +96,7 @@ def _device(line: _Line) -> tuple:
     parameters, multiplier = {}, None
     for token in assignments:
         key, _, value_text = token.partition("=")
-        value = _number(value_text)
+        value = number(value_text)
         if not key or value is None:
             raise line.error(f"the parameter {token} is not key=number")
         key = key.lower()
@@ -116,11 +116,11 @@ def _check_passive(line: _Line):
     tokens = line.text.split()
     if len(tokens) < 4 or "=" in "".join(tokens[1:4]):
         raise line.error("a capacitor or resistor needs two nets and a value")
-    if _number(tokens[3]) is None:
+    if number(tokens[3]) is None:
         raise line.error(f"the value {tokens[3]} is not a number")
     for token in tokens[4:]:
         key, _, value_text = token.partition("=")
-        if not key or _number(value_text) is None:
+        if not key or number(value_text) is None:
             raise line.error(f"the parameter {token} is not key=number")
 
 
@@ -128,7 +128,7 @@ def merge_parallel(text: str) -> str:
     """The netlist with each set of identical devices in parallel written as its first one with m=count.
     Identical means the same model, the same nets in the same order and the same parameters, other than m."""
     output, scope, groups, subcircuits, devices_in = [], None, {}, 0, 0
-    for line in _lines(text):
+    for line in lines_of(text):
         first = line.physical[0]
         tokens = first.split()
         head = tokens[0].lower() if tokens else ""

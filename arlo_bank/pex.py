@@ -12,7 +12,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .compiler.writers import _atomic
-from .extraction import NUMBER, SCALE, ExtractionError, merge_parallel
+from .extraction import ExtractionError, lines_of, merge_parallel, number
 
 ROOT = Path(__file__).resolve().parents[1]
 VENV = ROOT / ".kpex-venv"
@@ -40,13 +40,6 @@ PIECE = re.compile(r"(?P<net>.+?)\.(?P<piece>(?:P|\$)\d+\.\w+)")
 
 class PexError(ExtractionError):
     """kpex could not run, or wrote a netlist that can't be turned into the cell's extracted view."""
-
-
-def number(text: str) -> float | None:
-    match = NUMBER.fullmatch(text)
-    if not match:
-        return None
-    return float(match[1]) * SCALE[match[2].lower() if match[2] else None]
 
 
 def extract(kit_name: str, gds: Path, cell: str, ports: list, out: Path, workdir: Path, command: str | None = None,
@@ -126,15 +119,10 @@ class _Element:
 
 
 def _logical(text: str) -> list:
-    lines = []
-    for count, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines or lines[-1][1].startswith("*") or not lines[-1][1].strip():
-                raise PexError(f"kpex netlist line {count}: a continuation with no line to continue: {line[:160]}")
-            lines[-1][1] += " " + line[1:]
-        else:
-            lines.append([count, line])
-    return lines
+    try:
+        return [(line.number, line.text) for line in lines_of(text)]
+    except ExtractionError as error:
+        raise PexError(f"kpex netlist {error}") from None
 
 
 def _node(word: str) -> str:

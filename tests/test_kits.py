@@ -38,7 +38,7 @@ def test_sg13g2_device_names_and_limits_match_the_kit():
     kit = kits.get("sg13g2")
     assert kit.NFET == params["nmos_model"] and kit.MIM == params["cmim_model"]
     assert kit.NFET_MIN == {"w": 0.15, "l": 0.13}
-    assert kit.DEVICE_LIMITS["rppd_minW"] == 0.5 and kit.DEVICE_LIMITS["nmos_maxW"] == 10.0
+    assert kit.DEVICE_LIMITS["rppd_minW"] == 0.5 and kit.MIM_LIMITS == {"min": 1.14, "max": 75.0}
 
 
 def test_sg13g2_layers_come_from_the_kits_layer_properties():

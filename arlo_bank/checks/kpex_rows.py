@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import math
-import os
 import shlex
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ from ..measure import MeasureError
 from ..measure.__main__ import BENCHES
 from ..sim import Job, Runner, SimError
 
-# signoff refuses these netlists (signoff/pending, brief:sg13g2:kpex), so this runs their rows
+# kits whose cells make views extracts with klayout-pex; signoff refuses those netlists, so their rows run here
 KITS = ("sg13g2",)
 MEASURE = ".venv/bin/python -m arlo_bank.measure"
 
@@ -142,5 +141,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    os.environ.setdefault("PYTHONDONTWRITEBYTECODE", "1")
     sys.exit(main())

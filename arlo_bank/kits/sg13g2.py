@@ -1,12 +1,9 @@
-"""IHP SG13G2 (ihp-sg13g2 under $PDK_ROOT): layers, rules, devices and models.
-
-Layers come from the kit's KLayout layer properties and every rule value from its technology JSON, read
-by the kit's own names when the module is loaded; a missing file or key is a KitError that names it.
-"""
+"""IHP SG13G2: layers from the kit's layer properties, rules from its technology JSON, devices and models."""
 
 from __future__ import annotations
 
 import json
+import math
 import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -49,10 +46,10 @@ LEF_NAMES = {"met1": "Metal1", "met2": "Metal2", "met3": "Metal3", "met4": "Meta
 
 # the rule names that the primitives read
 RULE_NAMES = (
-    "grid", "Act_a", "Act_b", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "pSD_c1", "pSD_d",
-    "Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g2", "Sal_c", "Sal_e", "Rppd_b",
-    "M1_a", "M1_b", "M1_c1", "V1_a", "V1_b", "V1_b1", "V1_c1", "Mn_a", "Mn_b", "Mn_f", "Vn_a", "Vn_b", "Vn_b1",
-    "Vn_c1", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b", "Mim_a", "Mim_c", "Mim_d",
+    "grid", "Gat_c", "pSD_c1", "Cnt_a", "Cnt_b1", "Cnt_c", "Cnt_d", "Cnt_f", "Sal_c", "Rppd_b",
+    "rppd_cont_to_body", "rppd_met_over_cont", "M1_a", "M1_b", "M1_c1", "V1_a", "V1_b1", "V1_c1",
+    "Mn_a", "Mn_b", "Vn_a", "Vn_b1", "Vn_c1", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b",
+    "Mim_a", "Mim_c", "Mim_d", "Mim_g",
 )
 
 
@@ -63,14 +60,20 @@ def kit_path(relative: str) -> Path:
     return Path(root) / KIT_ROOT / relative
 
 
-def read_rules(path: Path, names=RULE_NAMES) -> dict:
+def tech_params(path: Path) -> dict:
     try:
         params = json.loads(Path(path).read_text())["techParams"]
     except OSError as error:
         raise KitError(f"the kit's technology JSON {path} can't be read: {error.strerror}") from None
     except (ValueError, KeyError, TypeError):
         raise KitError(f"the kit's technology JSON {path} is not a technology file (no techParams)") from None
-    rules = {}
+    if not isinstance(params, dict):
+        raise KitError(f"the kit's technology JSON {path} is not a technology file (no techParams)")
+    return params
+
+
+def read_rules(path: Path, names=RULE_NAMES) -> dict:
+    params, rules = tech_params(path), {}
     for name in names:
         if name not in params:
             raise KitError(f"the kit's technology JSON {path} has no rule {name}")
@@ -82,16 +85,12 @@ def read_rules(path: Path, names=RULE_NAMES) -> dict:
 
 
 # device size limits from the kit's PCell parameters, in um
-LENGTH_NAMES = ("nmos_minW", "nmos_minL", "nmos_maxW", "rppd_minW", "rppd_minL", "cmim_minLW")
+LENGTH_NAMES = ("nmos_minW", "nmos_minL", "rppd_minW", "rppd_minL", "cmim_minLW")
 SUFFIX = {"m": 1e3, "u": 1.0, "n": 1e-3}
 
 
 def read_lengths(path: Path, names=LENGTH_NAMES) -> dict:
-    try:
-        params = json.loads(Path(path).read_text())["techParams"]
-    except (OSError, ValueError, KeyError, TypeError):
-        raise KitError(f"the kit's technology JSON {path} can't be read") from None
-    lengths = {}
+    params, lengths = tech_params(path), {}
     for name in names:
         if name not in params:
             raise KitError(f"the kit's technology JSON {path} has no parameter {name}")
@@ -140,6 +139,8 @@ def rule(name: str) -> float:
     return RULES[name]
 
 
+VMIM_SPACE = 0.84  # the kit's cmim PCell draws its Vmim at this spacing; the JSON has no rule for it
+
 # Cuts: size, spacing (the kit's spacing inside arrays of three by three and more, used for every array),
 # and the metal's enclosure below and above (all sides, two opposite sides).
 VIAS = {
@@ -149,8 +150,8 @@ VIAS = {
             "above": (RULES["Vn_c1"], RULES["Vn_c1"])},
     **{cut: {"size": RULES["Vn_a"], "space": RULES["Vn_b1"], "below": (RULES["Vn_c1"], RULES["Vn_c1"]),
              "above": (RULES["Vn_c1"], RULES["Vn_c1"])} for cut in ("via2", "via3", "via4")},
-    "vmim": {"size": RULES["TV1_a"], "space": 0.84, "below": (RULES["Mim_d"], RULES["Mim_d"]),
-             "above": (RULES["TV1_d"], RULES["TV1_d"])},  # spacing as the kit's cmim PCell draws it
+    "vmim": {"size": RULES["TV1_a"], "space": VMIM_SPACE, "below": (RULES["Mim_d"], RULES["Mim_d"]),
+             "above": (RULES["TV1_d"], RULES["TV1_d"])},
     "topvia1": {"size": RULES["TV1_a"], "space": RULES["TV1_b"], "below": (RULES["TV1_c"], RULES["TV1_c"]),
                 "above": (RULES["TV1_d"], RULES["TV1_d"])},
 }
@@ -167,7 +168,7 @@ RPPD = "rppd"
 FINGERS = "ng"
 LENGTH_SUFFIX = "u"
 NFET_MIN = {"w": DEVICE_LIMITS["nmos_minW"], "l": DEVICE_LIMITS["nmos_minL"]}
-MIM_LIMITS = {"min": max(RULES["Mim_a"], DEVICE_LIMITS["cmim_minLW"]), "max": 75.0}  # um a side; Mim.g caps the area at 5625 um2
+MIM_LIMITS = {"min": max(RULES["Mim_a"], DEVICE_LIMITS["cmim_minLW"]), "max": math.sqrt(RULES["Mim_g"])}  # um a side
 
 # Simulation models per corner, as signoff writes them: the kit's corner libraries by section.
 MODELS = "libs.tech/ngspice/models"
@@ -203,7 +204,7 @@ JUNCTIONS = False  # the PSP model works out its junctions from w and ng
 MOS = {
     "sd": round(RULES["Cnt_a"] + 2 * RULES["Cnt_f"], 6),  # source/drain stripe: a contact and Cnt.f to each gate
     "m1_stripe": round(RULES["V1_a"] + 2 * RULES["V1_c1"], 6),  # a via with its end enclosure each side
-    "gate_gap": 0.30,  # diffusion top to the poly bar: beyond Gat.d and Cnt.e
+    "gate_gap": 0.30,  # diffusion top to the poly bar, well beyond Gat.d and Cnt.e
     "endcap": RULES["Gat_c"],
     "bar_h": round(RULES["Cnt_a"] + 2 * RULES["Cnt_d"], 6),
 }
@@ -214,7 +215,7 @@ MIM_DRAW = {
     "plate": "capm", "bottom": "met5", "top": "topmetal1", "via": "vmim",
     "margin": RULES["Mim_c"],
     "inset": 0.48,  # TopMetal1 inside the plate's edge, as the kit's cmim PCell draws it
-    "via_pitch": round(RULES["TV1_a"] + 0.84, 6),
+    "via_pitch": round(RULES["TV1_a"] + VMIM_SPACE, 6),
     "via_inset": RULES["TV1_d"],
 }
 
@@ -228,9 +229,8 @@ BAND = {
     "via_enclosure": RULES["V1_c1"],
 }
 
-# rppd: each segment a vertical GatPoly stripe whose heads carry one contact, rppd_cont_to_body from the body
-RESISTOR = {"least_gap": 0.5}
-CONT_TO_BODY = 0.2
+# rppd: each segment a vertical GatPoly stripe whose heads carry one contact
+RESISTOR = {"least_gap": 0.5}  # between segments, for the metal-1 pads and joins
 
 
 def mos_implant(drawing, diff):
@@ -266,7 +266,8 @@ def poly_resistor(drawing, l, segments, w, pitch):
     if l < DEVICE_LIMITS["rppd_minL"]:
         raise KitError(f"an rppd segment is at least {DEVICE_LIMITS['rppd_minL']:g} um long, not {l:g}")
     r = RULES
-    head = round(CONT_TO_BODY + r["Cnt_a"] + r["Cnt_d"], 6)
+    to_body, over = r["rppd_cont_to_body"], r["rppd_met_over_cont"]
+    head = round(to_body + r["Cnt_a"] + r["Cnt_d"], 6)
     length = round(l + 2 * head, 6)
     polys, pads = [], []
     for k in range(segments):
@@ -275,10 +276,10 @@ def poly_resistor(drawing, l, segments, w, pitch):
         polys.append(poly)
         drawing.rect("polyres", Box(x0, head, poly.x1, round(length - head, 6)))
         pair = []
-        for y0 in (r["Cnt_d"], round(length - head + CONT_TO_BODY, 6)):  # bottom contact, then top
+        for y0 in (r["Cnt_d"], round(length - head + to_body, 6)):  # bottom contact, then top
             area = Box(x0, y0, poly.x1, round(y0 + r["Cnt_a"], 6))
             cuts = drawing.cuts("cont", area, (r["Cnt_d"], 0.0))
-            pad = Box(round(cuts[0].x0 - r["M1_c1"], 6), round(y0 - 0.07, 6), round(cuts[-1].x1 + r["M1_c1"], 6), round(area.y1 + 0.07, 6))
+            pad = Box(round(cuts[0].x0 - r["M1_c1"], 6), round(y0 - over, 6), round(cuts[-1].x1 + r["M1_c1"], 6), round(area.y1 + over, 6))
             pair.append(drawing.rect("met1", pad))
         pads.append(pair)
     whole = Box(polys[0].x0, 0, polys[-1].x1, length)
@@ -296,7 +297,7 @@ def poly_resistor(drawing, l, segments, w, pitch):
 
 
 def resistor_devices(name, model, l, segments, w, nets):
-    """One device a segment, in series: each segment's body capacitance stays at its own ends (design review DR17)."""
+    """One device a segment, in series, so that each segment's body capacitance sits at its own ends."""
     first, last, sub = nets
     inner = [f"{name}_{k}" for k in range(1, segments)]
     ends = [first, *inner, last]

@@ -15,6 +15,7 @@ DEVICE_GAP = 0.6  # between neighbouring diffusions
 TAP_GAP, TAP_H = 0.5, 0.4
 STRAP_A, STRAP_B = (0.3, 1.4), (2.1, 3.2)  # metal-2 straps of a and b over the switch, as y ranges
 STRING_GAP = 1.0  # between the two bias resistors' strings
+SPINE_GAP = 0.4  # a spine to its pull-down's diffusion
 
 
 def sizes_of(table: dict) -> dict:
@@ -55,12 +56,12 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
     spine_a = round(plate + band["plate_gap"], 6)
     devices = 2 * pd_width + 2 * sw_width + 3 * DEVICE_GAP
     strings = 2 * ((segments - 1) * res_pitch + res_w) + STRING_GAP - spine_w
-    spread = max(0.0, snap((strings - devices - 0.8) / 2, kit.GRID))
-    pd_a = round(spine_a + spine_w + 0.4 + spread, 6)
+    spread = max(0.0, snap((strings - devices - 2 * SPINE_GAP) / 2, kit.GRID))
+    pd_a = round(spine_a + spine_w + SPINE_GAP + spread, 6)
     sw_1 = round(pd_a + pd_width + DEVICE_GAP, 6)
     sw_2 = round(sw_1 + sw_width + DEVICE_GAP, 6)
     pd_b = round(sw_2 + sw_width + DEVICE_GAP, 6)
-    spine_b = round(pd_b + pd_width + 0.4 + spread, 6)
+    spine_b = round(pd_b + pd_width + SPINE_GAP + spread, 6)
     right_plate = round(spine_b + spine_w + band["plate_gap"], 6)
     xc = (right_plate + plate) / 2
 

@@ -125,9 +125,9 @@ spines until both strings fit.
 | pull-downs, each | 0.5/0.15 um | 0.5/0.13 um |
 | bias resistor, each | res_xhigh_po_0p35, 4 x 17 um | rppd 0.5 um wide, 8 x 30 um |
 | VOFF | 0.6 x 1.8 V | 0.6 x 1.2 V |
-| cell (signoff's lef check) | 67.36 by 27.385 um | 90.3 by 36.97 um |
-| area (signoff's figure) | 1844.7 um2 | 3338.4 um2 |
-| off-node peak bound | none cited (stretch row) | 1.65 V, cited below |
+| cell (signoff's lef check, runs 1 and 6) | 67.36 by 27.385 um | 90.3 by 36.97 um |
+| area (signoff's figure, runs 1 and 6) | 1844.7 um2 | 3338.4 um2 |
+| off-node peak bound | none cited (stretch row) | the kit's, cited below |
 
 Ports are as on SKY130, with P and N on Metal5 and SWA and SWB labelled on Metal5 at the spines.
 
@@ -159,8 +159,9 @@ Magic's and klayout-pex's netlists give the same Q within 0.3 % at every corner,
 capacitance differs by half, so the on-state loss lies in the resistance that both extract. The switch's
 series resistance at ss_hot is 2/(w Q C) = 32.2 ohm with the MIM's 1510 fF, of which the schematic has
 22.7 ohm (q_on 46.4, run F of the SG13G2 sizing note), so the layout adds about 9.5 ohm. A first drawing with
-the same sizes and one TopVia1 per spine (not committed) gave 28.0 at ss_hot. klayout-pex put 2.25 ohm per
-side in that via, and the two-by-two array raised Q to 32.7.
+the same sizes and one TopVia1 per spine gave 28.0 at ss_hot in a signoff run on that uncommitted drawing,
+which no commit reproduces. A network reduction of klayout-pex's netlist of an earlier uncommitted drawing
+put 2.25 ohm per side in that via. The two-by-two array raised Q to 32.7 (run 6).
 
 **The off node's bound.** The peak of an off node is the off switch's gate-drain voltage. The SG13G2
 Process Specification (Rev. 1.2, section 2.1, NMOS) states "VGS ≤ 1,65 V @ 125°C" for sg13_lv_nmos, so
@@ -218,8 +219,8 @@ there with 15 ohm of layout; the layout adds about 9.5 ohm. The lowest trough is
 peak at the target swing 1.070 V, 0.58 V under the bound.
 
 With voff_ratio = 1.0 at ss_hot the off node peaks at 1.551 V on klayout-pex's netlist and 1.549 V on
-Magic's, about 0.1 V under 1.65 V. That run does not break the off_node_high rows, as design review DR18
-expected it to. At the target swing it passes SKY130's 1.95 V and the kit's 1.65 V alike, so it cannot tell
+Magic's, about 0.1 V under the row's bound. That run does not break the off_node_high rows, as design review DR18
+expected it to. At the target swing it passes SKY130's 1.95 V and the kit's bound alike, so it cannot tell
 which bound a row holds. It stands as the listed miss miss:sg13g2:dr18_voff_at_vdd; the row breaks only
 where the differential swing exceeds about 0.9 V.
 
