@@ -15,6 +15,7 @@ from .measure import MeasureError
 from .measure.cv import TABLE_COLUMNS, sizing_rows
 from .primitives import SizeError
 from .sim import Job, Runner, SimError, write_table
+from .sim.tables import table_commit
 
 SIZING_PARAMS = ("voff_ratio", "swing_target_v", "var_bias_ratio", "pair_vg_ratio", "pair_itail", "band10_c", "band10_r")  # the [bias] values that reach the benches as .params
 
@@ -66,11 +67,12 @@ def schematic_ports(path: Path) -> list:
     raise ValueError(f"{path} holds no .subckt")
 
 
-def kpex_extracted(kit_name: str, root: Path) -> list:
-    """build/<kit>/extracted/<cell>.spice: klayout-pex's netlist of every cell, with resistance, fingers merged."""
+def kpex_extracted(kit_name: str, root: Path, cells=None) -> list:
+    """build/<kit>/extracted/<cell>.spice: klayout-pex's netlist of every cell (or those named), with resistance,
+    fingers merged."""
     command = f"make views KIT={kit_name}"
     written = []
-    for name in registry.names(kit_name):
+    for name in cells or registry.names(kit_name):
         spice = root / "build" / kit_name / "spice" / f"{name}.spice"
         if not spice.is_file():
             raise ValueError(f"{spice} is missing: run make views KIT={kit_name}")
@@ -117,6 +119,7 @@ def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
     """build/<kit>/tables/varactor_cv.csv: the cv bench on the extracted varactor at every corner."""
     if "varactor" not in registry.names(kit_name):
         return []
+    commit = table_commit(root, kit_name)
     runner = Runner(kit_name, root)
     jobs = [Job("benches/cv.sp", corner, ("varactor",), extracted=True) for corner in runner.setup.corners]
     rows = []
@@ -125,7 +128,7 @@ def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
         for row in sizing_rows(result.folder, params["vtune_lo"], params["vtune_hi"], params["f_q"]):
             rows.append([result.job.corner, *(round(row[name], 4 if name == "cratio" else 1) for name in TABLE_COLUMNS)])
     path = root / "build" / kit_name / "tables" / "varactor_cv.csv"
-    return [write_table(path, ["corner", *TABLE_COLUMNS], rows, f"make tables KIT={kit_name}")]
+    return [write_table(path, ["corner", *TABLE_COLUMNS], rows, f"make tables KIT={kit_name}", commit)]
 
 
 def main(argv=None) -> int:

@@ -39,6 +39,9 @@ BUILT = {
     ),
     "sg13g2": (
         Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
+        # Its varactor is the kit's NMOS, whose source and drain stripes LVS reads as nets: it holds no
+        # varactor array of cap_var_lvt's kind, whose taps only the tap check sees.
+        Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR})),
     ),
 }
 

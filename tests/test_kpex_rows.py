@@ -6,7 +6,7 @@ import pytest
 
 from arlo_bank import cli, pex
 from arlo_bank.checks import kpex_rows
-from arlo_bank.checks.kpex_rows import Row, RowsError, rows
+from arlo_bank.checks.kpex_rows import Row, RowsError, rows, unsigned
 
 CONFIG = {
     "bench": [{"name": "switch_q", "deck": "benches/switch_q.sp", "post": ".venv/bin/python -m arlo_bank.measure switch_q"},
@@ -29,6 +29,13 @@ def test_binding_rows_of_built_cells_only():
     found = rows(CONFIG, ("band_unit",))
     assert [(row.name, row.bench, row.figure) for row in found] == [("switch_q", "switch_q", "q_on"),
                                                                    ("high", "unit_stress", "off_swa_max_v")]
+
+
+def test_cells_signed_off_on_klayout_pex_are_left_to_signoff():
+    config = {"cell": [{"name": "band_unit"}, {"name": "varactor", "extracted": "build/sg13g2/extracted/varactor.spice"},
+                       {"name": "cross_pair", "extracted": ""}]}
+    assert unsigned(config, ("band_unit", "varactor", "cross_pair")) == ("band_unit", "cross_pair")
+    assert unsigned(config, ("varactor",)) == ()
 
 
 @pytest.mark.parametrize("change, message", [
@@ -71,7 +78,7 @@ def test_a_missing_netlist_cant_run(root, tmp_path, capsys):
 
 def built(copy):
     cli.build_views("sg13g2", copy, ["band_unit"])
-    cli.kpex_extracted("sg13g2", copy)
+    cli.kpex_extracted("sg13g2", copy, ["band_unit"])
 
 
 def test_the_shrunk_switch_fails_on_its_fresh_netlist(root, tmp_path, capsys):

@@ -8,6 +8,7 @@ from arlo_bank.primitives.band_unit import band_unit
 from arlo_bank.primitives.mim import mim
 from arlo_bank.primitives.mos import mos
 from arlo_bank.primitives.resistor import resistor
+from arlo_bank.primitives.varactor import varactor_cell
 
 KIT = kits.get("sg13g2")
 
@@ -74,3 +75,39 @@ def test_band_unit_refuses_an_odd_segment_count(root):
     table = sizes(root) | {"bias_segments": 9}
     with pytest.raises(SizeError, match="bias_segments must be even"):
         band_unit(KIT, table)
+
+
+def varactor_sizes(root):
+    return cli.load_design("sg13g2", root)["varactor"]
+
+
+def test_varactor_cell_holds_its_devices(root):
+    cell = varactor_cell(KIT, varactor_sizes(root))
+    lines = [device.line() for device in cell.circuit.devices]
+    assert lines == ["XCC VARG TANK cap_cmim w=42.6u l=42.6u m=4",
+                     "XCV VTUNE VARG VTUNE VSS sg13_lv_nmos w=1000u l=0.5u ng=200",
+                     "XRB0 VARG RB_1 VSS rppd w=0.5u l=20u", "XRB1 RB_1 RB_2 VSS rppd w=0.5u l=20u",
+                     "XRB2 RB_2 VBIAS VSS rppd w=0.5u l=20u"]
+    assert cell.circuit.ports == ["TANK", "VTUNE", "VBIAS", "VSS"]
+
+
+def test_varactor_gates_as_drawn(root):
+    table = varactor_sizes(root) | {"fingers": 6, "rows": 3}
+    drawing = varactor_cell(KIT, table).drawing
+    gates = (drawing.region("poly") & drawing.region("diff")).merged()
+    assert gates.count() == 18
+    widths = {(box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.each())}
+    assert widths == {(500, 5000)}
+    # no n-well and no implant over the gates: an NMOS in the substrate
+    assert (drawing.region("psdm") & gates).is_empty()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"bias_segments": 2}, "bias_segments must be odd"),
+    ({"bias_w": 0.45}, "at least 0.5 um wide"),
+    ({"finger_l": 0.12}, "needs w >= 0.15 and l >= 0.13"),
+    ({"rows": 0}, "rows must be a whole number"),
+])
+def test_varactor_refuses_sizes_it_cant_draw(root, change, message):
+    with pytest.raises(SizeError, match=message):
+        varactor_cell(KIT, varactor_sizes(root) | change)

@@ -1,4 +1,4 @@
-"""The binding rows of a kit's built cells, measured on klayout-pex's netlists at every corner."""
+"""The binding rows of a kit's built cells that signoff runs on Magic's netlist, measured on klayout-pex's at every corner."""
 
 from __future__ import annotations
 
@@ -46,6 +46,12 @@ def netlist_path(root: Path, kit_name: str, cell: str) -> Path:
     return Path(root) / "build" / kit_name / "extracted" / f"{cell}.spice"
 
 
+def unsigned(config: dict, cells) -> tuple:
+    """The cells that signoff simulates on Magic's netlist: those whose [[cell]] names no `extracted` netlist."""
+    named = {entry.get("name") for entry in config.get("cell", []) if entry.get("extracted")}
+    return tuple(cell for cell in cells if cell not in named)
+
+
 def rows(config: dict, cells) -> list:
     """The binding rows of the configuration whose cell is one of cells, each with its bench."""
     benches = {entry.get("name"): entry for entry in config.get("bench", [])}
@@ -83,7 +89,7 @@ def measure(kit_name: str, root: Path, workers: int = 1) -> list:
     """[(row, corner, value)] of every binding row of the kit's built cells, on klayout-pex's netlists."""
     runner = Runner(kit_name, root)
     setup = runner.setup
-    cells = registry.names(kit_name)
+    cells = unsigned(setup.config, registry.names(kit_name))
     chosen = rows(setup.config, cells)
     if not chosen:
         raise RowsError(f"no binding row of {', '.join(cells)} in {setup.config_path.name}")

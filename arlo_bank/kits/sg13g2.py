@@ -163,6 +163,7 @@ SPACE = {"met1": RULES["M1_b"], **{metal: RULES["Mn_b"] for metal in ("met2", "m
 # Devices: the kit's model names, as its ngspice models and LVS deck name them. Lengths in the netlist
 # are in metres, written with the u suffix.
 NFET = "sg13_lv_nmos"
+VARACTOR = NFET  # source and drain tied
 MIM = "cap_cmim"
 RPPD = "rppd"
 FINGERS = "ng"
