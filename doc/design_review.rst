@@ -5,7 +5,8 @@ This table lists every finding on arlo-bank with its failing case, severity, the
 there is none), the test or run that covers it, and its state. The sources are the three rounds of the
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
 review's cases filed as an issue (SR1 to SR4), the findings made while the SKY130 varactor (V1 to V6) and
-the SKY130 cross-coupled pair (P1 to P3) and the SG13G2 band unit (G1 to G5) were built, and the
+the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5) and the SG13G2 varactor (G6 to G8)
+were built, and the
 layout-fault draw on the signed-off cells at commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
@@ -269,6 +270,55 @@ Findings made while building the SG13G2 band unit
      - None in the project; signoff's own LVS compares the same W.
      - tests/test_klayout_lvs.py (a changed W and a removed device fail)
      - open: not covered
+
+Findings made while building the SG13G2 varactor
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - finding
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - G6
+     - ordinary
+     - medium
+     - Sign-off simulates sg13_lv_nmos in the kit's default mode, which is quasi-static. In the kit's RF
+       mode (rfmode=1: non-quasi-static channel, gate resistance) one 5 / 0.5 um gate's least Q over the
+       window falls from 4452 to 100 at tt (84 at ss 125 °C). Its C at the window's ends moves by +9 % and
+       -10 %, so its ratio goes from 3.78 to 4.56. Neither the kit's LVS deck nor klayout-pex writes
+       rfmode, and klayout-pex already extracts the gate poly's resistance.
+     - The gate length is 0.5 um, where the RF mode's least Q stays at 84 or more; at 1.0 um it is 18. The
+       signed-off figures stay in the default mode, and the record states the spread.
+     - the varactor's record, SG13G2, run 14
+     - open: brief:sizing
+   * - G7
+     - limits
+     - medium
+     - The source-drain-tied NMOS turns from inversion to depletion within about 0.2 V of VTUNE. At tt,
+       the port's C falls at up to 15.1 pF/V, between VTUNE = 0.60 and 0.65 V; that is 11.4 pF/V at ss_hot
+       and 17.7 pF/V at ff_cold, against 7.8 pF/V on SKY130. With the 31 kohm bias resistor's noise at the
+       gate, a hand estimate at that slope gives about -82 dBc/Hz at 10 kHz after division by two, against
+       the stretch row's -96 dBc/Hz.
+     - None yet. The options are a smaller bias resistor, which costs Q, or groups of gates at staggered
+       bias levels, which flatten the curve (as SKY130's V4).
+     - the varactor's record, SG13G2, "Open points" (a hand estimate, not a run)
+     - open: brief:sg13g2:phase_noise, brief:sg13g2:kvco_monotonic
+   * - G8
+     - budget
+     - medium
+     - klayout-pex's netlist of the varactor holds 8804 resistors and 9405 capacitors. With ngspice's
+       default solver one AC point takes about 1 s, so the cv bench takes 7.4 min a corner and the table
+       about 22 min of CI.
+     - The SG13G2 configuration sets ``[spice] options = "klu"``. The cv bench now takes about 25 s a
+       corner, and both solvers give the same admittance within 1e-6.
+     - the varactor's record, SG13G2, run 19; ``make budgets``
+     - fixed
 
 Second review, cases filed as an issue
 --------------------------------------
