@@ -42,7 +42,7 @@ def schematic(root):
 
 def test_built_band_unit_matches(built, tmp_path, capsys):
     root = copy_views(built, tmp_path)
-    assert main(["--kit", KIT, "--root", str(root)]) == 0
+    assert main(["--kit", KIT, "--root", str(root), CELL]) == 0
     out = capsys.readouterr().out
     assert out.startswith(f"{CELL}: match (") and out.count("\n") == 1, out
     folder = root / "build" / KIT / "klayout_lvs" / CELL
@@ -57,7 +57,7 @@ def test_schematic_without_one_device_fails(built, tmp_path, capsys):
     text = schematic(root).read_text()
     line = re.search(r"(?m)^XMPDA .*\n", text).group(0)
     schematic(root).write_text(text.replace(line, ""))
-    assert main(["--kit", KIT, "--root", str(root)]) == 1
+    assert main(["--kit", KIT, "--root", str(root), CELL]) == 1
     out = capsys.readouterr().out
     assert out.startswith(f"{CELL}: mismatch (") and "3 sg13_lv_nmos in layout, 2 in schematic" in out, out
 
@@ -69,7 +69,7 @@ def test_one_resistor_segment_longer_fails(built, tmp_path, capsys):
     first = re.search(r"(?m)^XRA0 .* l=([\d.]+)u", text)
     longer = first.group(0).replace(f"l={first.group(1)}u", f"l={float(first.group(1)) + 1:g}u")
     schematic(root).write_text(text.replace(first.group(0), longer))
-    assert main(["--kit", KIT, "--root", str(root)]) == 1
+    assert main(["--kit", KIT, "--root", str(root), CELL]) == 1
     out = capsys.readouterr().out
     assert "rppd RA0: l " in out and "um in schematic" in out, out
 
@@ -77,7 +77,7 @@ def test_one_resistor_segment_longer_fails(built, tmp_path, capsys):
 def test_missing_gds_or_schematic_cant_run(built, tmp_path, capsys):
     root = copy_views(built, tmp_path)
     (root / "build" / KIT / "gds" / f"{CELL}.gds").unlink()
-    assert main(["--kit", KIT, "--root", str(root)]) == 2
+    assert main(["--kit", KIT, "--root", str(root), CELL]) == 2
     assert f"{CELL}.gds is missing" in capsys.readouterr().err
     root = copy_views(built, tmp_path / "no_spice")
     schematic(root).unlink()
@@ -123,10 +123,10 @@ def test_unknown_kit_or_kit_without_deck_cant_run(capsys):
 
 def test_time_out_or_missing_interpreter_cant_run(built, tmp_path, capsys, monkeypatch):
     root = copy_views(built, tmp_path)
-    assert main(["--kit", KIT, "--root", str(root), "--timeout", "0.5"]) == 2
+    assert main(["--kit", KIT, "--root", str(root), "--timeout", "0.5", CELL]) == 2
     assert "time-out of 0.5 s" in capsys.readouterr().err
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
-    assert main(["--kit", KIT, "--root", str(root)]) == 2
+    assert main(["--kit", KIT, "--root", str(root), CELL]) == 2
     assert "interpreter" in capsys.readouterr().err
 
 
