@@ -1,5 +1,10 @@
-# SKY130 varactor: design and characterisation record
+# Varactor: design and characterisation record
 
+One varactor cell tunes each half-circuit. SKY130 uses a cap_var_lvt array, and SG13G2 an sg13_lv_nmos with its
+source and drain tied. `arlo_bank.primitives.varactor.varactor_cell` draws both from the kit's tables. The
+section "Both kits" puts their extracted ratios side by side.
+
+## SKY130
 The varactor cell gives one half-circuit its continuous tuning. A coupling MIM carries the tank node's
 swing to the gate of a cap_var_lvt array (net VARG), whose n-well sits on VTUNE. A res_xhigh_po resistor
 holds the gate at VBIAS. The gate's DC level is VBIAS = var_bias_ratio x VDD = 1.08 V, so the Vtune
@@ -29,7 +34,7 @@ to a met2 bus on the right. The gate bus climbs a via stack to met4, which cover
 The MIM's bottom plate is one met3 sheet, so its parasitic to the substrate sits on the tank node, where
 it is simply more fixed capacitance.
 
-## First calculation of the sizes
+### First calculation of the sizes
 
 These sizes stand until the sizing step (the architecture, section 3) computes them from this cell's
 table.
@@ -60,7 +65,7 @@ VTUNE = 1.5 V) comes from this resistor, since the device's own Q there is above
 the tank node, that is about 15 kohm against the tank's 2 kohm per side in band 0, so roughly 13 % more
 loss in band 0 and less in band 10. The noise side is open (see "Open points").
 
-## Characterisation
+### Characterisation
 
 The cell is extracted with capacitance only (parasitics = "c"), as signoff's notes advise for varactors,
 on which Magic's resistance extraction can fail. The wiring's resistance is therefore not in these figures.
@@ -89,7 +94,7 @@ matches the fitted coupling of 11.39 pF. It also holds 291 fF from VARG to the w
 plus the 85 fF, that gives 4.40 pF, against the bench's 4.399 pF. At VTUNE = 1.5 V, 480 gates of 3.52 fF
 and the 291 fF make 1.98 pF. In series, plus the 85 fF, that gives 1.772 pF, against 1.771 pF.
 
-## Cycle-averaged capacitance
+### Cycle-averaged capacitance
 
 The oscillator swings the tank node by about half the differential swing. Through the MIM, the gate
 moves by most of that, so the varactor sweeps part of its curve every cycle. The cv bench measures the
@@ -125,7 +130,7 @@ flat parts of the curve, so a 0.55 V swing hardly reaches the steep part. The de
 70 % of the range at 1 V of swing. This cell keeps 99 % at 1 V differential (0.5 V on TANK) and 87 % at
 2 V differential (1.0 V on TANK), at tt.
 
-## Simulation cost
+### Simulation cost
 
 ngspice's cost for cap_var_lvt grows with about the square of the number of instances. In run 5, one
 transient step costs 2 ms with 48 separate instances, 49 ms with 240 (12 ms with KLU) and 255 ms with
@@ -141,7 +146,7 @@ simulates:
 | band_unit, Magic "rc" | 0.476 | 1008 |
 | varactor, Magic "c", gates merged | 0.064 | 40008 |
 
-## Departures
+### Departures
 
 - **Magic's licon.16 on every channel.** Magic's full rules treat a cap_var_lvt channel as a tap that
   must carry a contact. They flag all 480 channels, and a two-finger cap_var_lvt drawn by the kit's own
@@ -160,7 +165,7 @@ simulates:
   only 0.15 fF on that pin.
 - **The cell is simulated with its gates merged** (see "Simulation cost").
 
-## Open points
+### Open points
 
 - **Phase noise from the bias resistor.** The resistor's thermal noise (12.9 nV/rtHz at 10 kohm) reaches
   the gate in full at 10 kHz. At the steepest slope, 7.8 pF/V on about 11.5 pF per side in band 0, the
@@ -172,6 +177,8 @@ simulates:
   for all 480 gates. Mismatch samples on a merged netlist would therefore overstate the varactor's
   mismatch by about the square root of 480 (design review V3). Nominal corners are exact. The core's
   mismatch runs must settle this.
+
+@@SG13G2@@
 
 ## Runs
 
