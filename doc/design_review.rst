@@ -316,7 +316,7 @@ Findings made while building the SG13G2 varactor
        default solver one AC point takes about 1 s, so the cv bench takes 7.4 min a corner and the table
        about 22 min of CI.
      - The SG13G2 configuration sets ``[spice] options = "klu"``. The cv bench now takes about 25 s a
-       corner, and both solvers give the same admittance within 1e-6.
+       corner, and the two solvers' admittances differ by at most 3.2e-6 of their value.
      - the varactor's record, SG13G2, run 19; ``make budgets``
      - fixed
 

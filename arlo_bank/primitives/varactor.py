@@ -100,9 +100,8 @@ def nmos_varactor(kit, w: float, l: float, fingers: int, rows: int, nets: dict |
     row = mos(kit, w, l, fingers, name="varactor_row")
     nets = {"gate": "G", "tune": "T", "sub": "SUB"} | (nets or {})
     drawing = Drawing(kit, name, layout)
-    w, l = row.circuit.devices[0].params["w"] / fingers, row.circuit.devices[0].params["l"]
-    diff, bar = row.terminals["diff"][0][1], row.terminals["gate"][0][1]
-    width = diff.x1
+    bar = row.terminals["gate"][0][1]
+    width = row.terminals["diff"][0][1].x1
     pitch = round(bar.y1 + ROW_GAP + ROW_TAP_GAP + ROW_TAP_H, 6)
     bus = max(BUS, kit.WIDTH[kit.MIM_DRAW["top"]])  # the gate bus carries the stack up to the plates' metal
     gate_x0 = round(-0.5 - bus, 6)
@@ -191,8 +190,7 @@ def varactor_cell(kit, sizes: dict, name: str = "varactor") -> Primitive:
     top.label("met2", "VTUNE", Box(tune.x0, round(tune.cy - 1.0, 6), tune.x1, round(tune.cy + 1.0, 6)))
 
     # bias resistor below the array, its top head up to the gate bus; a string runs right from there
-    floor = round(top.region("nwell").bbox().bottom / 1000 if "nwell" in kit.LAYERS and not top.region("nwell").is_empty()
-                  else array.drawing.bbox().y0 + dy, 6)
+    floor = round(array.drawing.bbox().y0 + dy, 6)
     res = resistor(kit, bias_l, segments, res_w, res_pitch, name="bias")
     mirror = segments > 1
     head, foot = (box if not mirror else Box(-box.x1, box.y0, -box.x0, box.y1)

@@ -33,7 +33,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make install-views KIT=sky130  copy the built SPICE and LEF views to cells/sky130/ and lef/sky130/
                                    (committed; signoff's [[rebuilt]] holds them to the built ones)
     make tables KIT=sky130         characterisation tables for sizing, from the extracted cells at every
-                                   corner, copied to designs/tables/sky130/ (committed, held by [[rebuilt]])
+                                   corner, copied to designs/tables/sky130/ (committed, held by [[rebuilt]]);
+                                   the first line names the last commit to change the table's inputs (the
+                                   list is TABLE_INPUTS in arlo_bank/sim/tables.py), so a change to those is
+                                   committed first and the table after it, built from a clean tree
     make check-ring KIT=sky130     every cell that holds the cross-coupled pair (build/sky130/gds/): a closed,
                                    contacted p+ tap ring with a closed metal-1 strap encloses its diffusion;
                                    prints "guard ring does not enclose" and exits non-zero where it does not
@@ -46,8 +49,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
                                    every channel, so it stands on pending as a tool row)
     make klayout-lvs KIT=sg13g2    the kit's KLayout LVS deck on every cell, its GDS against its SPICE view;
                                    a line a cell, non-zero on any mismatch and when it can't run
-    make kpex-rows KIT=sg13g2      the binding rows of the kit's cells at every corner on klayout-pex's
-                                   netlists, which signoff refuses (the 'tool:' row brief:sg13g2:kpex)
+    make kpex-rows KIT=sg13g2      the binding rows of the cells that signoff signs off on Magic's netlist
+                                   (band_unit), at every corner on klayout-pex's netlists, which signoff
+                                   refuses for them (the 'tool:' row brief:sg13g2:kpex); the varactor is
+                                   signed off on klayout-pex's netlist itself
     make unit                      the unit tests alone
     make budgets                   seconds per sign-off check (from report.json), ms per transient step of
                                    the simulated netlists, and disk under build/
@@ -69,7 +74,7 @@ and `--netlist CELL=PATH` takes that extracted netlist, such as klayout-pex's bu
     arlo_bank/checks/      layout checks on the built GDS (check-ring, check-implants, check-taps), the kit's
                            KLayout LVS deck (klayout_lvs) and the rows on klayout-pex's netlists (kpex_rows)
     arlo_bank/registry.py  the cells each kit builds, which are merged after extraction, and which parts
-                           (pair, poly resistor, varactor array) the layout checks look for in them
+                           (pair, poly resistor, cap_var_lvt varactor array) the layout checks look for
     arlo_bank/netlist.py   Circuit (ports, devices, instances) to SPICE subcircuits
     arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m
     arlo_bank/pex.py       klayout-pex's netlist of a cell as its extracted view

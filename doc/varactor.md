@@ -178,13 +178,217 @@ simulates:
   mismatch by about the square root of 480 (design review V3). Nominal corners are exact. The core's
   mismatch runs must settle this.
 
-@@SG13G2@@
+## SG13G2
+
+The cell has the same ports and the same three parts, with SG13G2's devices. A cap_cmim couples the tank node
+to the gate net VARG. The varactor is 200 sg13_lv_nmos gates with source and drain on VTUNE and the bulk on VSS.
+An rppd string holds the gate at VBIAS = var_bias_ratio x VDD = 0.96 V. Over the Vtune window (0.2 to 1.0 V)
+the gate-to-channel voltage runs from +0.76 V down to -0.04 V. The channel is inverted at the bottom of the
+window and depleted at the top, and it turns between about 0.3 and 0.45 V (run 14). C falls as VTUNE rises,
+as on SKY130.
+
+    TANK --| cap_cmim, 4 plates 42.6 x 42.6 um |-- VARG --| sg13_lv_nmos, 200 gates of 5 / 0.5 um, D = S = VTUNE, B = VSS |
+    VARG --[ rppd, 3 segments of 0.5 x 20 um, 30.9 kohm at tt ]-- VBIAS
+
+| port | metal | net |
+|---|---|---|
+| TANK | Metal5 | the MIM's bottom plate, to a tank node |
+| VTUNE | Metal2 | the gates' sources and drains |
+| VBIAS | Metal1 | the far end of the gate's bias string |
+| VSS | Metal1 | a substrate tap strip, and the array's row taps |
+
+The array has 5 rows of 40 gates, each row one `arlo_bank.primitives.mos` of 40 fingers. A Metal2 strap
+over each row joins its source and drain stripes to the VTUNE bus on the right. A p+ tap under each row
+joins a Metal1 VSS bus, which runs down to the cell's tap strip. The gate bars join a Metal1 bus on the left.
+That bus is 1.64 um wide, TopMetal1's least width (TM1.a), because it climbs a via stack to the TopMetal1
+sheet over the four top plates. The cell is 130.38 by 89.73 um, 11699 um2 (run 11). Sizes come from the
+[varactor] table of designs/lc_core/sg13g2.toml.
+
+### First calculation of the sizes
+
+**Gate length.** Run 14 puts one 5 um gate at 200 MHz with its gate at 0.96 V and steps its source and drain
+over the window. Besides the kit's default model, which is quasi-static, it runs the kit's RF mode
+(rfmode=1), which adds the channel's non-quasi-static charge and gate resistance. The default mode hardly
+sees a gate's loss. The RF mode's least Q falls with the square of the length.
+
+| l (um) | C at VTUNE = 0.2 / 1.0 V, tt (fF) | ratio, tt | least Q, tt | ratio, tt, RF mode | least Q, tt, RF mode | least Q, ss 125 °C, RF mode |
+|---|---|---|---|---|---|---|
+| 0.13 | 9.51 / 6.33 | 1.50 | 4060 | 1.91 | 986 | 1053 |
+| 0.3 | 19.70 / 7.31 | 2.70 | 4336 | 3.34 | 286 | 263 |
+| 0.5 | 31.75 / 8.40 | 3.78 | 4452 | 4.56 | 100 | 84 |
+| 1.0 | 61.91 / 11.11 | 5.57 | 4564 | 6.40 | 22 | 18 |
+
+We took l = 0.5 um, where the RF mode's least Q stays above 80 at every corner. At 1.0 um the ratio is
+higher, but the gate's own loss would rival the tank's. Sign-off stays in the default mode, since neither
+the kit's LVS deck nor klayout-pex writes rfmode (design review G6).
+
+**Gate bias.** C is halfway between its ends at about 0.34 V of gate-to-channel voltage with the channel at
+0.2 V, and at about 0.41 V with it at 1.0 V, where the body effect raises the threshold (run 14). With VBIAS =
+0.96 V the steepest point falls between VTUNE = 0.60 and 0.65 V, mid-window, at every corner (run 16).
+Each end then keeps at least 0.3 V of margin to the transition, enough for most of the gate's swing.
+
+**Count and coupling.** The range row, varactor_range, asks for at least 1.9 pF of cycle-averaged range
+per side (see "Characterisation"). At ss 125 °C run 14 gives 30.0 fF and 8.2 fF a gate at the window's ends.
+For 200 gates that is 6.0 and 1.64 pF, which in series with 10.9 pF of coupling give 3.87 and 1.43 pF,
+2.44 pF apart. That leaves about a quarter for wiring, swing and the crossings. The coupling is four
+plates of 42.6 um (cap_cmim, about 1.5 fF/um2).
+
+**Bias resistor.** The string loads the gate, and its noise reaches the gate in full below about 300 kHz.
+At 30.9 kohm it appears at the tank node as about 40 kohm at the window's top end. That is about 5 % of
+the tank's loss per side in band 0, where the tank is about 2 kohm per side (design review DR4). The cell's
+Q is about 50 (see "Characterisation"). The noise side is open (see "Open points"). The string is drawn as
+three segments of 20 um, each its own device (design review DR17). On the schematic at tt, the cell's Q at
+VTUNE = 1.0 V is 55.1 with the string as one device, 55.5 with three segments and 57.8 with twelve (run 17).
+Three segments thus understate Q by about 4 %, on the safe side. The string is short, and its body holds
+about 6 fF, so the loss that DR17 found in long strings does not arise here.
+
+### Characterisation
+
+The cell is extracted with resistance (parasitics = "rc"). Signoff signs it off on klayout-pex's netlist,
+which `make views` writes, so that netlist is what the benches below simulate. Run 11 gives the following.
+drc passes in the kit's KLayout deck. lvs matches 5 devices and 4 ports. pex takes klayout-pex's netlist,
+with 218.2 fF and 8804 resistors of wiring; Magic finds 261.7 fF and 359 resistors (run 20).
+`make klayout-lvs` matches the kit's own LVS deck, and `make check-implants` finds the three rppd stripes
+inside their implant.
+
+The cv bench runs at each corner on the extracted netlist (runs 11 and 16).
+
+| corner | C at VTUNE = 0.2 V (fF) | C at VTUNE = 1.0 V (fF) | ratio | least Q | coupling, fitted (fF) | range at 0.36 V (fF) |
+|---|---|---|---|---|---|---|
+| tt | 3973.8 | 1319.8 | 3.011 | 49.7 | 10925 | 2637.0 |
+| ss_hot | 3948.6 | 1302.4 | 3.032 | 51.8 | 12016 | 2615.0 |
+| ff_cold | 3959.7 | 1337.1 | 2.961 | 47.1 | 9836 | 2612.2 |
+
+The range at half the 0.72 V target swing is the project's row varactor_range, at least 1.9 pF at every
+corner. It passes with 2612.2 fF at ff_cold (run 11). The row is SKY130's, carried over. The SKY130 second
+review derived it from ten band units that close f_high at ss and f_low at ff. SG13G2 has the same
+frequency plan, and its band unit has the same MIM capacitance (1372.9 fF against about 1.37 pF), so the
+row stands until the sizing step derives it for this kit. Q stays between 47 and 63 over the window at
+every corner, set by the bias string, as on SKY130.
+
+C falls monotonically over the window at every corner. The curve is steep: at tt it falls at up to
+15.1 pF/V, between VTUNE = 0.60 and 0.65 V (11.4 pF/V at ss_hot, 17.7 pF/V at ff_cold). Most of the range
+lies within 0.2 V of VTUNE. At tt the window's first 0.3 V carries 16 % of the range and its last 0.3 V
+7 %. SKY130's steepest slope is 7.8 pF/V (design review G7).
+
+The fitted coupling follows the cap_cmim corner: 9.84 pF at bcs and 12.02 pF at wcs, against the drawn
+four plates' 10.9 pF at typ. The locked corners pair ss with wcs and ff with bcs, so the MIM's spread
+and the gates' spread partly cancel there.
+
+### Cycle-averaged capacitance
+
+The method is SKY130's (see "Cycle-averaged capacitance" under SKY130). The second simulation repeats at one
+point on SG13G2 (run 15). It drives the committed schematic at tt with a 0.6 V sine on TANK at VTUNE = 1.0 V.
+The transient gives 1302.5 fF, against 1302.2 fF from the cycle-averaged calculation and 1150.2 fF
+small-signal. 0.6 V is the smallest amplitude, in steps of 0.1 V, that moves C by more than 5 % at that end.
+Over the transient the gate's mean sits 0.1 mV above VBIAS at that end, and 1.7 mV below it at VTUNE =
+0.2 V. That offset is steady; its cause was not traced.
+
+designs/tables/sg13g2/varactor_cv.csv (run 12) lists every corner for amplitudes from 0 to 1.5 V on TANK.
+At the target swing (0.36 V on TANK) the range keeps at least 98.8 % of its small-signal value at every
+corner. Both window ends lie at least 0.3 V from the transition, so the swing reaches the steep part only
+above about 0.4 V on TANK. At 0.7 V the ratio has fallen to 2.42 to 2.48.
+
+### Crossings
+
+Run 16 ran the cv bench once at the locked corners and at the crossings that the band unit's record uses,
+on klayout-pex's netlist. VBIAS scales with VDD, so at 1.08 V the gate rests at 0.864 V. The swing stays
+0.36 V on TANK.
+
+| crossing | run | C at 0.2 V (fF) | C at 1.0 V (fF) | ratio | least Q | range at 0.36 V (fF) | ratio at 0.3 V | ratio at 0.7 V |
+|---|---|---|---|---|---|---|---|---|
+| tt (27 °C, 1.2 V, typ) | `tt` | 3973.8 | 1319.8 | 3.011 | 49.69 | 2637.0 | 3.002 | 2.480 |
+| ss_hot (125 °C, 1.2 V, wcs) | `ss_hot` | 3948.6 | 1302.4 | 3.032 | 51.81 | 2615.0 | 3.010 | 2.417 |
+| ff_cold (-40 °C, 1.2 V, bcs) | `ff_cold` | 3959.7 | 1337.1 | 2.961 | 47.08 | 2612.2 | 2.956 | 2.459 |
+| ss, -40 °C, 1.2 V, wcs | `ss_hot+temp=-40` | 4037.2 | 1311.1 | 3.079 | 50.91 | 2702.6 | 3.067 | 2.665 |
+| ff, 125 °C, 1.08 V, bcs | `ff_cold+temp=125+vdd=1.08` | 3834.8 | 1325.6 | 2.893 | 47.78 | 2483.7 | 2.875 | 2.375 |
+| ss, 125 °C, 1.08 V, wcs | `ss_hot+vdd=1.08` | 3880.1 | 1304.6 | 2.974 | 52.41 | 2542.9 | 2.956 | 2.551 |
+| ss, 125 °C, 1.2 V, bcs | `ss_hot+res=bcs+cap=bcs` | 3689.9 | 1275.0 | 2.894 | 46.39 | 2390.4 | 2.877 | 2.365 |
+| ff, -40 °C, 1.2 V, wcs | `ff_cold+res=wcs+cap=wcs` | 4260.1 | 1367.6 | 3.115 | 49.08 | 2878.1 | 3.108 | 2.517 |
+
+No crossing misses varactor_range. The least range is 2390.4 fF, at ss 125 °C with the small (bcs) MIM,
+26 % over the floor. The least ratio is 2.893, at ff 125 °C, 1.08 V. There the lower VBIAS moves the gate's
+rest point 0.1 V toward the transition.
+
+### Simulation cost
+
+klayout-pex's netlist holds 8804 resistors and 9405 capacitors. On it, ngspice's own solver takes about 1 s
+an AC point, so the cv bench took 7.4 min a corner. With KLU it takes about 25 s, and the two solvers'
+admittances differ by at most 3.2e-6 of their value (run 19). The SG13G2 configuration therefore sets
+`[spice] options = "klu"` for every bench (design review G8). Run 13 prints the cost a step of a transient
+with the target swing on the extracted cell:
+
+| netlist | ms a transient step | steps |
+|---|---|---|
+| SG13G2 varactor, klayout-pex "rc", KLU | 5.201 | 40008 |
+| SKY130 varactor, Magic "c", gates merged | 0.059 | 40008 |
+| SG13G2 band_unit, Magic "rc", KLU | 0.261 | 1008 |
+
+A step of the SG13G2 cell costs about 88 times the SKY130 cell's, so the 400 periods of benches/cv_tran.sp
+take 3.5 min. Most of the netlist's elements are the gates' poly and the stripes' wiring. The core's
+transient benches hold two of these cells, and will need a reduced netlist of it. KLU also cut the band
+unit's step from 0.367 to 0.261 ms on Magic's netlist, and from 0.839 to 0.456 ms on klayout-pex's.
+
+### Departures
+
+- **No tap check.** The SKY130 cell's taps are checked by `make check-taps`, because Magic's licon.16 marks
+  every channel. On SG13G2 each source or drain stripe is a net of its own, and signoff's lvs finds one
+  that has lost its contacts: it counts two sg13_lv_nmos and an unmatched net (run 21). The project's
+  fault varactor_sd_uncontacted plants that case in CI. The SG13G2 varactor therefore holds no "varactor
+  array" part for the tap check.
+- **The sign-off model is quasi-static** (see "Gate length"; design review G6).
+- **KLU** for every SG13G2 bench (see "Simulation cost").
+
+### Open points
+
+- **Phase noise and tuning gain.** At the steepest slope (15.1 pF/V at tt) on about 12 pF per side in
+  band 0 at 230 MHz, the oscillator's gain is about 145 MHz/V. The bias string's thermal noise (22.6 nV/rtHz
+  at 30.9 kohm) reaches the gate in full at 10 kHz. Each side has its own string; the two are
+  uncorrelated, and each moves half the tank's capacitance. A hand estimate, not a run, gives L(10 kHz) of
+  about -82 dBc/Hz after division by two, against the stretch row's -96 dBc/Hz. Counted as SKY130's record
+  counts it, for one string, it is -79 dBc/Hz, 10 dB worse than SKY130's -89 dBc/Hz: the curve is twice as
+  steep, and the gain sits on a smaller tank. The cycle-averaging at the target swing flattens the gain by
+  an amount not yet measured. A smaller string costs Q. Groups of gates biased at staggered levels would
+  flatten the curve. The phase-noise and kvco steps take this up (design review G7).
+- **Mismatch.** The schematic holds the 200 gates as one device with ng = 200, and klayout-pex's netlist
+  as one of ng = 40 with m = 5. A mismatch sample then draws one deviation for many gates, as the SKY130
+  cell's merged gates do (design review V3).
+- **The range row** is carried over from SKY130 until the sizing step derives it for SG13G2.
+
+## Both kits
+
+The extracted cell's ratio (C at the window's low end over C at its high end) at each corner, against the
+amplitude on TANK. The tables are runs 2 and 12. Each table's first line names its command and commit:
+`make tables KIT=sky130` at commit 85a94fb and `make tables KIT=sg13g2` at commit f47bbf6. Amplitude 0 is
+small-signal. Rows at 0.9, 1.1, 1.3 and 1.4 V are left out here. The oscillator's operating point is half
+the target swing on each node: 0.55 V on SKY130 and 0.36 V on SG13G2.
+
+| amplitude on TANK (V) | SKY130 tt | SKY130 ss_hot | SKY130 ff_cold | SG13G2 tt | SG13G2 ss_hot | SG13G2 ff_cold |
+|---|---|---|---|---|---|---|
+| 0.0 | 2.483 | 2.506 | 2.413 | 3.011 | 3.032 | 2.961 |
+| 0.1 | 2.483 | 2.505 | 2.413 | 3.010 | 3.030 | 2.961 |
+| 0.2 | 2.481 | 2.500 | 2.410 | 3.007 | 3.025 | 2.959 |
+| 0.3 | 2.477 | 2.492 | 2.405 | 3.002 | 3.010 | 2.956 |
+| 0.4 | 2.470 | 2.480 | 2.396 | 2.979 | 2.954 | 2.943 |
+| 0.5 | 2.459 | 2.461 | 2.377 | 2.877 | 2.808 | 2.851 |
+| 0.6 | 2.439 | 2.433 | 2.343 | 2.685 | 2.611 | 2.658 |
+| 0.7 | 2.404 | 2.391 | 2.288 | 2.480 | 2.417 | 2.459 |
+| 0.8 | 2.344 | 2.335 | 2.215 | 2.294 | 2.244 | 2.282 |
+| 1.0 | 2.165 | 2.175 | 2.054 | 2.000 | 1.971 | 1.997 |
+| 1.2 | 1.975 | 1.992 | 1.905 | 1.804 | 1.784 | 1.802 |
+| 1.5 | 1.755 | 1.767 | 1.721 | 1.615 | 1.602 | 1.615 |
+
+SG13G2's ratio is higher at small swing: 3.0 against 2.5. Both of its ends sit in flat parts of its curve,
+so the ratio holds up to about 0.4 V on TANK, then falls faster than SKY130's. At the table's amplitude
+nearest each kit's operating point (0.3 V on SG13G2, 0.5 V on SKY130), the ratio is 2.96 to 3.01 on SG13G2
+and 2.38 to 2.46 on SKY130.
 
 ## Runs
 
 1. `signoff run signoff/lc_core_sky130.toml -v` at commit c7e2704: SIGNOFF OPEN, every failure on the
    pending list.
-2. `make tables KIT=sky130` at commit c7e2704.
+2. `make tables KIT=sky130` at commit c7e2704; made again at commit 85a94fb with the same numbers, which the
+   table's first line names.
 3. `.venv/bin/python -m pytest -s tests/test_cv_second_simulation.py` at commit c7e2704.
 4. `make budgets` after run 1, at commit c7e2704.
 5. From a shell, `ngspice -b` on decks that are not committed: benches/cv_tran.sp for 20 periods on
@@ -245,3 +449,61 @@ simulates:
     `make check-taps KIT=sky130`. drc, lvs, pex and spec give the same items and figures as run 9
     (Magic's 480 licon.16 markers, 1078.1 fF of wiring, varactor_range 2446.5 fF at ss_hot), and the check
     exits 1 with 61 lines of "tap is not contacted", all in row 5.
+11. `bash .ci/run` on a clean clone at commit 71eb759, with an empty HOME. It runs
+    `signoff run signoff/lc_core_sg13g2.toml` (SIGNOFF OPEN, every failure on the pending list),
+    `make klayout-lvs KIT=sg13g2`, `make check-implants KIT=sg13g2` and `make kpex-rows KIT=sg13g2`.
+12. `make tables KIT=sg13g2` at commit f47bbf6, which the table's first line names. Its numbers equal those
+    of the first build of the table at commit 85a94fb.
+13. `make budgets` in run 11.
+14. Run B, from a shell: the deck below, at tt, ss (125 °C) and ff (-40 °C), for l = 0.13, 0.3, 0.5 and 1.0 um,
+    with rfmode = 0 and 1. Each run prints C and Q with the source and drain at 0.2 to 1.0 V in steps of
+    0.05 V. A second form of the deck holds the source and drain at 0.2 V and at 1.0 V and steps the gate from
+    0 to 2.0 V. The C at halfway in "Gate bias" comes from that form at l = 0.5 um.
+
+        * one sg13_lv_nmos gate as a varactor at 200 MHz
+        .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+        .temp 27
+        VSD SD 0 dc 0.2
+        X1 SD G SD 0 sg13_lv_nmos w=5u l=0.5u ng=1 rfmode=0
+        VG G 0 dc 0.96 ac 1
+        .control
+        set num_threads=1
+        let k = 0
+        while k < 17
+          let vt = 0.2 + k*0.05
+          alter vsd dc = vt
+          ac lin 1 200e6 200e6
+          let y = -i(vg)/v(g)
+          let c = imag(y)/(2*pi*200e6)*1e15
+          let q = imag(y)/real(y)
+          echo "row $&vt $&c $&q"
+          destroy all
+          let k = k + 1
+        end
+        .endc
+        .end
+
+15. `.venv/bin/python -m pytest -q -s tests/test_cv_second_simulation.py` at commit f47bbf6. The gate's mean
+    comes from a copy of benches/cv_tran.sp that also writes v(xdut.varg), run for 400, 800 and 1600 periods.
+16. `.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner C --bench benches/cv.sp --cell varactor
+    --extracted [--vary ...]` at each row of the crossings table, then `.venv/bin/python -m arlo_bank.measure
+    cv FOLDER --f-q 200e6 --vtune-lo 0.2 --vtune-hi 1.0`. They ran on a copy of the tree that equals commit
+    85a94fb in every file that these runs read: the bench, the runner, the measure step, the sizes, the
+    configuration, sizing.spice and the extracted netlist. Later commits change none of these.
+17. From a shell: the schematic of the varactor cell at tt, with its bias string as one rppd of 60 um, three
+    of 20 um and twelve of 5 um, VTUNE at 0.2, 0.6 and 1.0 V, VBIAS at 0.96 V, and an AC source of 1 V on
+    TANK at 200 MHz. A second deck gives the string's DC resistance at each corner: 30.9 kohm at tt,
+    34.6 kohm at ss_hot and 27.6 kohm at ff_cold.
+18. (In run 11.) `make klayout-lvs KIT=sg13g2`: "varactor: match (1 cap_cmim, 3 rppd, 1 sg13_lv_nmos)".
+    `make check-implants KIT=sg13g2`: "varactor: ok (3 poly resistor stripes enclosed by the P+ implant by
+    the kit's rule)".
+19. From a shell: run 16's tt deck with VBIAS swept by +-0.1 V in place of +-2 V, once with signoff's
+    options and once with `klu` added to its `.option` line. It took 41.5 s with ngspice's own solver and
+    2.3 s with KLU. Over its 39 AC points the two solvers' admittances differ by at most 3.2e-6 of their value.
+20. `signoff run signoff/lc_core_sg13g2.toml --only pex,lvs -v` on a copy of the views of commit 85a94fb,
+    with the varactor's `extracted` line removed, so that signoff uses Magic's netlist: 261.7 fF and
+    359 resistors of wiring, and lvs matches.
+21. In run 20's copy, every contact of one source-drain stripe (the eleventh in the third row) erased from
+    the built GDS with a KLayout script, then `signoff run ... --only lvs -v`: lvs fails with "sg13_lv_nmos:
+    2 in the layout, 1 in the schematic" and an unmatched net at the stripe. The fault
+    varactor_sd_uncontacted plants the same case in the drawing, and gives the same failure.
