@@ -198,7 +198,9 @@ Design review, third round (SG13G2)
      - fixed: each bias resistor is eight rppd segments of 0.5 by 30 um, each its own device in the
        schematic and the layout. tests/test_bias_segments_sg13g2.py at commit d191933 gives q_off at tt of
        3.557 as drawn, 3.538 with sixteen segments and 5.080 as one device, and holds the drawn count within
-       10 % of sixteen. switch_q prints q_off and c_off_ff at every corner.
+       10 % of sixteen. switch_q prints q_off and c_off_ff at every corner. The varactor's 31 kohm string
+       is three 20 um segments; its cell's Q at tt is 55.1 as one device, 55.5 as drawn and 57.8 as twelve
+       segments (the varactor's record, SG13G2, run 17), so three understate Q by about 4 %.
    * - DR18
      - limits
      - medium
