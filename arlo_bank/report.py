@@ -58,7 +58,7 @@ def step_cost(log_text: str) -> tuple:
 def step_costs(kit_name: str, root: Path, name: str) -> list:
     """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
     from . import pex, registry
-    from .checks.kpex_rows import unsigned
+    from .checks.kpex_rows import on_magic
     from .cli import load_design
     from .sim import Job, Runner, SimError
 
@@ -70,7 +70,7 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
                 for cell, bench, conditions in STEP_RUNS if cell in built]
     if kit_name in pex.PDKS:
         # klayout-pex's netlists too, of the cells that signoff simulates on Magic's (signoff/pending, brief:sg13g2:kpex)
-        magic = unsigned(runner.setup.config, built)
+        magic = on_magic(runner.setup.config, built)
         netlists += [(cell, bench, conditions, Path("build") / kit_name / "extracted" / f"{cell}.spice", f"{cell} (klayout-pex)")
                      for cell, bench, conditions in STEP_RUNS if cell in magic]
     for cell, bench, conditions, netlist, label in netlists:

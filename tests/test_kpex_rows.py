@@ -6,7 +6,7 @@ import pytest
 
 from arlo_bank import cli, pex
 from arlo_bank.checks import kpex_rows
-from arlo_bank.checks.kpex_rows import Row, RowsError, rows, unsigned
+from arlo_bank.checks.kpex_rows import Row, RowsError, rows, on_magic
 
 CONFIG = {
     "bench": [{"name": "switch_q", "deck": "benches/switch_q.sp", "post": ".venv/bin/python -m arlo_bank.measure switch_q"},
@@ -34,8 +34,8 @@ def test_binding_rows_of_built_cells_only():
 def test_cells_signed_off_on_klayout_pex_are_left_to_signoff():
     config = {"cell": [{"name": "band_unit"}, {"name": "varactor", "extracted": "build/sg13g2/extracted/varactor.spice"},
                        {"name": "cross_pair", "extracted": ""}]}
-    assert unsigned(config, ("band_unit", "varactor", "cross_pair")) == ("band_unit", "cross_pair")
-    assert unsigned(config, ("varactor",)) == ()
+    assert on_magic(config, ("band_unit", "varactor", "cross_pair")) == ("band_unit", "cross_pair")
+    assert on_magic(config, ("varactor",)) == ()
 
 
 @pytest.mark.parametrize("change, message", [

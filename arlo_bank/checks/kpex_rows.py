@@ -46,7 +46,7 @@ def netlist_path(root: Path, kit_name: str, cell: str) -> Path:
     return Path(root) / "build" / kit_name / "extracted" / f"{cell}.spice"
 
 
-def unsigned(config: dict, cells) -> tuple:
+def on_magic(config: dict, cells) -> tuple:
     """The cells that signoff simulates on Magic's netlist: those whose [[cell]] names no `extracted` netlist."""
     named = {entry.get("name") for entry in config.get("cell", []) if entry.get("extracted")}
     return tuple(cell for cell in cells if cell not in named)
@@ -86,10 +86,10 @@ def post_figures(bench: dict, folder: Path, params: dict) -> dict:
 
 
 def measure(kit_name: str, root: Path, workers: int = 1) -> list:
-    """[(row, corner, value)] of every binding row of the kit's built cells, on klayout-pex's netlists."""
+    """[(row, corner, value)] of every binding row of the kit's cells on Magic's netlist, on klayout-pex's netlists."""
     runner = Runner(kit_name, root)
     setup = runner.setup
-    cells = unsigned(setup.config, registry.names(kit_name))
+    cells = on_magic(setup.config, registry.names(kit_name))
     chosen = rows(setup.config, cells)
     if not chosen:
         raise RowsError(f"no binding row of {', '.join(cells)} in {setup.config_path.name}")

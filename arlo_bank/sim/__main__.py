@@ -2,12 +2,11 @@
 
 import argparse
 import dataclasses
-import math
 import sys
 from pathlib import Path
 
 from .. import kits
-from .deck import Corner, Setup, SimError
+from .deck import Corner, Setup, SimError, finite
 from .runner import Job, Runner
 
 # what --vary may change, and whether it takes a number
@@ -75,11 +74,8 @@ def changed(texts) -> dict:
         if not equals or not value:
             raise SimError(f"--vary takes KEY=VALUE, not {text!r}")
         if VARIED[key]:
-            try:
-                number = float(value)
-            except ValueError:
-                number = math.nan
-            if not math.isfinite(number):
+            number = finite(value)
+            if number is None:
                 raise SimError(f"--vary {text!r}: {key} takes a number")
             found[key] = number
         else:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import dataclasses
 import glob
+import math
 import os
 import re
 import tomllib
@@ -14,6 +15,15 @@ from .. import kits
 
 class SimError(RuntimeError):
     """A run that can't be composed, or whose simulation failed."""
+
+
+def finite(text: str) -> float | None:
+    """text as a finite number, else None."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 @dataclasses.dataclass(frozen=True)

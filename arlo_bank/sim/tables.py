@@ -10,7 +10,7 @@ import subprocess
 from pathlib import Path
 
 from ..compiler.writers import _atomic
-from .deck import SimError
+from .deck import SimError, finite
 
 # the files that decide a kit's table numbers, from the project root
 TABLE_INPUTS = (
@@ -120,11 +120,8 @@ def read_table(path: str | Path, columns) -> list[dict]:
             raise SimError(f"{path}:{number}: {len(record)} values for {len(columns)} columns")
         row = {columns[0]: record[0]}
         for name, text in zip(columns[1:], record[1:]):
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
+            value = finite(text)
+            if value is None:
                 raise SimError(f"{path}:{number}: {name} is {text!r}, not a finite number")
             row[name] = value
         rows.append(row)
