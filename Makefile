@@ -5,7 +5,7 @@ KIT ?= sky130
 KITS_SIGNED := sky130 sg13g2
 # the layout checks of each kit: those of the parts it builds
 CHECKS_sky130 := check-ring check-implants check-taps
-CHECKS_sg13g2 := check-implants klayout-lvs kpex-rows
+CHECKS_sg13g2 := check-ring check-implants klayout-lvs kpex-rows
 CORES := $(shell nproc)
 PYTHON ?= python3
 VENV := .venv

@@ -239,16 +239,15 @@ def convert(text: str, cell: str, ports: list, header: str, note: str = "klayout
     if name.lower() != cell.lower():
         raise PexError(f"the kpex netlist holds {name}, not {cell}")
     by_name = {port.lower(): port for port in found_ports}
+    # A port whose label lies on no shape (a layout fault) is written with nothing on it, so that the fault's
+    # build goes on and lvs finds the open port.
     missing = [port for port in ports if port.lower() not in by_name]
-    if missing:
-        raise PexError(f"{cell}: the port(s) {' '.join(missing)} are not among the labelled nets that kpex extracted "
-                       f"({' '.join(found_ports) or 'none'})")
     if len({port.lower() for port in ports}) != len(ports):
         raise PexError(f"{cell}: a port is named twice in {' '.join(ports)}")
 
     # substrate and well ties join their two nets, and the tie's two nodes
     nets, nodes = _Nodes(), _Nodes()
-    named = {by_name[port.lower()] for port in ports}
+    named = {by_name[port.lower()] for port in ports if port not in missing}
 
     def rank(net):
         return (net == SUBSTRATE, net not in named, net.startswith("$"), net)
@@ -339,7 +338,8 @@ def convert(text: str, cell: str, ports: list, header: str, note: str = "klayout
     total = sum(totals["C"].values())
     summary = (f"* {note}: {len(devices)} devices extracted, {len(written)} once fingers are joined, {len(totals['R'])} resistors, "
                f"{len(totals['C'])} capacitors, {total * 1e15:.6g} fF")
-    body = [f"* {header}", summary, f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}"]
+    unconnected = [f"* the port(s) {' '.join(missing)} lie on no net that kpex extracted ({' '.join(found_ports) or 'none'})"] if missing else []
+    body = [f"* {header}", summary, *unconnected, f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}"]
     return merge_parallel("\n".join(body) + "\n")
 
 

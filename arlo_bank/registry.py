@@ -42,6 +42,7 @@ BUILT = {
         # Its varactor is the kit's NMOS, whose source and drain stripes LVS reads as nets: it holds no
         # varactor array of cap_var_lvt's kind, whose taps only the tap check sees.
         Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR})),
+        Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
     ),
 }
 

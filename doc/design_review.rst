@@ -5,8 +5,8 @@ This table lists every finding on arlo-bank with its failing case, severity, the
 there is none), the test or run that covers it, and its state. The sources are the three rounds of the
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
 review's cases filed as an issue (SR1 to SR4), the findings made while the SKY130 varactor (V1 to V6) and
-the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5) and the SG13G2 varactor (G6 to G8)
-were built, and the
+the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5), the SG13G2 varactor (G6 to G8)
+and the SG13G2 cross-coupled pair (G9 to G11) were built, and the
 layout-fault draw on the signed-off cells at commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
@@ -322,6 +322,52 @@ Findings made while building the SG13G2 varactor
      - the varactor's record, SG13G2, run 19; ``make budgets``
      - fixed
 
+Findings made while building the SG13G2 cross-coupled pair
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - finding
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - G9
+     - ordinary
+     - high
+     - The kit's KLayout LVS deck keeps a device whose gate, source and drain share one net. The pair's
+       two end dummies, which signoff's lvs drops (P1), are read as a third sg13_lv_nmos, and
+       ``make klayout-lvs`` fails a correct pair with "3 sg13_lv_nmos in layout, 2 in schematic".
+     - The schematic holds the dummies as they are drawn, one device MD of two 5 um gates with gate,
+       source and drain on TAIL, on both kits. signoff's lvs drops them on both sides.
+     - ``make klayout-lvs KIT=sg13g2``; signoff's lvs on cross_pair on both kits
+     - fixed
+   * - G10
+     - errors
+     - medium
+     - On SG13G2 the kit's Activ is both the devices' diffusion and the taps' layer. A ring check that takes
+       every Activ ring for a tap ring would accept device Activ drawn as a ring, and one that takes every
+       Activ crossed by poly for a device would count a tap ring that poly crosses as a device.
+     - ``make check-ring`` splits Activ at the p+ substrate tap's edge (pSD, outside NWell). Pieces that
+       poly crosses are devices and the rest is tap.
+     - tests/test_check_ring_sg13g2.py (device Activ shaped as a ring, a ring crossed by poly, a ring
+       without pSD); the fault guard_ring_deleted on SG13G2
+     - fixed
+   * - G11
+     - limits
+     - medium
+     - At VG = 0.7 x VDD the pair's TAIL sits at 0.337 V at ss_hot and falls to 0.329 V in the running
+       tank, on a 1.2 V supply. A tail mirror leg that needs more than that leaves saturation and cuts
+       band 10's current, and with it the swing.
+     - None yet. A 160/0.5 um leg copies 0.837 mA at 0.33 V at ss 125 °C (the pair's record, SG13G2, run
+       D). A higher VG gives TAIL more room but costs the pair's saturation at the drain's trough.
+     - the core's tail and its bands bench
+     - open: the core's schematic (pending: swing, tail_current)
+
 Second review, cases filed as an issue
 --------------------------------------
 
@@ -452,6 +498,8 @@ Findings made while building the SKY130 cross-coupled pair
        drain share one net, so a dummy with its gate on VSS and both diffusions on TAIL is kept and lvs
        counts three nfets against two.
      - Each dummy's gate is tied to its outer stripe (TAIL), so it is off at Vgs = 0 and lvs drops it.
+       Since G9 the schematic holds the two dummies too (one device MD on TAIL), and signoff's lvs drops
+       them on both sides.
      - signoff's lvs on cross_pair
      - fixed
    * - P2
@@ -470,7 +518,8 @@ Findings made while building the SKY130 cross-coupled pair
        device (four fingers of 3.6 um, so that three straps fit) still has a start-up margin of 2.8 at
        ss, so no width that it can draw makes the fault.
      - Not yet chosen: the pair_cut issue must let the primitive draw narrower fingers, with the straps
-       outside the diffusion.
+       outside the diffusion. The same holds on SG13G2, where the narrowest device (four fingers of 3.6 um)
+       gives a margin of 2.09 at ss_hot (the pair's record, SG13G2, run B).
      - faults:pair_cut
      - open: comes with the core's start-up bench
 

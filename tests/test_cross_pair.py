@@ -8,10 +8,11 @@ from arlo_bank.primitives.cross_pair import cross_pair, finger_order, stripe_net
 from arlo_bank.primitives.tap import guard_ring
 
 KIT = kits.get("sky130")
+KITS = ("sky130", "sg13g2")
 
 
-def sizes(root):
-    return cli.load_design("sky130", root)["cross_pair"]
+def sizes(root, kit="sky130"):
+    return cli.load_design(kit, root)["cross_pair"]
 
 
 def centroid(order, device):
@@ -59,24 +60,49 @@ def test_pair_netlist_is_the_intended_circuit(root):
     assert lines["XMA"][1:5] == ["P", "GA", "TAIL", "VSS"] and lines["XMB"][1:5] == ["N", "GB", "TAIL", "VSS"]
     assert lines["XCA"][1:3] == ["GA", "N"] and lines["XCB"][1:3] == ["GB", "P"]
     assert lines["XRA"][1:3] == ["GA", "VG"] and lines["XRB"][1:3] == ["GB", "VG"]
+    assert lines["XMD"][1:5] == ["TAIL", "TAIL", "TAIL", "VSS"]
     assert "w=20" in lines["XMA"] and "nf=4" in lines["XMA"]
 
 
-def test_pair_gates_cross_the_diffusion_once_each(root):
-    pair = cross_pair(KIT, sizes(root))
+def test_sg13g2_pair_netlist_has_fingers_as_ng_and_bias_strings_in_series(root):
+    table = sizes(root, "sg13g2")
+    pair = cross_pair(kits.get("sg13g2"), table)
+    lines = {line.split()[0]: line.split() for line in pair.circuit.spice().splitlines() if line.startswith("X")}
+    width = round(table["finger_w"] * table["fingers"], 6)
+    assert lines["XMA"][1:6] == ["P", "GA", "TAIL", "VSS", "sg13_lv_nmos"] and f"w={width:g}u" in lines["XMA"]
+    assert f"ng={table['fingers']}" in lines["XMA"] and not any(word.startswith("ad=") for word in lines["XMA"])
+    segments = table["bias_segments"]
+    for end, gate in (("RA", "GA"), ("RB", "GB")):
+        chain = [lines[f"X{end}{k}"] for k in range(segments)]
+        assert chain[0][1] == gate and chain[-1][2] == "VG"
+        assert all(first[2] == second[1] for first, second in zip(chain, chain[1:]))
+        assert all(line[4] == "rppd" and f"l={table['bias_l']:g}u" in line for line in chain)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pair_gates_cross_the_diffusion_once_each(root, kit_name):
+    table = sizes(root, kit_name)
+    pair = cross_pair(kits.get(kit_name), table)
     gates = (pair.drawing.region("poly") & pair.drawing.region("diff")).merged()
-    assert gates.count() == 2 * 4 + 2
+    assert gates.count() == 2 * table["fingers"] + 2
 
 
-def test_ring_is_closed_and_contacted_on_every_side():
-    ring = guard_ring(KIT, Box(0, 0, 4.0, 3.0))
+def test_an_even_bias_string_is_refused(root):
+    with pytest.raises(SizeError, match="bias_segments must be odd"):
+        cross_pair(kits.get("sg13g2"), sizes(root, "sg13g2") | {"bias_segments": 4})
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_ring_is_closed_and_contacted_on_every_side(kit_name):
+    kit = kits.get(kit_name)
+    ring = guard_ring(kit, Box(0, 0, 4.0, 3.0))
     tap = ring.drawing.region("tap").merged()
     assert tap.count() == 1 and next(tap.each()).holes() == 1
     hole = db.Region(db.Box(0, 0, 4000, 3000))
     assert (hole & tap).is_empty()
     metal = ring.drawing.region("met1").merged()
     assert next(metal.each()).holes() == 1
-    contacts = ring.drawing.region("licon")
+    contacts = ring.drawing.region(kit.TAP_CUT["layer"])
     for side in ("left", "right", "top", "bottom"):
         box = ring.terminals[side][0][1]
         assert not (contacts & db.Region(db.Box(*(round(v * 1000) for v in (box.x0, box.y0, box.x1, box.y1))))).is_empty(), side

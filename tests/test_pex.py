@@ -87,10 +87,14 @@ def test_device_order_and_terminal_numbers_of_a_run_do_not_matter():
     assert converted("\n".join(lines)) == converted()
 
 
-def test_ports_come_in_the_given_order_and_each_must_be_extracted():
+def test_ports_come_in_the_given_order_and_an_unextracted_one_is_left_open():
     assert ".subckt half_unit VSS VOFF B P" in converted(ports=["VSS", "VOFF", "B", "P"]).splitlines()
-    with pytest.raises(pex.PexError, match="the port.s. VDD are not among the labelled nets"):
-        converted(ports=[*PORTS, "VDD"])
+    text = converted(ports=[*PORTS, "VDD"])
+    lines = text.splitlines()
+    assert any(line.startswith("* the port(s) VDD lie on no net that kpex extracted") for line in lines)
+    assert f".subckt half_unit {' '.join(PORTS)} VDD" in lines
+    assert not any("VDD" in line.split()[1:] for line in lines if not line.startswith(("*", ".")))
+    assert "the port(s)" not in converted()
     with pytest.raises(pex.PexError, match="a port is named twice"):
         converted(ports=[*PORTS, "P"])
 

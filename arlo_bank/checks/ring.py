@@ -57,20 +57,37 @@ def check(path, cell_name: str, kit) -> Result:
     layout, cell = read_cell(path, cell_name)
     dbu = layout.dbu
 
-    # devices: diffusion crossed by poly
     diffusion = region(layout, cell, kit, "diff")
     poly = region(layout, cell, kit, "poly")
-    devices = sorted(diffusion.overlapping(poly).each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+
+    # A deleted ring can take its layers out of the file, so these are read as empty where absent.
+    implant = region(layout, cell, kit, "psdm", needed=False)
+    well = region(layout, cell, kit, "nwell", needed=False)
+    contacts = region(layout, cell, kit, kit.TAP_CUT["layer"], needed=False)
+    metal = region(layout, cell, kit, "met1", needed=False)
+
+    # devices: diffusion crossed by poly
+    if kit.LAYERS["diff"] == kit.LAYERS["tap"]:
+        # One active layer holds devices and taps (SG13G2's Activ). It is split at the p+ substrate tap's
+        # edge, and every piece that poly crosses is a device, so device active never counts as a ring.
+        substrate_active = (diffusion & implant) - well
+        pieces = db.Region()
+        pieces.merged_semantics = False
+        for part in (diffusion - substrate_active, substrate_active):
+            for polygon in part.each():
+                pieces.insert(polygon)
+        device_area = pieces.overlapping(poly)
+        tap = diffusion - device_area
+    else:
+        device_area = diffusion.overlapping(poly)
+        tap = region(layout, cell, kit, "tap", needed=False)
+    devices = sorted(device_area.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
     if not devices:
         raise CheckError(f"{cell_name} has no transistor diffusion (diff crossed by poly) to check")
 
-    # A deleted ring can take its layers out of the file, so these are read as empty where absent.
-    tap = region(layout, cell, kit, "tap", needed=False)
-    substrate = (tap & region(layout, cell, kit, "psdm", needed=False)) - region(layout, cell, kit, "nwell", needed=False)
+    substrate = (tap & implant) - well
     substrate_rings = rings(substrate)
     tap_rings = rings(tap)
-    contacts = region(layout, cell, kit, "licon", needed=False)
-    metal = region(layout, cell, kit, "met1", needed=False)
 
     findings = []
     for device in devices:

@@ -211,6 +211,7 @@ MOS = {
 }
 
 TAP_IMPLANT = ("psdm", RULES["pSD_c1"])
+TAP_CUT = {"layer": "cont", "size": RULES["Cnt_a"], "end": RULES["Cnt_c"], "side": RULES["Cnt_c"]}
 
 MIM_DRAW = {
     "plate": "capm", "bottom": "met5", "top": "topmetal1", "via": "vmim",
@@ -249,6 +250,18 @@ def stripe_contacts(drawing, area):
     end = RULES["M1_c1"]
     return drawing.rect("met1", Box(round(area.cx - half, 6), round(min(c.y0 for c in cuts) - end, 6),
                                     round(area.cx + half, 6), round(max(c.y1 for c in cuts) + end, 6)))
+
+
+def tie_gate(drawing, pad, stripe, outward):
+    """A dummy's poly pad tied to its source or drain stripe: a contact at the pad's outer end, metal 1 to the stripe."""
+    r = RULES
+    cut_x0 = round(pad.x0 + r["Cnt_d"] if outward < 0 else pad.x1 - r["Cnt_d"] - r["Cnt_a"], 6)
+    cut = drawing.rect("cont", Box(cut_x0, round(pad.y0 + r["Cnt_d"], 6), round(cut_x0 + r["Cnt_a"], 6),
+                                   round(pad.y0 + r["Cnt_d"] + r["Cnt_a"], 6)))
+    half = MOS["m1_stripe"] / 2
+    drawing.rect("met1", Box(round(min(stripe.cx - half, cut.x0 - r["M1_c1"]), 6), pad.y0,
+                             round(max(stripe.cx + half, cut.x1 + r["M1_c1"]), 6), pad.y1))
+    drawing.rect("met1", Box(round(stripe.cx - half, 6), round(stripe.h / 2 + stripe.y0, 6), round(stripe.cx + half, 6), pad.y1))
 
 
 def tap_contacts(drawing, box, vertical=False, corners=True):

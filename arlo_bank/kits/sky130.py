@@ -132,6 +132,8 @@ MOS = {
 }
 
 TAP_IMPLANT = ("psdm", RULES["psd.5a"])
+# a tap's contacts: the cut layer, its size, its enclosure at a bar's ends and across it
+TAP_CUT = {"layer": "licon", "size": RULES["licon.1"], "end": RULES["licon.7"], "side": RULES["licon.5c"]}
 RESISTOR_IMPLANT = {"rule": "rpm.4", "implant": "psdm", "marks": ("urpm", "rpm")}  # res_xhigh_po and res_high_po
 JUNCTIONS = True  # the netlist gives each MOS its drawn junction areas and perimeters
 
@@ -198,6 +200,17 @@ def tap_contacts(drawing, box, vertical=False, corners=True):
         drawing.rect("li", box)
         drawing.cuts("mcon", box, (mcon_along, 0.06))
     return drawing.rect("met1", box)
+
+
+def tie_gate(drawing, pad, stripe, outward):
+    """A dummy's poly pad tied to its source or drain stripe: a contact at the pad's outer end, li to the stripe."""
+    r = RULES
+    cut_x0 = round(pad.x0 + r["licon.8a"] if outward < 0 else pad.x1 - r["licon.8a"] - r["licon.1"], 6)
+    cut = drawing.rect("licon", Box(cut_x0, round(pad.y0 + r["licon.8a"], 6), round(cut_x0 + r["licon.1"], 6),
+                                    round(pad.y0 + r["licon.8a"] + r["licon.1"], 6)))
+    drawing.rect("npc", cut.grown(r["licon.15"]))
+    drawing.rect("li", Box(round(min(stripe.cx, cut.x0 - 0.08), 6), pad.y0, round(max(stripe.cx, cut.x1 + 0.08), 6), pad.y1))
+    drawing.rect("li", Box(round(stripe.cx - 0.085, 6), round(stripe.h / 2 + stripe.y0, 6), round(stripe.cx + 0.085, 6), pad.y1))
 
 
 # res_xhigh_po: each segment a vertical poly stripe of the kit's fixed width between two heads that carry a

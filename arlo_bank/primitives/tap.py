@@ -22,9 +22,10 @@ def guard_ring(kit, inner: Box, width: float = 0.6, net: str = "VSS", name: str 
     for value in (inner.x0, inner.y0, inner.x1, inner.y1):
         if abs(snap(value, kit.GRID) - value) > 1e-9:
             raise SizeError(f"{name}: the enclosed box {inner} is off the kit's {kit.GRID:g} um grid")
-    if min(inner.w, inner.h) < 2 * kit.RULES["licon.7"] + kit.RULES["licon.1"]:
+    cut = kit.TAP_CUT
+    if min(inner.w, inner.h) < 2 * cut["end"] + cut["size"]:
         raise SizeError(f"{name}: the enclosed box {inner} is too small for a contact on each side")
-    if width < 2 * kit.RULES["licon.5c"] + kit.RULES["licon.1"]:
+    if width < 2 * cut["side"] + cut["size"]:
         raise SizeError(f"{name}: a ring {width:g} um wide can't hold a contact")
     drawing = Drawing(kit, name, layout)
     outer = inner.grown(width)

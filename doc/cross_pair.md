@@ -1,4 +1,4 @@
-# SKY130 cross-coupled pair: design and sign-off record
+# Cross-coupled pair: design and sign-off record
 
 The pair is the oscillator's active part, as in the paper's Section 4. Two nfet_01v8 devices, MA and MB,
 have their drains on the tank nodes P and N and their sources on the tail node TAIL. Each gate is driven
@@ -164,10 +164,10 @@ part of a core's step next to ten band units at 0.654 ms each.
 - **Gate resistance.** Each 5 um finger is contacted at one end only, so a device's gate has about 130 ohm
   of poly (48 ohm per square, W / 3L per finger, four fingers in parallel), against 1 / gm of 154 ohm at
   tt. Its thermal noise is then comparable with the channel's. The phase-noise bench must weigh it, and
-  narrower fingers with the straps outside the diffusion would lower it (design review P3).
+  narrower fingers with the straps outside the diffusion would lower it (design review P2).
 - **The pair_cut fault.** The primitive's narrowest device is four fingers of 3.6 um (14.4 um), which still
   gives a start-up margin of 2.8 at ss (run B). A fault that cuts the width until start-up fails needs
-  narrower fingers than the strap layout allows (design review P4).
+  narrower fingers than the strap layout allows (design review P3).
 
 ## Runs
 
@@ -210,3 +210,216 @@ Run B, from a shell, is the deck below at ss 125 °C.
     .end
 
 The margin column of run B's table is (gm x 0.956 - gds) x 0.7 kohm, worked out from the printed values.
+
+## SG13G2
+
+The SG13G2 pair has SKY130's circuit and drawing, built from IHP's devices. MA and MB are sg13_lv_nmos,
+the coupling capacitors are cap_cmim plates between Metal5 (the bottom plate, on the drain) and TopMetal1
+(the top plate, on the gate), and each gate's bias resistor is an rppd string. The same primitive draws it
+from the [cross_pair] table of designs/lc_core/sg13g2.toml, with VG and the band-10 tail in its [bias] table.
+
+    P --[MA 60/0.13, gate GA]-- TAIL --[MB 60/0.13, gate GB]-- N
+    N --| cap_cmim 41x41 |-- GA --[rppd, 9 x 11 um]-- VG
+    P --| cap_cmim 41x41 |-- GB --[rppd, 9 x 11 um]-- VG
+
+| part | size |
+|---|---|
+| MA, MB, sg13_lv_nmos | W = 60 um each, 12 fingers of 5 um, L = 0.13 um |
+| end dummies | one 5 um gate at each end of the row, on TAIL |
+| coupling MIMs, cap_cmim, square | side 41 um, 2528 fF at tt |
+| bias resistors, rppd 0.5 um wide, each | 9 segments of 11 um in series, 51.5 kohm at tt |
+| VG (pair_vg_ratio) | 0.7 x VDD = 0.84 V |
+| band 10's tail (pair_itail) | 0.85 mA |
+
+| port | metal | net |
+|---|---|---|
+| P, N | Metal5 | tank nodes: MA's and MB's drains, and the bottom plates of the MIMs to GB and GA |
+| TAIL | Metal3 | both sources, to the tail mirror |
+| VG | Metal1 | the far ends of both bias strings |
+| VSS | Metal1 | the guard ring |
+
+Each device has twelve fingers in six two-finger units, and the row of 24 gates runs A B B A three times
+between the two dummies. The two MIMs take most of the cell, which is 109.52 by 56.34 um (6170.4 um2,
+runs 9 and 14). On a copy of the working tree with every SG13G2 view built, signoff's drc passes in the kit's
+KLayout deck and its lvs matches 23 devices and 5 ports. The kit's own KLayout LVS matches 2 cap_cmim,
+18 rppd and 3 sg13_lv_nmos, and the 18 rppd stripes lie inside their implant (run 14). The ring check
+prints `check-ring: cross_pair: ok (1 diffusion inside one closed ring)` (run 9). klayout-pex finds
+101.4 fF of wiring with 1413 resistors and 2734 capacitors (run 11).
+
+### First calculation of the sizes
+
+**Tank loss.** In band 10 all ten band units are on. The extracted unit's Q is 32.7 at ss_hot at 200 MHz
+("Band unit: design and sign-off record", SG13G2). A series loss has a Q that goes as 1/f, so at 165 MHz
+it is 39.6. Ten units of 1510 fF per side then load each tank node with Q / (w C) = 2.53 kohm. The
+varactor's bias string adds about 40 kohm or more (the varactor's record, SG13G2, "First calculation of the
+sizes"), which makes 2.38 kohm for the array and the varactor. The pair's bench lumps them as band10_r
+= 2.2 kohm, SKY130's value, which is 8 % pessimistic here, and we size on it. The inductor gives
+r_tank (1 + Q^2) = 1028 ohm per side at 165 MHz (Q = 24.7), so the tank is 0.70 kohm per side at
+ss_hot with band10_r and 0.72 kohm with the units' own figure. At tt the units give 3.61 kohm.
+
+**Critical gm.** As on SKY130, each side sees -(gm k - gds) from the pair, so start-up needs gm k - gds
+above 1.43 mS per device. We size for a margin of about 3.4 at ss 125 °C and 1.2 V, close to SKY130's 3.5.
+
+**Tail current.** The target of 0.72 V differential peak needs (4 / pi) I Rp = 0.72 V. With the pair's
+own bias strings (below) the tank is 0.692 kohm, so I = 0.817 mA. We take 0.85 mA (pair_itail), which
+predicts 0.749 V, 13 % above the swing row's floor of 0.66 V.
+
+**Width and length.** Run B sweeps one sg13_lv_nmos at ss 125 °C at half of that current, 0.425 mA, with
+its gate at VG = 0.84 V and its drain at 1.2 V. The gate capacitance is PSP's cgg plus the overlap terms
+cgsol and cgdol, because PSP's cgg holds the intrinsic gate only. An AC run of one device confirms the sum
+(49.58 fF against 49.57 fF at W = 48 um, run B).
+
+| fingers x width (um) | W (um) | gm (mS) | gds (mS) | gate C (fF) | source (V) | margin (gm x 0.95 - gds) x 0.70 kohm |
+|---|---|---|---|---|---|---|
+| 4 x 3.6 | 14.4 | 3.311 | 0.164 | 17.6 | 0.204 | 2.09 |
+| 4 x 5 | 20 | 3.723 | 0.197 | 23.8 | 0.246 | 2.34 |
+| 8 x 3.6 | 28.8 | 4.165 | 0.237 | 31.8 | 0.273 | 2.60 |
+| 8 x 5 | 40 | 4.698 | 0.278 | 42.7 | 0.308 | 2.93 |
+| 12 x 4 | 48 | 4.999 | 0.300 | 49.6 | 0.317 | 3.11 |
+| 12 x 5 | 60 | 5.465 | 0.326 | 60.5 | 0.337 | 3.41 |
+| 16 x 4 | 64 | 5.578 | 0.333 | 63.7 | 0.337 | 3.48 |
+| 16 x 5 | 80 | 6.092 | 0.357 | 77.9 | 0.356 | 3.80 |
+
+We took W = 60 um in 12 fingers of 5 um, at the shortest channel. At L = 0.18 um gm is 9 to 10 % lower
+at every width. Sixteen fingers of 4 um give about the same margin with 5 % more gate capacitance, and
+80 um adds 0.4 to the margin for 29 % more. Half of band 10's tail is 0.425 mA here against 0.65 mA on
+SKY130, so the same margin takes three times SKY130's width.
+
+**VG.** At VG = 0.7 x VDD, TAIL sits at 0.337 V at ss_hot (0.333 V at tt) and never falls below 0.329 V
+in the running tank (run 12). That is the headroom for the tail mirror. A mirror leg whose diode sits near
+0.36 V copies 0.85 mA within 1.5 % at 0.33 V, for example one of 160/0.5 um (0.837 mA), while one of
+80/0.5 um gives 0.806 mA (run D). A higher VG gives TAIL more room and leaves the swing unchanged. At
+0.75 x VDD, TAIL's least value rises by 52 mV at ss_hot (run 15). It costs saturation at the drain's
+trough, however. There the conducting device has its gate about k x 0.37 V above VG and its drain about
+0.37 V below VDD, so at 0.7 its gate-drain voltage is about 0.36 V. That is about 0.1 V under its
+threshold, which PSP gives as 0.44 V at ff_cold and 0.47 V at ss_hot (run B). At 0.75 the margin is only a
+few tens of mV.
+
+**Coupling MIM.** Twice the gate capacitance is 129.5 fF at tt, so k = 0.95 needs about 2.46 pF. A
+41 um plate gives 2528 fF at tt (k = 0.951), 2781 fF at ss_hot (0.958) and 2275 fF at ff_cold (0.942,
+run E).
+
+**Bias resistor.** Each string is 99 um of rppd, 51.5 kohm at tt, 57.6 kohm at ss_hot and 46.2 kohm at
+ff_cold (run E). Through the MIM it loads its tank node with k^2 / Rbias = 17.6 uS at tt. That is 1.2 %
+of band 10's loss, and 3.5 % of the inductor's loss alone at 230 MHz in band 0 (1995 ohm per side).
+With the MIM and the gate it makes a high-pass at about 1.2 MHz. DR17's loss does not arise at this
+length. With the string redrawn as one device or as 17 segments, pair_y's G moves by at most 0.06 % (run
+16). We draw nine segments, because the primitive needs an odd count, so that each string ends at its top
+and bottom, and DR17 asks for at least eight.
+
+### Negative conductance
+
+benches/pair_gm_sg13g2.sp is pair_gm.sp with SG13G2's device names. It prints G and the operating point
+of both devices on the schematic (run 10), and pair_y.sp gives G on klayout-pex's netlist (run 11). The
+hand figure is (gm k - gds) / 2 - k^2 / (2 Rbias), with k from the MIM and Rbias of the corner (run E).
+
+| corner | gm/2 (mS) | -G, schematic (mS) | -G, extracted (mS) | hand (mS) | -2G / gm | gds (mS) | gate C (fF) | TAIL (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.982 | 2.707 | 2.667 | 2.668 | 0.908 | 0.321 | 64.8 | 0.333 |
+| ss_hot | 2.733 | 2.478 | 2.444 | 2.448 | 0.907 | 0.326 | 60.5 | 0.337 |
+| ff_cold | 3.141 | 2.849 | 2.805 | 2.799 | 0.907 | 0.301 | 70.1 | 0.344 |
+
+The schematic lies 1.2 to 1.8 % above the hand figure, and the extracted cell 1.4 to 1.5 % below the
+schematic. tests/test_pair_gm_sg13g2.py holds the schematic at tt within 5 % of the hand figure and
+-2G / gm between 0.8 and 1.0, and checks that a hand figure with gm halved or doubled falls outside the
+5 % (run 13). It measures the MIM and the bias string from the schematic's own lines and holds the MIM
+within 1 % of the kit's card (1.5 fF/um2 and 40 aF/um of edge). The imaginary part is +62 fF on the
+schematic at every corner, and the extracted wiring adds about 40 fF.
+
+**Start-up margin.** Per side, the pair gives twice -G against 1.43 mS of tank loss in band 10. At ss_hot
+that is 3.47 on the schematic and 3.42 on the extracted cell.
+
+### Pair on a lumped tank
+
+pair_tank.sp runs unchanged on SG13G2, with the corner's tank and band10_c and band10_r from [bias], on
+klayout-pex's netlist (run 12).
+
+| corner | swing (V) | f (MHz) | 10 to 100 mV (ns) | t90 (ns) | peak of P (V) | least TAIL (V) | peak Vds (V) | peak Vdg (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.741 | 165.16 | 30.2 | 141.2 | 1.570 | 0.329 | 1.004 | 1.083 |
+| ss_hot | 0.739 | 165.17 | 30.5 | 147.3 | 1.569 | 0.334 | 1.009 | 1.084 |
+| ff_cold | 0.741 | 165.16 | 24.6 | 135.1 | 1.570 | 0.340 | 0.986 | 1.081 |
+
+The swing is 12 % above the floor of 0.66 V at every corner, and 1.0 to 1.4 % under the hand figure of
+about 0.75 V. The times of the 10 and 100 mV crossings move in steps of about one period (6 ns), so the decade
+time is coarse. The hand figure ln(10) x 2C / (2|G| - 1/Rp), with C = 23.2 pF, gives 27.5 ns at tt and
+31.0 ns at ss_hot. The peak Vds and Vdg stay at least 0.56 V under the 1.65 V gate bound that the band
+unit's record cites from the SG13G2 Process Specification.
+
+### Open points
+
+- **band10_r.** The bench's lumped loss is SKY130's 2.2 kohm. SG13G2's units and varactor give about
+  2.38 kohm at ss_hot, so band10_r stands until the core's bands bench measures the real tank.
+- **The pair_cut fault.** The narrowest device that the primitive allows, four fingers of 3.6 um, still
+  gives a margin of 2.09 at ss_hot (run B). As on SKY130, a fault that stops start-up needs a narrower
+  device than the strap layout allows (design review P3).
+- **Singular matrix at the operating point.** Every operating point of the cell, schematic or extracted,
+  first prints "Warning: singular matrix" once, and ngspice then converges by gmin stepping. On the
+  extracted cell the stepping also prints r3_cmc's "voltage is greater than specified by vmax". The figures
+  do not depend on it, since the string as 1, 9 or 17 segments gives the same G (run 16). A check that
+  fails on any warning line will fail on these decks.
+
+### Runs
+
+All on the working tree after commit 8495627, with ngspice 45.
+
+9. `.venv/bin/python -m arlo_bank views --kit sg13g2 cross_pair`, which builds the layout, then
+   `.venv/bin/python -m arlo_bank.checks ring --kit sg13g2`. The new build/sg13g2/spice/cross_pair.spice
+   and lef were copied to cells/sg13g2 and lef/sg13g2.
+10. `.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner tt,ss_hot,ff_cold --bench benches/pair_gm_sg13g2.sp --cell cross_pair --workers 2`.
+11. `.venv/bin/python -c "from pathlib import Path; from arlo_bank.cli import kpex_extracted; kpex_extracted('sg13g2', Path('.'), ['cross_pair'])"`
+    after run 9, then `.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner tt,ss_hot,ff_cold --bench benches/pair_y.sp --cell cross_pair --extracted --workers 2`.
+12. After run 11's extraction, `.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner tt,ss_hot,ff_cold --bench benches/pair_tank.sp --cell cross_pair --extracted --workers 2`.
+13. `.venv/bin/python -m pytest -s tests/test_pair_gm_sg13g2.py`.
+14. On a copy of the working tree, `.venv/bin/python -m arlo_bank views --kit sg13g2`, then
+    `signoff run signoff/lc_core_sg13g2.toml --only drc,lvs -j 2 -v`,
+    `.venv/bin/python -m arlo_bank.checks.klayout_lvs --kit sg13g2` and `.venv/bin/python -m arlo_bank.checks implants --kit sg13g2`.
+15. `.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner ss_hot,ff_cold --bench benches/pair_tank.sp --cell cross_pair --root COPY --at pair_vg_ratio=R --workers 2`
+    on the schematic for R = 0.7, 0.75, 0.8, 0.85 and 0.9, where COPY holds signoff, benches, cells and designs of the
+    working tree and build/sg13g2/sizing.spice. The swing stays between 0.740 and 0.742 V, and TAIL's least value at
+    ss_hot is 0.337, 0.389, 0.441, 0.493 and 0.545 V.
+16. As run 15 with `--bench benches/pair_y.sp --corner tt,ss_hot` and no --at, with COPY's cross_pair.spice holding
+    each bias string as one rppd of 99 um or as 17 equal segments: -G is 2.7051 and 2.7065 mS at tt against the
+    drawn 2.7066 mS, and 2.4766 and 2.4777 mS at ss_hot against 2.4778 mS.
+
+Runs B, D and E are ngspice decks run from a shell with the kit's .spiceinit (the OSDI models),
+`num_threads=1`, `ng_nomodcheck` and `norefvalue`. Run B is the deck below. Its AC check is the same device
+at W = 48 um (12 fingers) with its source held at 0.317 V and 1 V of AC on its gate, at 200 MHz. Its
+thresholds are PSP's vth of the chosen device (12 fingers of 5 um) at the same bias, at mos_ss and 125 °C
+and at mos_ff and -40 °C.
+
+    * one sg13_lv_nmos at half of band 10's tail, against its fingers, finger width and length
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+    .temp 125
+    .param nf=4 wf=5 lg=0.13
+    XM1 D G S 0 sg13_lv_nmos w={nf*wf*1u} l={lg*1u} ng={nf}
+    VD D 0 dc 1.2
+    VG G 0 dc 0.84
+    IS S 0 dc 0.425m
+    .control
+    set num_threads=1
+    foreach lg 0.13 0.18
+      foreach nf 4 8 12 16
+        foreach wf 3.6 4 5
+          alterparam lg=$lg
+          alterparam nf=$nf
+          alterparam wf=$wf
+          reset
+          op
+          let gm_ms = @n.xm1.nsg13_lv_nmos[gm] * 1e3
+          let gds_ms = @n.xm1.nsg13_lv_nmos[gds] * 1e3
+          let cgg_ff = (@n.xm1.nsg13_lv_nmos[cgg] + @n.xm1.nsg13_lv_nmos[cgsol] + @n.xm1.nsg13_lv_nmos[cgdol]) * 1e15
+          let vs = v(s)
+          echo "case l = $lg, fingers = $nf, finger width = $wf"
+          print gm_ms gds_ms cgg_ff vs
+        end
+      end
+    end
+    .endc
+    .end
+
+Run D is a diode-connected sg13_lv_nmos of L = 0.5 um and 8 fingers fed 0.85 mA, with a copy whose drain is held at
+0.33 V, at mos_ss and 125 °C, for W = 40, 80 and 160 um (0.779, 0.806 and 0.837 mA). Run E holds 1 V across
+one bias string of the schematic (XRA0 to XRA8, VG grounded) for its DC resistance, and measures one 41 um
+cap_cmim at 200 MHz, with res_typ and cap_typ at 27 °C, res_wcs and cap_wcs at 125 °C, and res_bcs and cap_bcs
+at -40 °C.
