@@ -1,3 +1,4 @@
+import functools
 import subprocess
 import sys
 import types
@@ -8,103 +9,12 @@ import pytest
 from arlo_bank import kits, registry
 from arlo_bank.checks import CheckError, read_cell, region, ring
 from arlo_bank.checks.__main__ import CHECKS, main
+import ring_sketch
+from ring_sketch import AROUND_BOTH, LEFT, LEFT_PLACE, RIGHT, RIGHT_PLACE, box, gds, lines, units
 
 KIT = kits.get("sky130")
-LEFT = (0.0, 0.0, 1.0, 0.65)
-RIGHT = (2.0, 0.0, 3.0, 0.65)
-AROUND_BOTH = (-1.0, -1.0, 4.0, 1.65)
-LEFT_PLACE = "(0.000, 0.000; 1.000, 0.650) um"
-RIGHT_PLACE = "(2.000, 0.000; 3.000, 0.650) um"
-
-
-def units(*values):
-    return [round(value * 1000) for value in values]
-
-
-def box(x0, y0, x1, y1):
-    return db.Box(*units(x0, y0, x1, y1))
-
-
-class Drawing:
-    def __init__(self, name="cross_pair"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def add(self, layer, shapes, cell=None):
-        target = (cell or self.cell).shapes(self.layout.layer(*KIT.LAYERS[layer]))
-        target.insert(shapes if isinstance(shapes, db.Region) else db.Region(shapes))
-
-    def nmos(self, diffusion, cell=None):
-        x0, y0, x1, y1 = diffusion
-        middle = (x0 + x1) / 2
-        self.add("diff", box(*diffusion), cell)
-        self.add("poly", box(middle - 0.075, y0 - 0.13, middle + 0.075, y1 + 0.13), cell)
-        self.add("nsdm", box(x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125), cell)
-
-    def ring(self, hole, width=0.41, gap=None, metal_gap=None, bare=None, implant="psdm", well=False, cell=None):
-        """Four tap bars around hole with licon cuts along each side, li and met1 over. gap cuts the tap, licon, li
-        and met1 of one side 0.17 wide; metal_gap cuts met1 alone; bare leaves one side without contacts."""
-        x0, y0, x1, y1 = hole
-        bars = {"left": box(x0 - width, y0, x0, y1), "right": box(x1, y0, x1 + width, y1),
-                "bottom": box(x0 - width, y0 - width, x1 + width, y0), "top": box(x0 - width, y1, x1 + width, y1 + width)}
-        tap = db.Region()
-        for bar in bars.values():
-            tap.insert(bar)
-        tap.merge()
-
-        # contacts along each bar's centre line at a pitch of 0.34
-        size, pitch = units(0.17, 0.34)
-        contacts = db.Region()
-        for side, bar in bars.items():
-            if side == bare:
-                continue
-            along_x = side in ("bottom", "top")
-            start, end = (bar.left, bar.right) if along_x else (bar.bottom, bar.top)
-            centre = bar.center().y if along_x else bar.center().x
-            for position in range(start + 60, end - 60 - size + 1, pitch):
-                contacts.insert(db.Box(position, centre - size // 2, position + size, centre + size // 2) if along_x
-                                else db.Box(centre - size // 2, position, centre + size // 2, position + size))
-
-        def cut(side):
-            bar = bars[side]
-            half = units(0.085)[0]
-            middle = bar.center()
-            if side in ("bottom", "top"):
-                return db.Region(db.Box(middle.x - half, bar.bottom - 10, middle.x + half, bar.top + 10))
-            return db.Region(db.Box(bar.left - 10, middle.y - half, bar.right + 10, middle.y + half))
-
-        opening = cut(gap) if gap else db.Region()
-        metal_opening = cut(metal_gap) if metal_gap else db.Region()
-        self.add("tap", tap - opening, cell)
-        self.add("licon", contacts - opening, cell)
-        self.add("li", tap - opening, cell)
-        self.add("met1", tap - opening - metal_opening, cell)
-        self.add(implant, tap.sized(units(0.125)[0]), cell)
-        if well:
-            self.add("nwell", tap.sized(units(0.18)[0]), cell)
-
-    def save(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        return path
-
-
-def pair(ring_holes=(AROUND_BOTH,), name="cross_pair", **options):
-    drawing = Drawing(name)
-    drawing.nmos(LEFT)
-    drawing.nmos(RIGHT)
-    for hole in ring_holes:
-        drawing.ring(hole, **options)
-    return drawing
-
-
-def gds(tmp_path, drawing, kit="sky130", name="cross_pair"):
-    return drawing.save(tmp_path / "build" / kit / "gds" / f"{name}.gds")
-
-
-def lines(result):
-    return [str(finding) for finding in result.findings]
+Drawing = functools.partial(ring_sketch.Drawing, "sky130")
+pair = functools.partial(ring_sketch.pair, "sky130")
 
 
 # enclosure

@@ -1,3 +1,4 @@
+import functools
 import subprocess
 import sys
 
@@ -7,111 +8,17 @@ import pytest
 from arlo_bank import kits
 from arlo_bank.checks import CheckError, ring
 from arlo_bank.checks.__main__ import main
+import ring_sketch
+from ring_sketch import AROUND_BOTH, LEFT, LEFT_PLACE, RIGHT, RIGHT_PLACE, box, gds, lines
 
 KIT = kits.get("sg13g2")
-LEFT = (0.0, 0.0, 1.0, 0.65)
-RIGHT = (2.0, 0.0, 3.0, 0.65)
-AROUND_BOTH = (-1.0, -1.0, 4.0, 1.65)
-LEFT_PLACE = "(0.000, 0.000; 1.000, 0.650) um"
-RIGHT_PLACE = "(2.000, 0.000; 3.000, 0.650) um"
 RING_PLACE = "(-1.400, -1.400; 4.400, 2.050) um"
 NO_RING = "no closed tap ring around it"
 NOT_SUBSTRATE = "its tap ring is not a p+ substrate tap (psdm over it, outside nwell)"
+CUT = ring_sketch.GEOMETRY["sg13g2"]["cut"]
 
-# contacts 0.16 at a pitch of 0.36, 0.07 inside Activ; pSD 0.03 over Activ
-CUT, PITCH, CUT_ENCLOSURE = 0.16, 0.36, 0.07
-IMPLANT_OVER = KIT.TAP_IMPLANT[1]
-
-
-def units(*values):
-    return [round(value * 1000) for value in values]
-
-
-def box(x0, y0, x1, y1):
-    return db.Box(*units(x0, y0, x1, y1))
-
-
-class Drawing:
-    def __init__(self, name="cross_pair"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def add(self, layer, shapes, cell=None):
-        target = (cell or self.cell).shapes(self.layout.layer(*KIT.LAYERS[layer]))
-        target.insert(shapes if isinstance(shapes, db.Region) else db.Region(shapes))
-
-    def nmos(self, diffusion, cell=None):
-        """Activ crossed by GatPoly. SG13G2's NMOS has no implant layer of its own: no pSD is n+."""
-        x0, y0, x1, y1 = diffusion
-        middle = (x0 + x1) / 2
-        self.add("diff", box(*diffusion), cell)
-        self.add("poly", box(middle - 0.065, y0 - 0.18, middle + 0.065, y1 + 0.18), cell)
-
-    def ring(self, hole, width=0.4, gap=None, metal_gap=None, bare=None, implant=True, well=False, cut_layer="cont"):
-        """Four Activ bars around hole with Cont along each side, pSD and Metal1 over. gap cuts the Activ, Cont
-        and Metal1 of one side one contact wide; metal_gap cuts Metal1 alone; bare leaves one side without
-        contacts."""
-        x0, y0, x1, y1 = hole
-        bars = {"left": box(x0 - width, y0, x0, y1), "right": box(x1, y0, x1 + width, y1),
-                "bottom": box(x0 - width, y0 - width, x1 + width, y0), "top": box(x0 - width, y1, x1 + width, y1 + width)}
-        tap = db.Region()
-        for bar in bars.values():
-            tap.insert(bar)
-        tap.merge()
-
-        # contacts along each bar's centre line
-        size, pitch, end = units(CUT, PITCH, CUT_ENCLOSURE)
-        contacts = db.Region()
-        for side, bar in bars.items():
-            if side == bare:
-                continue
-            along_x = side in ("bottom", "top")
-            start, stop = (bar.left, bar.right) if along_x else (bar.bottom, bar.top)
-            centre = bar.center().y if along_x else bar.center().x
-            for position in range(start + end, stop - end - size + 1, pitch):
-                contacts.insert(db.Box(position, centre - size // 2, position + size, centre + size // 2) if along_x
-                                else db.Box(centre - size // 2, position, centre + size // 2, position + size))
-
-        def cut(side):
-            bar = bars[side]
-            half = units(CUT / 2)[0]
-            middle = bar.center()
-            if side in ("bottom", "top"):
-                return db.Region(db.Box(middle.x - half, bar.bottom - 10, middle.x + half, bar.top + 10))
-            return db.Region(db.Box(bar.left - 10, middle.y - half, bar.right + 10, middle.y + half))
-
-        opening = cut(gap) if gap else db.Region()
-        metal_opening = cut(metal_gap) if metal_gap else db.Region()
-        self.add("tap", tap - opening)
-        self.add(cut_layer, contacts - opening)
-        self.add("met1", tap - opening - metal_opening)
-        if implant:
-            self.add("psdm", tap.sized(units(IMPLANT_OVER)[0]))
-        if well:
-            self.add("nwell", tap.sized(units(0.31)[0]))
-
-    def save(self, path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        return path
-
-
-def pair(ring_holes=(AROUND_BOTH,), name="cross_pair", **options):
-    drawing = Drawing(name)
-    drawing.nmos(LEFT)
-    drawing.nmos(RIGHT)
-    for hole in ring_holes:
-        drawing.ring(hole, **options)
-    return drawing
-
-
-def gds(tmp_path, drawing, name="cross_pair"):
-    return drawing.save(tmp_path / "build" / "sg13g2" / "gds" / f"{name}.gds")
-
-
-def lines(result):
-    return [str(finding) for finding in result.findings]
+Drawing = functools.partial(ring_sketch.Drawing, "sg13g2")
+pair = functools.partial(ring_sketch.pair, "sg13g2")
 
 
 def at(place, detail):
@@ -157,7 +64,7 @@ def test_a_ring_elsewhere_that_encloses_nothing_fails(tmp_path):
 # p+ substrate tap
 
 def test_a_ring_without_its_psd_is_not_a_substrate_tap(tmp_path):
-    found = lines(ring.check(gds(tmp_path, pair(implant=False)), "cross_pair", KIT))
+    found = lines(ring.check(gds(tmp_path, pair(implant=None)), "cross_pair", KIT))
     assert found == [at(LEFT_PLACE, NOT_SUBSTRATE), at(RIGHT_PLACE, NOT_SUBSTRATE)]
 
 
@@ -169,7 +76,7 @@ def test_a_ring_in_nwell_is_not_a_substrate_tap(tmp_path):
 @pytest.mark.parametrize("reach, passes", [(-1.005, True), (-1.0, False)])
 def test_psd_cut_across_the_whole_ring_opens_it(tmp_path, reach, passes):
     # pSD cut across the left bar (x -1.4 to -1.0) from outside to reach
-    drawing = pair(implant=False)
+    drawing = pair(implant=None)
     over = db.Region(box(-1.43, -1.43, 4.43, 2.08)) - db.Region(box(-0.97, -0.97, 3.97, 1.62))
     drawing.add("psdm", over - db.Region(box(-1.5, 0.2, reach, 0.36)))
     found = lines(ring.check(gds(tmp_path, drawing), "cross_pair", KIT))
@@ -290,7 +197,7 @@ def test_the_command_prints_ok_or_the_places_and_exits_accordingly(tmp_path, cap
 
 def test_the_module_runs_as_a_command(tmp_path, root):
     gds(tmp_path / "good", pair())
-    gds(tmp_path / "bad", pair(implant=False))
+    gds(tmp_path / "bad", pair(implant=None))
     command = [sys.executable, "-m", "arlo_bank.checks", "ring", "--kit", "sg13g2", "--root"]
     done = subprocess.run([*command, str(tmp_path / "good")], cwd=root, capture_output=True, text=True, timeout=120)
     assert (done.returncode, done.stdout) == (0, "check-ring: cross_pair: ok (2 diffusions inside one closed ring)\n")

@@ -20,10 +20,28 @@ def test_sky130_cells():
     assert registry.merged("sky130") == ("varactor",)
 
 
-def test_every_built_cell_has_its_signoff_entry():
-    config = (ROOT / "signoff" / "lc_core_sky130.toml").read_text()
-    for name in registry.names("sky130"):
-        assert f'name = "{name}"' in config and f"build/sky130/gds/{name}.gds" in config
+def test_sg13g2_cells():
+    assert registry.names("sg13g2") == ("band_unit", "varactor", "cross_pair")
+    assert registry.merged("sg13g2") == ()
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_every_built_cell_has_its_signoff_entry(kit_name):
+    config = (ROOT / "signoff" / f"lc_core_{kit_name}.toml").read_text()
+    for name in registry.names(kit_name):
+        assert f'name = "{name}"' in config and f"build/{kit_name}/gds/{name}.gds" in config
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_pair_cells_are_those_with_two_cross_coupled_devices(kit_name):
+    kit, design = kits.get(kit_name), load_design(kit_name, ROOT)
+    coupled = set()
+    for cell in registry.cells(kit_name):
+        devices = {device.name: device.nets for device in cell.build(kit, design.get(cell.name, {})).circuit.devices
+                   if device.model == kit.NFET}
+        if {"MA", "MB"} <= set(devices) and devices["MA"][1] != devices["MB"][1]:
+            coupled.add(cell.name)
+    assert set(registry.holding(kit_name, registry.PAIR)) == coupled == {"cross_pair"}
 
 
 def test_poly_resistor_cells_are_those_that_draw_urpm(built):

@@ -37,8 +37,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
                                    the first line names the last commit to change the table's inputs (the
                                    list is TABLE_INPUTS in arlo_bank/sim/tables.py), so a change to those is
                                    committed first and the table after it, built from a clean tree
-    make check-ring KIT=sky130     every cell that holds the cross-coupled pair (build/sky130/gds/): a closed,
-                                   contacted p+ tap ring with a closed metal-1 strap encloses its diffusion;
+    make check-ring KIT=sky130     every cell that holds the cross-coupled pair (build/<kit>/gds/, on both kits): a
+                                   closed, contacted p+ tap ring with a closed metal-1 strap encloses its diffusion;
                                    prints "guard ring does not enclose" and exits non-zero where it does not
     make check-implants KIT=sky130 every cell that holds a poly resistor: psdm encloses each resistor's poly,
                                    body and heads, by rpm.4's 0.11 um; prints "implant does not enclose" and

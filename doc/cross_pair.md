@@ -238,13 +238,41 @@ from the [cross_pair] table of designs/lc_core/sg13g2.toml, with VG and the band
 | VG | Metal1 | the far ends of both bias strings |
 | VSS | Metal1 | the guard ring |
 
+### Layout
+
 Each device has twelve fingers in six two-finger units, and the row of 24 gates runs A B B A three times
-between the two dummies. The two MIMs take most of the cell, which is 109.52 by 56.34 um (6170.4 um2,
-runs 9 and 14). On a copy of the working tree with every SG13G2 view built, signoff's drc passes in the kit's
-KLayout deck and its lvs matches 23 devices and 5 ports. The kit's own KLayout LVS matches 2 cap_cmim,
-18 rppd and 3 sg13_lv_nmos, and the 18 rppd stripes lie inside their implant (run 14). The ring check
-prints `check-ring: cross_pair: ok (1 diffusion inside one closed ring)` (run 9). klayout-pex finds
-101.4 fF of wiring with 1413 resistors and 2734 capacitors (run 11).
+between the two dummies. The kit module supplies what differs from SKY130: the contacts of the gate bars,
+stripes and ring (Cont and Metal1, no local interconnect), and the dummies' ties, which join each dummy's
+poly pad to its outer TAIL stripe in Metal1. The drain straps climb from Metal2 to the Metal5 bottom plates
+on their tabs. Each gate's via stack reaches TopMetal1, whose least width makes it 1.64 um square, so
+the stack grows away from the drain straps: up from the top gate bar and down from the bottom one. A
+bias string of nine segments is too wide for the gap between a plate and the ring. It hangs below its
+MIM's bottom plate and runs outward from under the gate's stack, and the VG bus runs below both strings.
+The two MIMs take most of the cell, which is 109.52 by 56.34 um (6170.4 um2).
+
+The schematic holds the two dummies as one device MD on TAIL, on both kits, because the kit's KLayout LVS
+keeps a device whose gate, source and drain share a net (design review G9).
+
+### Sign-off
+
+Run 17 signs the cell off as far as it goes on klayout-pex's netlist, which signoff's pex takes: drc passes
+in the kit's KLayout deck, lvs matches 23 devices and 5 ports, pex finds 101.4 fF and 1413 resistors of
+wiring, and lef and rebuilt pass. The project's row pair_swing holds the swing row's floor, 0.66 V, with
+0.739 V at ss_hot. `make klayout-lvs KIT=sg13g2` matches 2 cap_cmim, 18 rppd and 3 sg13_lv_nmos,
+`make check-implants KIT=sg13g2` finds all 18 rppd stripes inside their implant, and `make check-ring
+KIT=sg13g2` prints `check-ring: cross_pair: ok (1 diffusion inside one closed ring)`. The fault
+guard_ring_deleted (tests/faults/sg13g2/guard_ring_deleted.patch) is caught: the check reports "no closed
+tap ring around it" at the diffusion.
+
+On SG13G2 the kit's Activ is both the devices' diffusion and the ring's tap, so the ring check splits Activ
+at the p+ tap's edge (pSD, outside NWell). A piece that poly crosses is a device and the rest is tap
+(design review G10). tests/test_check_ring_sg13g2.py holds the check to small layouts on SG13G2's layers,
+for example a ring with a gap one contact wide, a ring around one device, a ring without pSD and device
+Activ drawn as a ring.
+
+Under the fault, the VSS label lies on no metal. klayout-pex then extracts no VSS net, and the cell's
+netlist is written with VSS open and a comment that says so, so that the fault's build goes on to the
+check.
 
 ### First calculation of the sizes
 
@@ -346,6 +374,37 @@ time is coarse. The hand figure ln(10) x 2C / (2|G| - 1/Rp), with C = 23.2 pF, g
 31.0 ns at ss_hot. The peak Vds and Vdg stay at least 0.56 V under the 1.65 V gate bound that the band
 unit's record cites from the SG13G2 Process Specification.
 
+### Crossings
+
+pair_y and pair_tank ran once at each crossing on klayout-pex's netlist (run 18), the locked corners first.
+The margin is twice -G against the 1.43 mS of tank loss per side in band 10, which the lumped bench holds at
+every corner.
+
+| crossing | run | -G (mS) | margin | swing (V) | f (MHz) | t90 (ns) | peak of P (V) | least TAIL (V) | peak Vds (V) | peak Vdg (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (27 °C, 1.2 V, typ) | `tt` | 2.667 | 3.73 | 0.741 | 165.16 | 141.2 | 1.570 | 0.329 | 1.004 | 1.083 |
+| ss_hot (125 °C, 1.2 V, wcs) | `ss_hot` | 2.444 | 3.42 | 0.739 | 165.17 | 147.3 | 1.569 | 0.334 | 1.009 | 1.084 |
+| ff_cold (-40 °C, 1.2 V, bcs) | `ff_cold` | 2.805 | 3.93 | 0.741 | 165.16 | 135.1 | 1.570 | 0.340 | 0.986 | 1.081 |
+| ss, -40 °C, 1.2 V, wcs | `ss_hot+temp=-40` | 2.995 | 4.19 | 0.744 | 165.17 | 129.1 | 1.571 | 0.244 | 1.071 | 1.088 |
+| ff, 125 °C, 1.08 V, bcs | `ff_cold+temp=125+vdd=1.08` | 2.337 | 3.27 | 0.736 | 165.15 | 153.3 | 1.447 | 0.355 | 0.887 | 1.040 |
+| ss, 125 °C, 1.08 V, wcs | `ss_hot+vdd=1.08` | 2.436 | 3.41 | 0.739 | 165.17 | 147.3 | 1.449 | 0.254 | 0.970 | 1.047 |
+| ss, 125 °C, 1.2 V, bcs | `ss_hot+res=bcs+cap=bcs` | 2.419 | 3.39 | 0.738 | 165.19 | 147.3 | 1.568 | 0.333 | 1.011 | 1.079 |
+| ff, -40 °C, 1.2 V, wcs | `ff_cold+res=wcs+cap=wcs` | 2.836 | 3.97 | 0.743 | 165.14 | 135.2 | 1.571 | 0.340 | 0.984 | 1.086 |
+
+No crossing misses pair_swing, and the least margin is 3.27, at ff, 125 °C and 1.08 V. The least TAIL is
+the tail mirror's headroom. It falls to 0.244 V at ss and -40 °C, where the threshold is highest, and to
+0.254 V at ss_hot with 1.08 V, where VG is 0.7 x 1.08 V. The core's tail mirror must hold band 10's
+current there (design review G11).
+
+### Simulation cost
+
+`make budgets` runs pair_tank at tt on the netlist that signoff simulated, klayout-pex's, and prints
+1.427 ms a step over 30023 steps (run 19), against 0.146 ms on SKY130's Magic netlist. klayout-pex's netlist
+holds 1413 resistors and 2734 capacitors, most of them on the two MIMs' plates and the bias strings, and
+SG13G2's PSP model costs more a device than SKY130's BSIM4. In a core, this cell would cost about three
+times the band unit's 0.44 ms on klayout-pex's netlist. The core's transient benches will need a reduced
+netlist of the pair, as of the varactor (5.16 ms a step).
+
 ### Open points
 
 - **band10_r.** The bench's lumped loss is SKY130's 2.2 kohm. SG13G2's units and varactor give about
@@ -361,7 +420,8 @@ unit's record cites from the SG13G2 Process Specification.
 
 ### Runs
 
-All on the working tree after commit 8495627, with ngspice 45.
+Runs 9 to 16 and 18 ran on the working tree after commit 8495627, which became commit b50df91 with the
+files they read unchanged. Runs 17 and 19 are at commit 40459a6. All with ngspice 45.
 
 9. `.venv/bin/python -m arlo_bank views --kit sg13g2 cross_pair`, which builds the layout, then
    `.venv/bin/python -m arlo_bank.checks ring --kit sg13g2`. The new build/sg13g2/spice/cross_pair.spice
@@ -381,6 +441,12 @@ All on the working tree after commit 8495627, with ngspice 45.
 16. As run 15 with `--bench benches/pair_y.sp --corner tt,ss_hot` and no --at, with COPY's cross_pair.spice holding
     each bias string as one rppd of 99 um or as 17 equal segments: -G is 2.7051 and 2.7065 mS at tt against the
     drawn 2.7066 mS, and 2.4766 and 2.4777 mS at ss_hot against 2.4778 mS.
+17. `make views KIT=sg13g2`, then `signoff run signoff/lc_core_sg13g2.toml -v`: SIGNOFF OPEN, every failure on
+    the pending list; then `make check-ring check-implants klayout-lvs KIT=sg13g2`.
+18. After `make views KIT=sg13g2`, `.venv/bin/python -m arlo_bank.sim run --kit sg13g2 --corner C --bench benches/B.sp
+    --cell cross_pair --extracted` for B = pair_y and pair_tank, at C = tt, ss_hot and ff_cold and with each
+    crossing's `--vary` (the table's run column names the corner it makes).
+19. `make budgets` after run 17.
 
 Runs B, D and E are ngspice decks run from a shell with the kit's .spiceinit (the OSDI models),
 `num_threads=1`, `ng_nomodcheck` and `norefvalue`. Run B is the deck below. Its AC check is the same device
