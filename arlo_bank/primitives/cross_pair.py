@@ -93,7 +93,7 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
         bar = top.rect("poly", Box(fingers_of[0].x0, y0, fingers_of[-1].x1, round(y0 + bar_h, 6)))
         bars[device] = kit.gate_contacts(top, bar)
 
-    # dummy gates tied to their outer stripes (TAIL): gate, source and drain on one net, so LVS drops them
+    # dummy gates tied to their outer stripes (TAIL), so each dummy is off
     ring_inner = Box(round(-PAD_X - RING_GAP, 6), round(bottom_bar_y - RING_GAP, 6),
                      round(width + PAD_X + RING_GAP, 6), round(top_bar_y + bar_h + RING_GAP, 6))
     for finger, outward in ((gates["dummy"][0], -1), (gates["dummy"][-1], 1)):
@@ -138,11 +138,11 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
                           ("P", (round(plate_right - TAB, 6), plate_right))):
         y0, y1 = strap_y[net]
         top.rect("met2", Box(min(x0, 0), y0, max(x1, width), y1))
-        tabs[net] = _climb(top, "met2", bottom_metal, Box(x0, y0, x1, y1))
+        tabs[net] = top.stack("met2", bottom_metal, Box(x0, y0, x1, y1))
     top.rect("met2", Box(0, *strap_y["TAIL"][:1], width, strap_y["TAIL"][1]))
     riser = Box(round(snap(xc, kit.GRID) - 0.5, 6), round(outer.y0 - 2.0, 6), round(snap(xc, kit.GRID) + 0.5, 6), strap_y["TAIL"][1])
     top.rect("met3", riser)
-    top.cuts("via2", Box(riser.x0, strap_y["TAIL"][0], riser.x1, strap_y["TAIL"][1]), _margin(kit, "via2"))
+    top.via("via2", Box(riser.x0, strap_y["TAIL"][0], riser.x1, strap_y["TAIL"][1]))
     top.label("met3", "TAIL", Box(riser.x0, riser.y0, riser.x1, round(riser.y0 + 1.0, 6)))
 
     # gate bars out in metal 2 to their stacks, up to the top plates
@@ -162,8 +162,8 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     top.name_net("met1", "GA", stacks["A"])
     top.name_net("met1", "GB", stacks["B"])
 
-    # Bias resistors down from the stacks to the VG bus. A string of segments runs outward under its MIM,
-    # below the bottom plate.
+    # Bias resistors down from the stacks to the VG bus. A string of segments hangs below its MIM's bottom
+    # plate and runs outward.
     res = resistor(kit, bias_l, segments, res_w, res_pitch, name="bias")
     res_top = res.drawing.bbox().y1
     placed = []
@@ -213,19 +213,3 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
             circuit.add(device)
     return Primitive(top, circuit, {})
 
-
-def _margin(kit, cut: str) -> tuple:
-    """A cut array's enclosure on every side: the larger of its metals' end enclosures."""
-    rule = kit.VIAS[cut]
-    margin = max(rule["below"][1], rule["above"][1])
-    return (margin, margin)
-
-
-def _climb(top: Drawing, lower: str, upper: str, box: Box) -> Box:
-    """Cut arrays from metal lower up to metal upper over box, each metal above drawn first."""
-    kit, metals = top.kit, top.kit.METALS
-    for metal in metals[metals.index(lower):metals.index(upper)]:
-        above = metals[metals.index(metal) + 1]
-        top.rect(above, box)
-        top.cuts(kit.CUTS[metal], box, _margin(kit, kit.CUTS[metal]))
-    return box

@@ -248,7 +248,8 @@ on their tabs. Each gate's via stack reaches TopMetal1, whose least width makes 
 the stack grows away from the drain straps: up from the top gate bar and down from the bottom one. A
 bias string of nine segments is too wide for the gap between a plate and the ring. It hangs below its
 MIM's bottom plate and runs outward from under the gate's stack, and the VG bus runs below both strings.
-The two MIMs take most of the cell, which is 109.52 by 56.34 um (6170.4 um2).
+The two MIMs take most of the cell, which is 109.52 by 56.34 um (6170.4 um2, signoff's lef check and area
+figure, run 17).
 
 The schematic holds the two dummies as one device MD on TAIL, on both kits, because the kit's KLayout LVS
 keeps a device whose gate, source and drain share a net (design review G9).
@@ -257,8 +258,8 @@ keeps a device whose gate, source and drain share a net (design review G9).
 
 Run 17 signs the cell off as far as it goes on klayout-pex's netlist, which signoff's pex takes: drc passes
 in the kit's KLayout deck, lvs matches 23 devices and 5 ports, pex finds 101.4 fF and 1413 resistors of
-wiring, and lef and rebuilt pass. The project's row pair_swing holds the swing row's floor, 0.66 V, with
-0.739 V at ss_hot. `make klayout-lvs KIT=sg13g2` matches 2 cap_cmim, 18 rppd and 3 sg13_lv_nmos,
+wiring, and lef and rebuilt pass. The project's row pair_swing holds the swing row's floor, with 0.739 V
+at ss_hot. `make klayout-lvs KIT=sg13g2` matches 2 cap_cmim, 18 rppd and 3 sg13_lv_nmos,
 `make check-implants KIT=sg13g2` finds all 18 rppd stripes inside their implant, and `make check-ring
 KIT=sg13g2` prints `check-ring: cross_pair: ok (1 diffusion inside one closed ring)`. The fault
 guard_ring_deleted (tests/faults/sg13g2/guard_ring_deleted.patch) is caught: the check reports "no closed
@@ -290,7 +291,7 @@ above 1.43 mS per device. We size for a margin of about 3.4 at ss 125 °C and 1.
 
 **Tail current.** The target of 0.72 V differential peak needs (4 / pi) I Rp = 0.72 V. With the pair's
 own bias strings (below) the tank is 0.692 kohm, so I = 0.817 mA. We take 0.85 mA (pair_itail), which
-predicts 0.749 V, 13 % above the swing row's floor of 0.66 V.
+predicts 0.749 V, 13 % above the swing row's floor.
 
 **Width and length.** Run B sweeps one sg13_lv_nmos at ss 125 °C at half of that current, 0.425 mA, with
 its gate at VG = 0.84 V and its drain at 1.2 V. The gate capacitance is PSP's cgg plus the overlap terms
@@ -368,10 +369,10 @@ klayout-pex's netlist (run 12).
 | ss_hot | 0.739 | 165.17 | 30.5 | 147.3 | 1.569 | 0.334 | 1.009 | 1.084 |
 | ff_cold | 0.741 | 165.16 | 24.6 | 135.1 | 1.570 | 0.340 | 0.986 | 1.081 |
 
-The swing is 12 % above the floor of 0.66 V at every corner, and 1.0 to 1.4 % under the hand figure of
+The swing is 12 % above the swing row's floor at every corner, and 1.0 to 1.4 % under the hand figure of
 about 0.75 V. The times of the 10 and 100 mV crossings move in steps of about one period (6 ns), so the decade
 time is coarse. The hand figure ln(10) x 2C / (2|G| - 1/Rp), with C = 23.2 pF, gives 27.5 ns at tt and
-31.0 ns at ss_hot. The peak Vds and Vdg stay at least 0.56 V under the 1.65 V gate bound that the band
+31.0 ns at ss_hot. The peak Vds and Vdg stay at least 0.56 V under the gate-voltage bound that the band
 unit's record cites from the SG13G2 Process Specification.
 
 ### Crossings
