@@ -359,7 +359,7 @@ unit's step from 0.367 to 0.261 ms on Magic's netlist, and from 0.839 to 0.456 m
 
 The extracted cell's ratio (C at the window's low end over C at its high end) at each corner, against the
 amplitude on TANK. The tables are runs 2 and 12. Each table's first line names its command and commit:
-`make tables KIT=sky130` and `make tables KIT=sg13g2`, both at commit b50df91. Amplitude 0 is
+`make tables KIT=sky130` and `make tables KIT=sg13g2`, both at commit eb278f3. Amplitude 0 is
 small-signal. Rows at 0.9, 1.1, 1.3 and 1.4 V are left out here. The oscillator's operating point is half
 the target swing on each node: 0.55 V on SKY130 and 0.36 V on SG13G2.
 
@@ -387,8 +387,8 @@ and 2.38 to 2.46 on SKY130.
 
 1. `signoff run signoff/lc_core_sky130.toml -v` at commit c7e2704: SIGNOFF OPEN, every failure on the
    pending list.
-2. `make tables KIT=sky130` at commit c7e2704; made again at commits 4524661 and b50df91 with the same
-   numbers. The table's first line names b50df91.
+2. `make tables KIT=sky130` at commit c7e2704; made again at commits 4524661, b50df91 and eb278f3 with
+   the same numbers. The table's first line names eb278f3.
 3. `.venv/bin/python -m pytest -s tests/test_cv_second_simulation.py` at commit c7e2704.
 4. `make budgets` after run 1, at commit c7e2704.
 5. From a shell, `ngspice -b` on decks that are not committed: benches/cv_tran.sp for 20 periods on
@@ -452,7 +452,7 @@ and 2.38 to 2.46 on SKY130.
 11. `bash .ci/run` on a clean clone at commit 71eb759, with an empty HOME. It runs
     `signoff run signoff/lc_core_sg13g2.toml` (SIGNOFF OPEN, every failure on the pending list),
     `make klayout-lvs KIT=sg13g2`, `make check-implants KIT=sg13g2` and `make kpex-rows KIT=sg13g2`.
-12. `make tables KIT=sg13g2` at commits 4524661 and b50df91. The table's first line names b50df91. Its
+12. `make tables KIT=sg13g2` at commits 4524661, b50df91 and eb278f3. The table's first line names eb278f3. Its
     numbers equal those of the table's first build, at commit 85a94fb.
 13. `make budgets` in run 11.
 14. Run B, from a shell: the deck below, at tt, ss (125 °C) and ff (-40 °C), for l = 0.13, 0.3, 0.5 and 1.0 um,
