@@ -12,7 +12,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables signoff test kit-test unit pending check-ring check-implants check-taps klayout-lvs kpex-rows budgets clean
+.PHONY: all setup views install-views tables signoff test kit-test unit pending check-ring check-implants check-taps klayout-lvs kpex-rows budgets floorplan bench-array clean
 
 all: setup views install-views tables signoff pending
 
@@ -82,6 +82,17 @@ kpex-rows: setup
 
 budgets:
 	@$(PY) -m arlo_bank.report build/signoff $(KITS_SIGNED:%=lc_core_%)
+
+# The band array's built GDS drawn with its units numbered in switching order; a GDS that a fresh build doesn't match is refused.
+FLOORPLAN_sky130 := doc/band_array_floorplan.png
+FLOORPLAN_sg13g2 := doc/band_array_floorplan_sg13g2.png
+floorplan: setup
+	$(PY) -m arlo_bank.views.floorplan --kit $(KIT) --cell band_array --out $(FLOORPLAN_$(KIT))
+
+# Printed, not tested: seconds to order, tile and write a 16 x 16 weighted array and the bank, and ms per transient
+# step of the built band_array, extracted by signoff and as its schematic (under build/bench_array/).
+bench-array: setup
+	$(PY) -m arlo_bank.bench_array --kit $(KIT)
 
 # What CI runs: unit tests, then views, sign-off and the layout checks for each kit with a configuration, then the open items.
 test: unit

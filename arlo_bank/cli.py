@@ -47,7 +47,7 @@ def build_views(kit_name: str, root: Path, cells=None) -> list:
     design = load_design(kit_name, root)
     command = f"make views KIT={kit_name}"
     # Everything is drawn and checked before anything is written.
-    built = {cell.name: cell.build(kit, design.get(cell.name, {})) for cell in chosen}
+    built = {cell.name: cell.make(kit, design) for cell in chosen}
     sizing = sizing_spice(design, command)
     written = []
     for name, primitive in built.items():
@@ -72,7 +72,7 @@ def kpex_extracted(kit_name: str, root: Path, cells=None) -> list:
     fingers merged."""
     command = f"make views KIT={kit_name}"
     written = []
-    for name in cells or registry.names(kit_name):
+    for name in cells or registry.extracted(kit_name):
         spice = root / "build" / kit_name / "spice" / f"{name}.spice"
         if not spice.is_file():
             raise ValueError(f"{spice} is missing: run make views KIT={kit_name}")

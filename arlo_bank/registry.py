@@ -5,6 +5,7 @@ from __future__ import annotations
 import dataclasses
 
 from . import kits
+from .compiler.bank import band_array
 from .primitives.band_unit import band_unit
 from .primitives.cross_pair import cross_pair
 from .primitives.varactor import varactor_cell
@@ -22,6 +23,12 @@ class Cell:
     build: object  # function of a kit and the cell's table of designs/lc_core/<kit>.toml
     holds: frozenset = frozenset()
     merged: bool = False
+    whole_design: bool = False  # built from every table of the design, not its own alone
+    extracted: bool = True  # klayout-pex's netlist written by make views (SG13G2)
+
+    def make(self, kit, design: dict):
+        """The cell's Primitive from the design's tables."""
+        return self.build(kit, design if self.whole_design else design.get(self.name, {}))
 
     def __post_init__(self):
         unknown = set(self.holds) - set(PARTS)
@@ -36,6 +43,7 @@ BUILT = {
         Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
         Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR, VARACTOR_ARRAY}), merged=True),
         Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
+        Cell("band_array", band_array, frozenset({POLY_RESISTOR}), whole_design=True),
     ),
     "sg13g2": (
         Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
@@ -43,6 +51,8 @@ BUILT = {
         # varactor array of cap_var_lvt's kind, whose taps only the tap check sees.
         Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR})),
         Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
+        # klayout-pex ran over five minutes on it without finishing; its sign-off comes with the SG13G2 core
+        Cell("band_array", band_array, frozenset({POLY_RESISTOR}), whole_design=True, extracted=False),
     ),
 }
 
@@ -63,6 +73,10 @@ def cell(kit_name: str, name: str) -> Cell:
         if candidate.name == name:
             return candidate
     raise kits.KitError(f"kit {kit_name} builds no cell {name!r}: its cells are {', '.join(names(kit_name))}")
+
+
+def extracted(kit_name: str) -> tuple:
+    return tuple(cell.name for cell in cells(kit_name) if cell.extracted)
 
 
 def merged(kit_name: str) -> tuple:

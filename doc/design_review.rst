@@ -6,7 +6,7 @@ there is none), the test or run that covers it, and its state. The sources are t
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
 review's cases filed as an issue (SR1 to SR4), the findings made while the SKY130 varactor (V1 to V6) and
 the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5), the SG13G2 varactor (G6 to G8)
-and the SG13G2 cross-coupled pair (G9 to G11) were built, and the
+the SG13G2 cross-coupled pair (G9 to G11) and the band array (A1 to A7) were built, and the
 layout-fault draw on the signed-off cells at commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
@@ -50,7 +50,9 @@ Design review, first round
      - Benches probe ports and labelled nets only.
      - the unit_open fault caught by band_overlap
      - part: band_unit labels SWA and SWB, the varactor labels VARG, and switch_q, unit_stress, cv and
-       cv_tran probe only those and ports. The bands bench and unit_open are not built.
+       cv_tran probe only those and ports. band_array labels SWA9 and SWB9 (the last unit in thermometer
+       order) in its top cell, and array_q probes ports only: on the unit_open copy it prints every figure
+       (the band array's record, Faults). The bands bench is not built, so faults:unit_open stays pending.
    * - DR4
      - ordinary, limits, budget
      - high
@@ -126,21 +128,26 @@ Design review, second round
      - The array and the core are signed off on the project's own extracted netlists, held to Magic's.
      - ms per step of both netlists and the budget table
      - part: ``arlo_bank.extraction`` merges identical parallel devices, and the varactor is signed off on
-       its merged netlist (V2). The resistor reduction and the array are not built.
+       its merged netlist (V2). The array is built and signed off on Magic's full rc netlist, which costs
+       12.2 ms a transient step against 0.63 ms for its schematic (``make bench-array``, the band array's
+       record, Cost). Its reduced netlist is not built.
    * - DR12
      - limits
      - high
      - Under unit_open a plate has no DC path, so the operating point is singular and the run is void.
      - [spice] options rshunt = 1e12.
      - the array's Q run on the patched copy prints figures, not an error
-     - open: comes with the array and unit_open
+     - fixed: [spice] options sets rshunt=1e12 on both kits, and on SKY130 array_q on the unit_open copy prints every
+       figure at all three corners, with the opened plate's step at 215 fF against 1437 fF at tt (the band
+       array's record, Faults)
    * - DR13
      - mode change
      - medium
      - A VOFF source above about 12 kohm forward-biases the last off unit in band 9.
      - Sizing bounds VOFF's source resistance; the stress bench runs bands 0, 1, 9 and 10.
      - stress bench in band 9 at ff_cold with the real VOFF generator
-     - open: the core and its VOFF generator are not built
+     - part: band_array labels the last unit's switch nodes SWA9 and SWB9 in its top cell. The core, its
+       VOFF generator and the stress bench are not built.
    * - DR14
      - ordinary
      - medium
@@ -154,7 +161,9 @@ Design review, second round
      - A 0.5 ohm bus per side gives the array Q = 18.7 at ss_hot.
      - The array step states a bus budget of 0.3 ohm per side, or widens the switch.
      - the array's Q at k = 10 at ss_hot with the bus resistance printed
-     - open: the array is not built
+     - met on SKY130: the buses are centre-fed met5 sheets over each half of the column. array_q prints
+       bus_r_ohm, 0.10 ohm per side effective at ss_hot, and a least Q of 21.97 there, at k = 10 (the band
+       array's record, Figures). The switch was not widened.
    * - M1
      - limits
      - high
@@ -395,7 +404,8 @@ Second review, cases filed as an issue
      - The swing and start-up rows miss the tank wiring's resistance when only band_unit has "rc".
      - band_array and lc_core extracted with "rc".
      - the swing row on the rc-extracted core
-     - open: in the swing row's pending reason
+     - part: band_array is signed off with "rc", and array_q holds its Q with the buses' resistance. The
+       core is not built, so the swing row stays pending.
    * - SR3
      - limits
      - high
@@ -522,6 +532,87 @@ Findings made while building the SKY130 cross-coupled pair
        gives a margin of 2.09 at ss_hot (the pair's record, SG13G2, run B).
      - faults:pair_cut
      - open: comes with the core's start-up bench
+
+Findings made while building the band array
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - finding
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - A1
+     - ordinary
+     - high
+     - The array's bit lines all rose from the bottom edge, twelve to a unit's lane. With the switch_shrunk
+       fault's narrower unit the outer lines missed its gate bar, so the fault's build failed, which is no
+       catch, and any narrower switch could not have been arrayed.
+     - The lower half's units are reached from the bottom edge and the upper half's from the top, so seven
+       slots serve ten bits.
+     - faults:switch_shrunk in ``signoff run``; tests/test_array.py
+     - fixed
+   * - A2
+     - ordinary
+     - medium
+     - The first order function filled sites in a fixed list and refused counts that another order centres,
+       for example 6, 2 and 1 on 3 x 3.
+     - Groups take mirrored pairs; an odd group takes the centre site, or half a pair whose other half the
+       next odd group takes. Every split of 3 x 3, 2 x 3, 1 x 6, 2 x 4 and 3 x 4 into up to five groups is
+       now placed.
+     - tests/test_order.py
+     - fixed
+   * - A3
+     - limits
+     - medium
+     - The buses' share of the loss, read as Re Z(10) - Re Z(unit) / 10, gave 0.02 ohm per side, because the
+       wiring's loss-free capacitance to ground lowers Re Z; from the array's and the unit's admittance it is
+       about 0.16 ohm.
+     - bus_r_ohm is taken from the Q at k = 10 against the unit's Q, as the row sees it (0.10 ohm at ss_hot),
+       and the record says it is effective.
+     - tests/test_measure_array.py (a 0.1 ohm bus by hand)
+     - fixed
+   * - A4
+     - plan
+     - medium
+     - In the array each unit's SWA couples about 110 fF to the P bus and its risers, against 58 fF inside the
+       unit alone, so a band step is 1437 fF per side at tt where C_on - C_off of the unit gives 1384 fF.
+       Sizing from the unit's figures alone would misplace every band by about 4 % of a step.
+     - Sizing must take the step and C(0) from array_q on the extracted array, not from the unit.
+     - tests/test_array_second_calculation.py (the wiring read from the netlists)
+     - open: sizing is not built
+   * - A5
+     - limits
+     - medium
+     - unit_open fails array_q only at ss_hot (least Q 17.99). At tt and ff_cold the array's Q stays above 20
+       and only the stretch row array_step_spread moves (6.71 at tt).
+     - None in the array: the fault's binding catch is the bands bench's band_overlap row, as locked.
+     - faults:unit_open_lvs; faults:unit_open when the bands bench exists
+     - open: the bands bench is not built
+   * - A6
+     - tool
+     - medium
+     - klayout-pex ran over five minutes on SG13G2's band_array without finishing (648 MB), so ``make views
+       KIT=sg13g2`` would not end in its budget.
+     - The registry marks band_array as not extracted by klayout-pex; its drawing is signed off on Magic's rc
+       netlist, and its rows come with the SG13G2 core.
+     - ``make views KIT=sg13g2``; tests/test_registry.py
+     - open: in the pending row brief:sg13g2:kpex
+   * - A7
+     - tool
+     - high
+     - The kit's KLayout LVS deck failed a correct SG13G2 band_array twice. It purges devices whose
+       terminals share one net from the layout only, so the 52 dummy MIMs are missing on one side, and it
+       reads the top cell's probe names SWA9 and SWB9 as extra pins of band_unit.
+     - ``make klayout-lvs`` hands the deck a schematic without such devices, as the deck treats the layout,
+       and a GDS without the top cell's texts that name no port.
+     - tests/test_klayout_lvs.py, with an opened riser still caught
+     - fixed in the project check
 
 Layout-fault draw on the signed-off cells
 -----------------------------------------

@@ -229,6 +229,6 @@ def test_module_runs_as_a_command(tmp_path):
 def test_project_cells_pass(tmp_path):
     design = load_design("sky130", ROOT)
     for name in RESISTED:
-        path = writers.write_gds(registry.cell("sky130", name).build(KIT, design.get(name, {})), tmp_path / f"{name}.gds")
+        path = writers.write_gds(registry.cell("sky130", name).make(KIT, design), tmp_path / f"{name}.gds")
         result = implant.check(path, name, KIT)
         assert result.checked > 0 and result.findings == [], text(result)

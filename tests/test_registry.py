@@ -12,17 +12,19 @@ KIT = kits.get("sky130")
 @pytest.fixture(scope="module")
 def built():
     design = load_design("sky130", ROOT)
-    return {cell.name: cell.build(KIT, design.get(cell.name, {})) for cell in registry.cells("sky130")}
+    return {cell.name: cell.make(KIT, design) for cell in registry.cells("sky130")}
 
 
 def test_sky130_cells():
-    assert registry.names("sky130") == ("band_unit", "varactor", "cross_pair")
+    assert registry.names("sky130") == ("band_unit", "varactor", "cross_pair", "band_array")
     assert registry.merged("sky130") == ("varactor",)
+    assert registry.extracted("sky130") == registry.names("sky130")
 
 
 def test_sg13g2_cells():
-    assert registry.names("sg13g2") == ("band_unit", "varactor", "cross_pair")
+    assert registry.names("sg13g2") == ("band_unit", "varactor", "cross_pair", "band_array")
     assert registry.merged("sg13g2") == ()
+    assert registry.extracted("sg13g2") == ("band_unit", "varactor", "cross_pair")
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
@@ -37,7 +39,7 @@ def test_pair_cells_are_those_with_two_cross_coupled_devices(kit_name):
     kit, design = kits.get(kit_name), load_design(kit_name, ROOT)
     coupled = set()
     for cell in registry.cells(kit_name):
-        devices = {device.name: device.nets for device in cell.build(kit, design.get(cell.name, {})).circuit.devices
+        devices = {device.name: device.nets for device in cell.make(kit, design).circuit.devices
                    if device.model == kit.NFET}
         if {"MA", "MB"} <= set(devices) and devices["MA"][1] != devices["MB"][1]:
             coupled.add(cell.name)
@@ -57,8 +59,8 @@ def test_varactor_array_cells_are_those_with_a_varactor_device(built):
 def test_nokit_and_unknown_names_are_clear_errors():
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         registry.cells("nokit")
-    with pytest.raises(kits.KitError, match="builds no cell 'band_array'"):
-        registry.cell("sky130", "band_array")
+    with pytest.raises(kits.KitError, match="builds no cell 'lc_core'"):
+        registry.cell("sky130", "lc_core")
     with pytest.raises(ValueError, match="no such part"):
         registry.holding("sky130", "inductor")
     with pytest.raises(ValueError, match="no such part"):

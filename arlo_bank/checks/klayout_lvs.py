@@ -12,6 +12,7 @@ import subprocess
 import sys
 import time
 import traceback
+import typing
 from pathlib import Path
 
 import klayout.db as db
@@ -30,6 +31,10 @@ INTERPRETER = "/opt/eda/bin/python"
 # schematic is copied with each device's X turned into the letter of its element.
 ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
             "cap_cmim": "C", "rppd": "R", "rsil": "R", "rhigh": "R"}
+
+# The deck's net labels: the text layers it connects to a conductor. A text there names the net under it and
+# never joins two nets, because the deck calls connect_implicit only for SRAM cells and for --implicit_nets.
+NET_LABELS = {(8, 25), (10, 25), (30, 25), (31, 25), (50, 25), (67, 25), (126, 25), (134, 25), (27, 25)}
 
 # the deck's own verdict lines in its log
 MATCH = "Congratulations! Netlists match."
@@ -53,11 +58,22 @@ class Outcome:
     layout_devices: dict
     schematic_devices: dict
     seconds: float = 0.0
+    dropped: dict = dataclasses.field(default_factory=dict)
+    texts: list = dataclasses.field(default_factory=list)
+
+    def notes(self) -> list:
+        """What the deck's copies leave out of the views."""
+        shorted = ", ".join(f"{number} shorted {name}" for name, number in sorted(self.dropped.items()))
+        notes = [f"{shorted or 'no shorted device'} dropped from the schematic"]
+        if self.texts:
+            notes.append(f"text{'s' if len(self.texts) != 1 else ''} {', '.join(self.texts)} dropped from the layout")
+        return notes
 
     def __str__(self):
         if self.matched:
-            return f"{self.cell}: match ({counts_text(self.layout_devices)}; {self.seconds:.1f} s)"
-        return f"{self.cell}: mismatch ({'; '.join(self.reasons)})"
+            said = [counts_text(self.layout_devices), *self.notes(), f"{self.seconds:.1f} s"]
+            return f"{self.cell}: match ({'; '.join(said)})"
+        return f"{self.cell}: mismatch ({'; '.join(self.reasons + self.notes())})"
 
 
 def counts_text(counts: dict) -> str:
@@ -66,8 +82,15 @@ def counts_text(counts: dict) -> str:
 
 # schematic
 
-def deck_schematic(source: Path, cell: str) -> str:
-    """The schematic as the deck reads it: kit devices as M, C and R elements, subcircuit calls kept."""
+class DeckSchematic(typing.NamedTuple):
+    text: str
+    ports: list
+    dropped: dict  # model: devices left out
+
+
+def deck_schematic(source: Path, cell: str) -> DeckSchematic:
+    """The schematic as the deck reads it: kit devices as M, C and R elements, subcircuit calls kept; the cell's
+    ports; the devices left out, by model."""
     if not source.is_file():
         raise CheckError(f"{source} is missing")
     try:
@@ -88,12 +111,14 @@ def deck_schematic(source: Path, cell: str) -> str:
             continue
         lines.append((number, line))
 
-    subcircuits = {line.split()[1].lower() for _, line in lines
+    subcircuits = {line.split()[1].lower(): line.split()[2:] for _, line in lines
                    if line.lower().startswith(".subckt") and len(line.split()) > 1}
     if cell.lower() not in subcircuits:
         raise CheckError(f"{source} has no subcircuit {cell}")
+    ports = [word for word in subcircuits[cell.lower()] if "=" not in word and word.lower() != "params:"]
 
     out = []
+    dropped = {}
     for number, line in lines:
         words = line.split()
         first = words[0].lower()
@@ -109,12 +134,46 @@ def deck_schematic(source: Path, cell: str) -> str:
         name, nets, model = positional[0], positional[1:-1], positional[-1]
         if model.lower() in subcircuits:
             out.append(line)
-        elif model.lower() in ELEMENTS:
-            out.append(" ".join([ELEMENTS[model.lower()] + name[1:], *nets, model, *params]))
-        else:
+        elif model.lower() not in ELEMENTS:
             raise CheckError(f"{source}:{number}: {name} calls {model}, which is neither a subcircuit of the file "
                              f"nor a device the deck reads ({', '.join(sorted(ELEMENTS))})")
-    return "\n".join(out) + "\n"
+        # The deck purges every layout device whose terminals all lie on one net, so the schematic loses the same.
+        elif len({net.upper() for net in nets}) == 1:
+            dropped[model.lower()] = dropped.get(model.lower(), 0) + 1
+        else:
+            out.append(" ".join([ELEMENTS[model.lower()] + name[1:], *nets, model, *params]))
+    return DeckSchematic("\n".join(out) + "\n", ports, dropped)
+
+
+# layout
+
+def deck_layout(gds: Path, cell: str, ports: list, target: Path) -> list:
+    """A copy of the GDS for the deck, without the cell's own net labels that name none of its ports (a bench's
+    probe names); the names taken out. Such a text over a subcell's shape would make a pin of that subcell's net."""
+    if not gds.is_file():
+        raise CheckError(f"{gds} is missing")
+    layout = db.Layout(True)
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        said = str(error).split(" in Layout.read")[0].splitlines()[0]
+        raise CheckError(f"{gds} can't be read: {said[:200]}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{gds} has no cell {cell}")
+
+    named = {port.upper() for port in ports}
+    removed = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in NET_LABELS:
+            continue
+        probes = [shape for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string.upper() not in named]
+        for shape in probes:
+            removed.append(shape.text_string)
+            top.shapes(index).erase(shape)
+    layout.write(str(target))
+    return sorted(removed)
 
 
 # the deck's run
@@ -140,8 +199,14 @@ def interpreter() -> str:
     return found
 
 
-def run_deck(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> Path:
-    """Run the deck on one cell in its own folder, emptied first; the folder."""
+class Run(typing.NamedTuple):
+    folder: Path
+    dropped: dict  # model: shorted devices left out of the schematic
+    texts: list  # net labels left out of the layout
+
+
+def run_deck(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> Run:
+    """Run the deck on copies of one cell's views in its own folder, emptied first."""
     root = Path(root)
     gds = root / "build" / kit_name / "gds" / f"{cell}.gds"
     source = root / "build" / kit_name / "spice" / f"{cell}.spice"
@@ -159,10 +224,13 @@ def run_deck(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> 
     folder.mkdir(parents=True)
     netlist = folder / f"{cell}.cdl"
     netlist.write_text(f"* Generated by arlo_bank.checks.klayout_lvs from {source.name} for the kit's LVS deck; "
-                       f"do not edit.\n{schematic}")
+                       f"do not edit.\n{schematic.text}")
+    # The deck names its report and log after the layout's file, so the copy keeps the cell's name.
+    layout = folder / f"{cell}.gds"
+    texts = deck_layout(gds, cell, schematic.ports, layout)
 
     # Series resistors are not merged, so each rppd segment's length is compared, not only a chain's sum.
-    command = [python, str(deck), f"--layout={gds.resolve()}", f"--netlist={netlist.resolve()}",
+    command = [python, str(deck), f"--layout={layout.resolve()}", f"--netlist={netlist.resolve()}",
                f"--run_dir={folder.resolve()}", f"--topcell={cell}", "--run_mode=deep", "--no_series_res"]
     # The deck starts klayout in a shell of its own: on a time-out the whole group is killed, not just the
     # interpreter, to leave no klayout behind.
@@ -179,7 +247,7 @@ def run_deck(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> 
         errors = [line.strip() for line in output.splitlines() if "ERROR" in line]
         said = errors[-1] if errors else (output.strip().splitlines() or ["no output"])[-1]
         raise CheckError(f"the deck stopped with exit code {process.returncode}: {said[-300:]}")
-    return folder
+    return Run(folder, schematic.dropped, texts)
 
 
 # the deck's report
@@ -362,8 +430,9 @@ def read_report(folder: Path, cell: str, seconds: float = 0.0) -> Outcome:
 
 def check(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> Outcome:
     start = time.monotonic()
-    folder = run_deck(kit_name, root, cell, timeout)
-    return read_report(folder, cell, time.monotonic() - start)
+    run = run_deck(kit_name, root, cell, timeout)
+    outcome = read_report(run.folder, cell, time.monotonic() - start)
+    return dataclasses.replace(outcome, dropped=run.dropped, texts=run.texts)
 
 
 def main(argv=None) -> int:

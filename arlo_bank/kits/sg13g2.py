@@ -28,28 +28,30 @@ LAYER_NAMES = {
     "met1": "Metal1.drawing", "via": "Via1.drawing", "met2": "Metal2.drawing", "via2": "Via2.drawing",
     "met3": "Metal3.drawing", "via3": "Via3.drawing", "met4": "Metal4.drawing", "via4": "Via4.drawing",
     "met5": "Metal5.drawing", "topvia1": "TopVia1.drawing", "topmetal1": "TopMetal1.drawing",
+    "topvia2": "TopVia2.drawing", "topmetal2": "TopMetal2.drawing",
     "capm": "MIM.drawing", "vmim": "Vmim.drawing",
     "polyres": "PolyRes.drawing", "salblock": "SalBlock.drawing", "extblock": "EXTBlock.drawing",
     "boundary": "prBoundary.drawing",
     **{f"{metal}_label": f"{kit_name}.text" for metal, kit_name in
        (("met1", "Metal1"), ("met2", "Metal2"), ("met3", "Metal3"), ("met4", "Metal4"), ("met5", "Metal5"),
-        ("topmetal1", "TopMetal1"))},
+        ("topmetal1", "TopMetal1"), ("topmetal2", "TopMetal2"))},
     **{f"{metal}_pin": f"{kit_name}.pin" for metal, kit_name in
        (("met1", "Metal1"), ("met2", "Metal2"), ("met3", "Metal3"), ("met4", "Metal4"), ("met5", "Metal5"),
-        ("topmetal1", "TopMetal1"))},
+        ("topmetal1", "TopMetal1"), ("topmetal2", "TopMetal2"))},
 }
 
-METALS = ["met1", "met2", "met3", "met4", "met5", "topmetal1"]
-CUTS = {"met1": "via", "met2": "via2", "met3": "via3", "met4": "via4", "met5": "topvia1"}
+METALS = ["met1", "met2", "met3", "met4", "met5", "topmetal1", "topmetal2"]
+CUTS = {"met1": "via", "met2": "via2", "met3": "via3", "met4": "via4", "met5": "topvia1", "topmetal1": "topvia2"}
 LEF_NAMES = {"met1": "Metal1", "met2": "Metal2", "met3": "Metal3", "met4": "Metal4", "met5": "Metal5",
-             "topmetal1": "TopMetal1"}
+             "topmetal1": "TopMetal1", "topmetal2": "TopMetal2"}
 
 # the rule names that the primitives read
 RULE_NAMES = (
     "grid", "Gat_c", "pSD_c1", "Cnt_a", "Cnt_b1", "Cnt_c", "Cnt_d", "Cnt_f", "Sal_c", "Rppd_b",
     "rppd_cont_to_body", "rppd_met_over_cont", "M1_a", "M1_b", "M1_c1", "V1_a", "V1_b1", "V1_c1",
-    "Mn_a", "Mn_b", "Vn_a", "Vn_b1", "Vn_c1", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b",
-    "Mim_a", "Mim_c", "Mim_d", "Mim_g",
+    "Mn_a", "Mn_b", "Mn_d", "Mn_e", "Vn_a", "Vn_b1", "Vn_c1", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b",
+    "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b",
+    "Mim_a", "Mim_c", "Mim_d", "Mim_g", "Slt_c",
 )
 
 
@@ -154,11 +156,13 @@ VIAS = {
              "above": (RULES["TV1_d"], RULES["TV1_d"])},
     "topvia1": {"size": RULES["TV1_a"], "space": RULES["TV1_b"], "below": (RULES["TV1_c"], RULES["TV1_c"]),
                 "above": (RULES["TV1_d"], RULES["TV1_d"])},
+    "topvia2": {"size": RULES["TV2_a"], "space": RULES["TV2_b"], "below": (RULES["TV2_c"], RULES["TV2_c"]),
+                "above": (RULES["TV2_d"], RULES["TV2_d"])},
 }
 WIDTH = {"met1": RULES["M1_a"], **{metal: RULES["Mn_a"] for metal in ("met2", "met3", "met4", "met5")},
-         "topmetal1": RULES["TM1_a"]}
+         "topmetal1": RULES["TM1_a"], "topmetal2": RULES["TM2_a"]}
 SPACE = {"met1": RULES["M1_b"], **{metal: RULES["Mn_b"] for metal in ("met2", "met3", "met4", "met5")},
-         "topmetal1": RULES["TM1_b"]}
+         "topmetal1": RULES["TM1_b"], "topmetal2": RULES["TM2_b"]}
 
 # Devices: the kit's model names, as its ngspice models and LVS deck name them. Lengths in the netlist
 # are in metres, written with the u suffix.
@@ -219,6 +223,23 @@ MIM_DRAW = {
     "inset": 0.48,  # TopMetal1 inside the plate's edge, as the kit's cmim PCell draws it
     "via_pitch": round(RULES["TV1_a"] + VMIM_SPACE, 6),
     "via_inset": RULES["TV1_d"],
+}
+
+# Array of band units: each plate's riser climbs from Metal5 to the TopMetal2 bus beside it. The riser's
+# TopMetal1 stays TM1.b off the top plate's, which stops Mim.c plus the inset inside the plate's edge.
+RISER_INSET = round(RULES["TM1_b"] - MIM_DRAW["margin"] - MIM_DRAW["inset"], 6)
+# A stack from Metal3 to TopMetal1 is TV1.a plus twice TV1.d wide, too wide for every line to land on the
+# unit's B and VOFF bars. The lines are as wide as Mn.d's area asks where they land on the 0.3 um bars, and
+# VSS alone climbs, on a pad over the VOFF and VSS slots in the top ring row.
+TV1_LANDING = round(RULES["TV1_a"] + 2 * RULES["TV1_d"], 6)
+LINE_W = round(math.ceil(RULES["Mn_d"] / 0.3 / GRID - 1e-9) * GRID, 6)
+ARRAY = {
+    "bus": "topmetal2", "riser": round(RISER_INSET + RULES["TM2_a"], 6), "riser_inset": RISER_INSET,
+    "bus_max": RULES["Slt_c"],  # each sheet no wider than TopMetal2 may be without slits
+    "line": "met3", "line_w": LINE_W,
+    "line_space": max(RULES["Mn_e"], round(TV1_LANDING - 2 * LINE_W, 6)),  # two slots and a space hold the pad
+    "vss_pad": True,
+    "row_gap": 1.0,  # the unit's tap to the resistor heads of the unit below
 }
 
 # band unit: MIM plates on Metal5 and TopMetal1. The spine and its TopMetal1 bar hold two by two TopVia1.

@@ -18,16 +18,16 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
     "urpm": (79, 20), "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
-    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
-    "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "met4_pin": (71, 16),
+    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5), "met5_label": (72, 5),
+    "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "met4_pin": (71, 16), "met5_pin": (72, 16),
 }
 
 # The metal stack from the bottom: (metal, the cut above it).
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
-LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUTS = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
+LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
 RULES = {
     # diffusion and tap
@@ -51,6 +51,8 @@ RULES = {
     "via2.1a": 0.2, "via2.2": 0.2, "via2.4": 0.04, "via2.5": 0.085, "m3.1": 0.3, "m3.2": 0.3, "m3.4": 0.065, "m3.6": 0.24,
     # via3 and metal 4
     "via3.1": 0.2, "via3.2": 0.2, "via3.4": 0.06, "via3.5": 0.09, "m4.1": 0.3, "m4.2": 0.3, "m4.3": 0.065, "m4.4a": 0.24,
+    # via4 and metal 5
+    "via4.1": 0.8, "via4.2": 0.8, "via4.4": 0.19, "m5.1": 1.6, "m5.2": 1.6, "m5.3": 0.31,
     # MIM (cap_mim_m3_1)
     "capm.1": 1.0, "capm.2a": 0.84, "capm.2b": 1.2, "capm.3": 0.14, "capm.4": 0.14, "capm.5": 0.14, "capm.11": 0.5,
     # extra-high poly resistor
@@ -68,9 +70,10 @@ VIAS = {
     "via": {"size": 0.15, "space": 0.17, "below": (0.055, 0.085), "above": (0.055, 0.085)},
     "via2": {"size": 0.2, "space": 0.2, "below": (0.04, 0.085), "above": (0.065, 0.065)},
     "via3": {"size": 0.2, "space": 0.2, "below": (0.06, 0.09), "above": (0.065, 0.065)},
+    "via4": {"size": 0.8, "space": 0.8, "below": (0.19, 0.19), "above": (0.31, 0.31)},
 }
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
-SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 
 # Devices: the kit's model names, as its ngspice models and Magic's extraction name them.
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -145,6 +148,15 @@ BAND = {
     "bar_overlap": 1.0,  # that bar's reach into the bottom plate's extent
     "head_h": 0.9, "voff_bar": (0.1, 0.5), "res_y": 5.0, "res_w": 0.35, "res_pitch": 0.8,
     "via_enclosure": RULES["via.4a"],
+}
+
+# array of band units: each plate's riser climbs to the bus metal beside it; the bit, VOFF and VSS lines run
+# through the units' lanes
+ARRAY = {
+    "bus": "met5", "riser": 2.0,
+    "riser_inset": 0.1,  # the riser's met4 off the plate's edge: m4.5ab asks 0.4 um from met4 wider than 3 um
+    "line": "met3", "line_w": 0.3, "line_space": 0.3,
+    "row_gap": 1.0,  # the unit's tap to the resistor heads of the unit below
 }
 
 MIM_DRAW = {

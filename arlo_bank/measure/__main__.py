@@ -4,10 +4,11 @@ import argparse
 import os
 import sys
 
+from .array import array_q
 from .cv import cv
 from .q import MeasureError, spice_number, switch_q
 
-BENCHES = {"switch_q": switch_q, "cv": cv}
+BENCHES = {"switch_q": switch_q, "cv": cv, "array_q": array_q}
 
 
 def main(argv=None):

@@ -88,22 +88,23 @@ def read_wrdata(path, scale=SCALE):
     return names, rows
 
 
-def _columns(path, names):
+def _columns(path, names, vectors=VECTORS):
     """{vector: (column of its real part, column of its imaginary part)} for complex wrdata columns."""
     pairs = names[1:]
     if len(pairs) % 2 or any(pairs[i] != pairs[i + 1] for i in range(0, len(pairs), 2)):
         raise MeasureError(f"{path}: the columns after '{SCALE}' are not real/imaginary pairs of one scale "
                            "(the bench writes AC data with wr_singlescale)")
     found = {re.sub(r"^(\w+)#branch$", r"i(\1)", pairs[i]): (i + 1, i + 2) for i in range(0, len(pairs), 2)}
-    if missing := [name for name in VECTORS if name not in found]:
+    if missing := [name for name in vectors if name not in found]:
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
     return found
 
 
-def impedance(path, f_q=None):
-    """The differential impedance between P and N in one wrdata file, at f_q (or at its only row)."""
+def impedance(path, f_q=None, vectors=VECTORS):
+    """The differential impedance between P and N in one wrdata file, at f_q (or at its only row). vectors names
+    the columns of v(p), v(n), i(vp) and i(vn), in that order."""
     names, rows = read_wrdata(path)
-    columns = _columns(path, names)
+    columns = _columns(path, names, vectors)
     if f_q is None:
         if len(rows) != 1:
             raise MeasureError(f"{path}: {len(rows)} rows, and no f_q to choose one")
@@ -116,8 +117,9 @@ def impedance(path, f_q=None):
     if not all(map(math.isfinite, row)):
         raise MeasureError(f"{path}: a value at {row[0]:g} Hz is not finite")
     value = {name: complex(row[re_], row[im]) for name, (re_, im) in columns.items()}
-    frequency, voltage = row[0], value["v(p)"] - value["v(n)"]
-    current = (value["i(vn)"] - value["i(vp)"]) / 2
+    vp, vn, ip, in_ = (value[name] for name in vectors)
+    frequency, voltage = row[0], vp - vn
+    current = (in_ - ip) / 2
     if not frequency > 0:
         raise MeasureError(f"{path}: frequency {frequency:g} Hz")
     if voltage == 0 or current == 0:

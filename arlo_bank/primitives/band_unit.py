@@ -174,4 +174,17 @@ def band_unit(kit, sizes: dict, name: str = "band_unit") -> Primitive:
     for device in [*kit.resistor_devices("RA", model, lseg, segments, res_w, ["SWA", "VOFF", "VSS"]),
                    *kit.resistor_devices("RB", model, lseg, segments, res_w, ["SWB", "VOFF", "VSS"])]:
         circuit.add(device)
-    return Primitive(top, circuit, {})
+
+    # where an array reaches the unit: plates, bars, probes, and the free lane between the spines
+    extent = top.bbox()
+    terminals = {
+        "P": [(bottom_metal, Box(0.0, y_plate, plate, round(y_plate + plate, 6)))],
+        "N": [(bottom_metal, Box(right_plate, y_plate, round(right_plate + plate, 6), round(y_plate + plate, 6)))],
+        "B": [("met1", bar)], "VOFF": [("met1", voff)], "VSS": [("met1", vss)],
+        "SWA": [(bottom_metal, Box(spine_a, STRAP_A[0], round(spine_a + spine_w, 6), round(end_a.y0 + head_h, 6)))],
+        "SWB": [(bottom_metal, Box(spine_b, STRAP_B[0], round(spine_b + spine_w, 6), round(end_a.y0 + head_h, 6)))],
+        "mim": [(kit.MIM_DRAW["plate"], Box(round(x0 + margin, 6), round(y_plate + margin, 6), round(x0 + margin + side, 6),
+                                            round(y_plate + margin + side, 6))) for x0 in (0.0, right_plate)],
+        "lane": [(bottom_metal, Box(round(spine_a + spine_w, 6), extent.y0, spine_b, extent.y1))],
+    }
+    return Primitive(top, circuit, terminals)

@@ -1,0 +1,174 @@
+# Band array: design and sign-off record
+
+The band array is the tank's band capacitance: ten band units in one column, inside a ring of 26 dummies.
+Band k switches on the units of bits B0 to B(k-1), in an order whose centroid stays at the array's centre,
+so a linear gradient in the MIM's capacitance shifts no band. The array compiler
+(`arlo_bank.compiler.array`) builds it from the signed-off band unit and the [band_array] table of
+designs/lc_core/sky130.toml (one column of ten rows), and `make views` writes its GDS, SPICE and LEF. The
+SPICE view holds the units as ten instances of band_unit and the dummies as MIMs with both plates on VSS,
+never `m=`.
+
+| port | metal | net |
+|---|---|---|
+| P, N | met5 | the tank nodes: the bottom plates of every unit's MIMs, through the P and N buses |
+| B0 to B9 | met3 | one unit's bit each; B1, B3, B5, B7 and B9 at the bottom edge, the others at the top |
+| VOFF | met3 | every unit's bias resistors, at the bottom edge |
+| VSS | met3 | every unit's tap and pull-downs, and every dummy, at the bottom edge |
+
+SWA9 and SWB9 name the switch nodes of the last unit in thermometer order (B9's) in the top cell, with no
+pin, so that the core's stress bench can probe the last off unit (design review DR13). The array is 213.28
+by 339.62 um, 72,434 um2 (signoff's lef check and area figure, run 1).
+
+## Order
+
+![band_array](band_array_floorplan.png)
+
+The picture is the built GDS with each unit's place in switching order (0 is B0's unit, D a dummy), drawn by
+`make floorplan KIT=sky130` (run 4). The script refuses a GDS whose units do not sit where a fresh build
+puts them.
+
+`arlo_bank.compiler.order` takes the groups in switching order and gives each mirrored pairs of sites,
+nearest the centre first. A group of odd count takes the centre site where there is one, or one half of a
+pair whose other half the next odd group takes. After every group the units on so far, and each group of
+two or more units, must have their centroid within half a pitch of the centre on each axis, or the order
+is refused. In one column of ten the first unit lies half a row pitch from the centre. So does every odd
+k, and every even k is centred:
+
+| k | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| centroid offset in y, um | 14.19 | 0 | 14.19 | 0 | 14.19 | 0 | 14.19 | 0 | 14.19 | 0 |
+| in row pitches | 0.5 | 0 | 0.5 | 0 | 0.5 | 0 | 0.5 | 0 | 0.5 | 0 |
+
+The offset in x is 0 at every k. The pitches are 72.96 um across and 28.385 um up (run 4). The weighted
+groups of the release-2 DAC (1, 1, 2, 4 ... 128 on 16 x 16) are centred by the same function; its tests
+hold both cases, an order exactly half a pitch off and one grid step more, and the bad inputs.
+
+## Buses, lines and dummies
+
+Each unit's P plate is its left edge and N its right. A met3 riser, 2 um wide, runs along the whole edge of
+each plate and climbs through via3 and via4 to met5. The P bus is a met5 sheet over the column's left half
+and the N bus its mirror image over the right half, so each unit's P and N paths have the same length,
+layers and via counts. The pins sit at mid-height, where the sheets are fed. The risers' met4 stays 0.1 um
+back from the plate's edge, because m4.5ab asks 0.4 um from met4 wider than 3 um.
+
+The bit, VOFF and VSS lines run in met3 up the free lane between each unit's two spines. They land on the
+unit's met1 bars through via and via2 stacks. The lower five units are reached from the bottom edge and
+the upper five from the top, so seven line slots serve ten bits. VOFF and VSS take the middle slots,
+because VOFF's bar is the unit's shortest. The lines are 0.38 um wide, as wide as a via3, at 0.3 um
+spacing.
+
+A dummy is the unit's two MIMs at the unit's pitch, with no switch, pull-downs or resistors. A met4 bar
+across its middle lands on a met3 tab of each bottom plate, so its two plates are one net. The bars of the
+top and bottom ring rows run the array's width, a met4 strap up the middle of each side column joins the
+rest, and the VSS line climbs on to the ring rows' bars. signoff's lvs drops the dummies as shorted
+devices on both sides.
+
+## Sign-off
+
+band_array is listed in signoff/lc_core_sky130.toml with `parasitics = "rc"`, because the buses carry the
+tank's circulating current (second review, case 2). In run 1 drc, lvs (122 devices and 14 ports, band_unit
+compared as a subcircuit of its own), pex (2969 fF and 4184 resistors of wiring), lef and rebuilt pass.
+
+The array_q bench (benches/array_q.sp) drives the extracted array between P and N at f_q, with k = 10 down
+to 0 units on, beside one band unit alone. Its figures use switch_q's definitions (arlo_bank.measure.q): C
+per side is twice the series capacitance between P and N. The binding row array_q holds the least Q over
+k = 1 to 10 at 20 or more. The stretch row array_step_spread prints the largest step C(k) - C(k-1) over
+the smallest.
+
+| corner | C at k = 0, fF | C at k = 10, fF | step, fF | step spread | least Q (at k) | unit's Q | bus, ohm per side |
+|---|---|---|---|---|---|---|---|
+| tt | 615.3 | 14985.1 | 1437.0 | 1.0028 | 30.62 (10) | 32.31 | 0.094 |
+| ss_hot | 634.0 | 16668.2 | 1603.4 | 1.0024 | 21.97 (10) | 23.00 | 0.101 |
+| ff_cold | 595.4 | 13392.6 | 1279.7 | 1.0031 | 38.14 (1) | 43.30 | 0.092 |
+
+The step is the mean of the ten (run 1). The bus column is bus_r_ohm, which the bench prints from the Q at
+k = 10 and the unit's Q: the series resistance per side that, added to ten units alone, gives the array's
+Q. It lumps the sheets, the risers, the plates' feed and any lossy coupling, and it is effective, because
+the wiring's loss-free capacitance raises the array's Q. The design review's budget is 0.3 ohm per side
+(DR15). At ss_hot the array keeps Q = 21.97 against the unit's 23.00, so the switch was not widened.
+
+## Second calculation
+
+tests/test_array_second_calculation.py holds the array's capacitance per side at tt to ten units plus the
+wiring that the array adds, read from Magic's netlists (arlo_bank.measure.wiring), each within 3 %:
+
+| k | measured, fF | predicted, fF | difference |
+|---|---|---|---|
+| 10 | 14985.0 | 14985.0 | -0.00 % |
+| 0 | 615.2 | 628.4 | +2.13 % |
+
+The prediction is ten times the unit's C_on (1438.6 fF) or C_off (54.45 fF), from switch_q on the unit's own
+extraction, plus the array's parasitic capacitance on P and N less ten times the unit's. A capacitor to N
+counts twice per side, one to an AC ground once, and one to the unit's own switch node once when the unit
+is on and not when it is off, where that node follows the plate. The wiring per side is 598.0 fF on P and
+599.9 fF on N with the units on, and 82.3 and 85.5 fF with them off. Most of the on-state wiring, about
+516 fF, is P's coupling to each unit's own SWA (about 110 fF a unit in the array, against 58 fF in the unit
+alone), which is why a step is 1437 fF and not C_on - C_off = 1384 fF. The test also holds a factor of 2
+and a swapped on and off outside the 3 % (run 5).
+
+## Faults
+
+| fault | patch | caught by (run 1) |
+|---|---|---|
+| unit_open_lvs | tests/faults/sky130/unit_open.patch: B9's unit's P riser left out | lvs: "port P lacks 1 cap_mim_m3_1 bottom plate" |
+| plate_spacing | tests/faults/sky130/plate_spacing.patch: the dummy above the top unit 1 um lower | drc: capm.2b, 2 markers (bottom plates 1.105 um apart) |
+| unit_open | the same patch as unit_open_lvs | pending: the bands bench is not built |
+
+On the unit_open copy, array_q prints every figure at the three corners, not an error, because [spice]
+options sets rshunt = 1e12 (design review DR12). The opened unit's step from k = 9 to 10 falls to 215 fF at
+tt, against about 1437 fF, so step_spread rises to 6.71 (9.05 at ss_hot, 4.99 at ff_cold), and the least Q
+falls to 21.19 at tt and 17.99 at ss_hot, where the array_q row fails too (run 3).
+
+## Crossings
+
+array_q on the extracted array at the crossings that the specification's ranges allow, outside CI (run 2).
+Every case holds array_q; the least Q is at the locked ss_hot corner.
+
+| case | least Q | step spread | bus, ohm per side | C at k = 10, fF |
+|---|---|---|---|---|
+| ss, -40 °C | 29.39 | 1.0025 | 0.084 | 16668.8 |
+| ff, 125 °C, 1.62 V | 30.06 | 1.0032 | 0.109 | 13392.3 |
+| ss, passives low | 27.51 | 1.0031 | 0.115 | 13392.2 |
+| ff, passives high | 32.54 | 1.0025 | 0.080 | 16668.9 |
+
+## Cost
+
+`make bench-array` (run 6):
+
+| what | order | tile | write GDS |
+|---|---|---|---|
+| 16 x 16, groups 1, 1, 2 ... 128 | 0.0007 s | 1.92 s | 0.043 s |
+| the ten-unit bank (its tile includes drawing the unit) | 0.0001 s | 0.21 s | 0.003 s |
+
+A transient of 60 ns at 50 ps with all ten units on a tank (benches/array_step.sp, tt, one thread) costs
+12.2 ms a step on Magic's rc netlist of the array and 0.63 ms on its schematic. The array's own reduced
+netlist is the next step.
+
+## SG13G2
+
+The same call builds band_array from SG13G2's band unit in `make views KIT=sg13g2`, with its own values in
+the kit module (kit.ARRAY): TopMetal2 buses, each sheet at most 30 um wide (Slt.c), Metal3 lines 0.48 um wide
+and a VSS pad in the top ring row. It is 285.14 by 454.64 um. signoff/lc_core_sg13g2.toml lists it for its
+drawing, signed off on Magic's rc netlist: the kit's DRC deck, lvs, pex and lef pass (run 7). Its rows come
+with the SG13G2 core, and klayout-pex is not run on it, because it ran over five minutes without finishing.
+
+## Limits of the compiler
+
+- With more than one column, each column has its own P and N sheets and pins, which the level above joins.
+- A group with units in both halves of a column has a line and a pin from each edge, joined the same way.
+- The 16 x 16 benchmark tiles band units; the DAC's own unit is not drawn.
+
+## Runs
+
+1. `signoff run signoff/lc_core_sky130.toml -v`: SIGNOFF OPEN, every failure on the pending list.
+2. `signoff extract signoff/lc_core_sky130.toml band_array band_unit`, then for each case
+   `.venv/bin/python -m arlo_bank.sim run --kit sky130 --corner ss_hot --vary temp=-40 --bench benches/array_q.sp --cell band_array --cell band_unit --extracted`
+   (and `--corner ff_cold --vary temp=125 --vary vdd=1.62`, `--corner ss_hot --vary res=low --vary cap=low`,
+   `--corner ff_cold --vary res=high --vary cap=high`), each folder read by
+   `.venv/bin/python -m arlo_bank.measure array_q FOLDER --f-q 200e6`.
+3. A copy of the project with tests/faults/sky130/unit_open.patch applied, `make views KIT=sky130`, then
+   `signoff sim signoff/lc_core_sky130.toml array_q --corner C` for tt, ss_hot and ff_cold.
+4. `make floorplan KIT=sky130` after `make views KIT=sky130`.
+5. `.venv/bin/python -m pytest -s tests/test_array_second_calculation.py`.
+6. `make bench-array`.
+7. `signoff run signoff/lc_core_sg13g2.toml -v`.
