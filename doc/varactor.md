@@ -359,7 +359,7 @@ unit's step from 0.367 to 0.261 ms on Magic's netlist, and from 0.839 to 0.456 m
 
 The extracted cell's ratio (C at the window's low end over C at its high end) at each corner, against the
 amplitude on TANK. The tables are runs 2 and 12. Each table's first line names its command and commit:
-`make tables KIT=sky130` and `make tables KIT=sg13g2`, both at commit eb278f3. Amplitude 0 is
+`make tables KIT=sky130` and `make tables KIT=sg13g2`, both at commit b92c07d. Amplitude 0 is
 small-signal. Rows at 0.9, 1.1, 1.3 and 1.4 V are left out here. The oscillator's operating point is half
 the target swing on each node: 0.55 V on SKY130 and 0.36 V on SG13G2.
 
@@ -370,12 +370,12 @@ the target swing on each node: 0.55 V on SKY130 and 0.36 V on SG13G2.
 | 0.2 | 2.481 | 2.500 | 2.410 | 3.007 | 3.025 | 2.959 |
 | 0.3 | 2.477 | 2.492 | 2.405 | 3.002 | 3.010 | 2.956 |
 | 0.4 | 2.470 | 2.480 | 2.396 | 2.979 | 2.954 | 2.943 |
-| 0.5 | 2.459 | 2.461 | 2.377 | 2.877 | 2.808 | 2.851 |
-| 0.6 | 2.439 | 2.433 | 2.343 | 2.685 | 2.611 | 2.658 |
-| 0.7 | 2.404 | 2.391 | 2.288 | 2.480 | 2.417 | 2.459 |
-| 0.8 | 2.344 | 2.335 | 2.215 | 2.294 | 2.244 | 2.282 |
+| 0.5 | 2.459 | 2.461 | 2.377 | 2.877 | 2.809 | 2.851 |
+| 0.6 | 2.439 | 2.432 | 2.343 | 2.685 | 2.611 | 2.658 |
+| 0.7 | 2.404 | 2.391 | 2.288 | 2.481 | 2.417 | 2.459 |
+| 0.8 | 2.344 | 2.335 | 2.215 | 2.294 | 2.244 | 2.283 |
 | 1.0 | 2.165 | 2.175 | 2.054 | 2.000 | 1.971 | 1.997 |
-| 1.2 | 1.975 | 1.992 | 1.905 | 1.804 | 1.784 | 1.802 |
+| 1.2 | 1.975 | 1.991 | 1.905 | 1.804 | 1.784 | 1.802 |
 | 1.5 | 1.755 | 1.767 | 1.721 | 1.615 | 1.602 | 1.615 |
 
 SG13G2's ratio is higher at small swing: 3.0 against 2.5. Both of its ends sit in flat parts of its curve,
@@ -388,7 +388,8 @@ and 2.38 to 2.46 on SKY130.
 1. `signoff run signoff/lc_core_sky130.toml -v` at commit c7e2704: SIGNOFF OPEN, every failure on the
    pending list.
 2. `make tables KIT=sky130` at commit c7e2704; made again at commits 4524661, b50df91 and eb278f3 with
-   the same numbers. The table's first line names eb278f3.
+   the same numbers, and at b92c07d, where [spice] options gained rshunt = 1e12 (design review DR12) and
+   some entries moved by 0.1 fF, at most 0.006 %. The table's first line names b92c07d.
 3. `.venv/bin/python -m pytest -s tests/test_cv_second_simulation.py` at commit c7e2704.
 4. `make budgets` after run 1, at commit c7e2704.
 5. From a shell, `ngspice -b` on decks that are not committed: benches/cv_tran.sp for 20 periods on
@@ -452,8 +453,9 @@ and 2.38 to 2.46 on SKY130.
 11. `bash .ci/run` on a clean clone at commit 71eb759, with an empty HOME. It runs
     `signoff run signoff/lc_core_sg13g2.toml` (SIGNOFF OPEN, every failure on the pending list),
     `make klayout-lvs KIT=sg13g2`, `make check-implants KIT=sg13g2` and `make kpex-rows KIT=sg13g2`.
-12. `make tables KIT=sg13g2` at commits 4524661, b50df91 and eb278f3. The table's first line names eb278f3. Its
-    numbers equal those of the table's first build, at commit 85a94fb.
+12. `make tables KIT=sg13g2` at commits 4524661, b50df91 and eb278f3, with the numbers of the table's first
+    build (commit 85a94fb), and at b92c07d, where [spice] options gained rshunt = 1e12 and some entries
+    moved by 0.1 fF, at most 0.008 %. The table's first line names b92c07d.
 13. `make budgets` in run 11.
 14. Run B, from a shell: the deck below, at tt, ss (125 °C) and ff (-40 °C), for l = 0.13, 0.3, 0.5 and 1.0 um,
     with rfmode = 0 and 1. Each run prints C and Q with the source and drain at 0.2 to 1.0 V in steps of
