@@ -6,7 +6,7 @@ there is none), the test or run that covers it, and its state. The sources are t
 design review of the plan (DR1 to DR18), the layout-mutation draw of the second round (M1), the second
 review's cases filed as an issue (SR1 to SR4), the findings made while the SKY130 varactor (V1 to V6) and
 the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5), the SG13G2 varactor (G6 to G8)
-the SG13G2 cross-coupled pair (G9 to G11) and the band array (A1 to A7) were built, and the
+the SG13G2 cross-coupled pair (G9 to G11) and the band array (A1 to A8) were built, and the
 layout-fault draw on the signed-off cells at commit 08f6b85 (M2). Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
@@ -129,7 +129,7 @@ Design review, second round
      - ms per step of both netlists and the budget table
      - part: ``arlo_bank.extraction`` merges identical parallel devices, and the varactor is signed off on
        its merged netlist (V2). The array is built and signed off on Magic's full rc netlist, which costs
-       12.2 ms a transient step against 0.63 ms for its schematic (``make bench-array``, the band array's
+       13.6 ms a transient step against 0.60 ms for its schematic (``make bench-array``, the band array's
        record, Cost). Its reduced netlist is not built.
    * - DR12
      - limits
@@ -162,7 +162,7 @@ Design review, second round
      - The array step states a bus budget of 0.3 ohm per side, or widens the switch.
      - the array's Q at k = 10 at ss_hot with the bus resistance printed
      - met on SKY130: the buses are centre-fed met5 sheets over each half of the column. array_q prints
-       bus_r_ohm, 0.10 ohm per side effective at ss_hot, and a least Q of 21.97 there, at k = 10 (the band
+       bus_r_ohm, 0.10 ohm per side effective at ss_hot, and a least Q of 21.98 there, at k = 10 (the band
        array's record, Figures). The switch was not widened.
    * - M1
      - limits
@@ -613,6 +613,16 @@ Findings made while building the band array
        and a GDS without the top cell's texts that name no port.
      - tests/test_klayout_lvs.py, with an opened riser still caught
      - fixed in the project check
+   * - A8
+     - tool
+     - low
+     - Two of Magic's rc extractions of the same band_array GDS attach some device terminals to different
+       nodes of the resistor network, so array_q's Q differs in its fourth digit between runs (21.971 and
+       21.983 at ss_hot).
+     - None needed for a row with 10 % of margin. A comparison of netlists (the reduced array against
+       Magic's) must allow for it.
+     - the band array's record, run 8
+     - open: the array's reduced netlist is not built
 
 Layout-fault draw on the signed-off cells
 -----------------------------------------

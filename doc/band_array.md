@@ -77,15 +77,19 @@ the smallest.
 
 | corner | C at k = 0, fF | C at k = 10, fF | step, fF | step spread | least Q (at k) | unit's Q | bus, ohm per side |
 |---|---|---|---|---|---|---|---|
-| tt | 615.3 | 14985.1 | 1437.0 | 1.0028 | 30.62 (10) | 32.31 | 0.094 |
-| ss_hot | 634.0 | 16668.2 | 1603.4 | 1.0024 | 21.97 (10) | 23.00 | 0.101 |
-| ff_cold | 595.4 | 13392.6 | 1279.7 | 1.0031 | 38.14 (1) | 43.30 | 0.092 |
+| tt | 615.3 | 14985.1 | 1437.0 | 1.0028 | 30.64 (10) | 32.31 | 0.093 |
+| ss_hot | 634.0 | 16668.2 | 1603.4 | 1.0024 | 21.98 (10) | 23.00 | 0.100 |
+| ff_cold | 595.4 | 13392.6 | 1279.7 | 1.0031 | 38.15 (1) | 43.30 | 0.090 |
 
 The step is the mean of the ten (run 1). The bus column is bus_r_ohm, which the bench prints from the Q at
 k = 10 and the unit's Q: the series resistance per side that, added to ten units alone, gives the array's
 Q. It lumps the sheets, the risers, the plates' feed and any lossy coupling, and it is effective, because
 the wiring's loss-free capacitance raises the array's Q. The design review's budget is 0.3 ohm per side
-(DR15). At ss_hot the array keeps Q = 21.97 against the unit's 23.00, so the switch was not widened.
+(DR15). At ss_hot the array keeps Q = 21.98 against the unit's 23.00, so the switch was not widened.
+
+Two of Magic's extractions of the same GDS attach some device terminals to different nodes of the
+resistor network (run 8), so Q moves in its fourth digit while the capacitances repeat. The least Q at
+ss_hot was 21.971 and 21.983 in two signoff runs on this layout.
 
 ## Second calculation
 
@@ -116,7 +120,7 @@ and a swapped on and off outside the 3 % (run 5).
 
 On the unit_open copy, array_q prints every figure at the three corners, not an error, because [spice]
 options sets rshunt = 1e12 (design review DR12). The opened unit's step from k = 9 to 10 falls to 215 fF at
-tt, against about 1437 fF, so step_spread rises to 6.71 (9.05 at ss_hot, 4.99 at ff_cold), and the least Q
+tt, against about 1437 fF, so step_spread rises to 6.71 (9.05 at ss_hot, 5.00 at ff_cold), and the least Q
 falls to 21.19 at tt and 17.99 at ss_hot, where the array_q row fails too (run 3).
 
 ## Crossings
@@ -127,7 +131,7 @@ Every case holds array_q; the least Q is at the locked ss_hot corner.
 | case | least Q | step spread | bus, ohm per side | C at k = 10, fF |
 |---|---|---|---|---|
 | ss, -40 °C | 29.39 | 1.0025 | 0.084 | 16668.8 |
-| ff, 125 °C, 1.62 V | 30.06 | 1.0032 | 0.109 | 13392.3 |
+| ff, 125 °C, 1.62 V | 30.05 | 1.0032 | 0.109 | 13392.3 |
 | ss, passives low | 27.51 | 1.0031 | 0.115 | 13392.2 |
 | ff, passives high | 32.54 | 1.0025 | 0.080 | 16668.9 |
 
@@ -137,11 +141,12 @@ Every case holds array_q; the least Q is at the locked ss_hot corner.
 
 | what | order | tile | write GDS |
 |---|---|---|---|
-| 16 x 16, groups 1, 1, 2 ... 128 | 0.0007 s | 1.92 s | 0.043 s |
-| the ten-unit bank (its tile includes drawing the unit) | 0.0001 s | 0.21 s | 0.003 s |
+| 16 x 16, groups 1, 1, 2 ... 128 | 0.0007 s | 1.71 s | 0.052 s |
+| the ten-unit bank (its tile includes drawing the unit) | 0.0002 s | 0.21 s | 0.005 s |
 
 A transient of 60 ns at 50 ps with all ten units on a tank (benches/array_step.sp, tt, one thread) costs
-12.2 ms a step on Magic's rc netlist of the array and 0.63 ms on its schematic. The array's own reduced
+13.6 ms a step on Magic's rc netlist of the array and 0.60 ms on its schematic. An earlier run with other
+jobs on the machine gave 12.2 and 0.63 ms. The array's own reduced
 netlist is the next step.
 
 ## SG13G2
@@ -149,8 +154,15 @@ netlist is the next step.
 The same call builds band_array from SG13G2's band unit in `make views KIT=sg13g2`, with its own values in
 the kit module (kit.ARRAY): TopMetal2 buses, each sheet at most 30 um wide (Slt.c), Metal3 lines 0.48 um wide
 and a VSS pad in the top ring row. It is 285.14 by 454.64 um. signoff/lc_core_sg13g2.toml lists it for its
-drawing, signed off on Magic's rc netlist: the kit's DRC deck, lvs, pex and lef pass (run 7). Its rows come
-with the SG13G2 core, and klayout-pex is not run on it, because it ran over five minutes without finishing.
+drawing, signed off on Magic's rc netlist: the kit's DRC deck, lvs (262 devices and 14 ports), pex (1693 fF
+and 1390 resistors of wiring) and lef pass (run 7). The same two faults are caught there: unit_open_lvs by
+lvs ("port P lacks 1 cap_cmim bottom plate") and plate_spacing by drc, where the dummy is moved 6.47 um so
+that the two Metal5 bottom plates lie 0.1 um apart, under M5.b's 0.21 um. `make klayout-lvs KIT=sg13g2`
+matches it too (run 9). The kit's deck purges devices whose terminals share one net from the layout only
+and reads the top cell's probe names as pins of band_unit, so the check hands it a schematic without the 52
+shorted dummy MIMs and a GDS without SWA9 and SWB9 (design review A7); an opened P riser is still caught.
+Its rows come with the SG13G2 core, and klayout-pex is not run on it, because it ran over five minutes
+without finishing (A6).
 
 ## Limits of the compiler
 
@@ -159,6 +171,8 @@ with the SG13G2 core, and klayout-pex is not run on it, because it ran over five
 - The 16 x 16 benchmark tiles band units; the DAC's own unit is not drawn.
 
 ## Runs
+
+All at commit 0ae4579.
 
 1. `signoff run signoff/lc_core_sky130.toml -v`: SIGNOFF OPEN, every failure on the pending list.
 2. `signoff extract signoff/lc_core_sky130.toml band_array band_unit`, then for each case
@@ -172,3 +186,8 @@ with the SG13G2 core, and klayout-pex is not run on it, because it ran over five
 5. `.venv/bin/python -m pytest -s tests/test_array_second_calculation.py`.
 6. `make bench-array`.
 7. `signoff run signoff/lc_core_sg13g2.toml -v`.
+8. `signoff extract signoff/lc_core_sky130.toml band_array` twice, the netlists compared with `diff`: 952
+   lines differ, in the nodes that device terminals and resistors attach to, while the resistor and
+   capacitor values are the same sets. array_q at ss_hot on each (`.venv/bin/python -m arlo_bank.sim run ...
+   --netlist band_array=PATH`) gives a least Q of 21.982 and 21.983.
+9. `make klayout-lvs KIT=sg13g2` after `make views KIT=sg13g2`.
