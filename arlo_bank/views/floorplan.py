@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kits, registry
+from ..checks import CheckError, read_cell
 from ..cli import load_design
 from ..compiler import order
 from ..layout import LayoutError
@@ -113,16 +114,10 @@ def rebuilt(kit_name: str, root: Path, cell: str) -> Plan:
 def gds_instances(path: Path, cell: str, kit_name: str) -> tuple:
     """[(cell name, (x, y) dbu)] of the top cell's instances, and the layout's dbu. A rotated, mirrored or
     magnified instance is refused, because the rebuilt array places none."""
-    if not path.is_file():
-        raise FloorplanError(f"{path} is missing: build it first (make views KIT={kit_name})")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FloorplanError(f"{path} can't be read: {str(error).splitlines()[0]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise FloorplanError(f"{path} holds no cell {cell}")
+        layout, top = read_cell(path, cell)
+    except CheckError as error:
+        raise FloorplanError(f"{error} (make views KIT={kit_name} builds it)") from None
     found = []
     for instance in top.each_inst():
         name = layout.cell(instance.cell_index).name
