@@ -575,7 +575,7 @@ Findings made while building the band array
        about 0.16 ohm.
      - bus_r_ohm is taken from the Q at k = 10 against the unit's Q, as the row sees it (0.10 ohm at ss_hot),
        and the record says it is effective.
-     - tests/test_measure_array.py (a 0.1 ohm bus by hand)
+     - tests/test_measure_array.py (synthetic data with a 0.1 ohm bus per side)
      - fixed
    * - A4
      - plan

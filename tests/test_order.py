@@ -86,7 +86,7 @@ def test_bad_groups_and_rules_are_named(groups, rule, message):
 
 
 def test_counts_that_some_order_centres_are_accepted():
-    # by hand: three mirrored pairs, the middle column's ends, the centre last
+    # an order made up here: three mirrored pairs, the middle column's ends, the centre last
     placed = {"G0": [(0, 0), (2, 2), (0, 2), (2, 0), (0, 1), (2, 1)], "G1": [(1, 0), (1, 2)], "G2": [(1, 1)]}
     order.check(order.centres(placed, ["G0", "G1", "G2"], (1.0, 1.0)), (1.0, 1.0), (1.0, 1.0))
     placed = order.common_centroid([Group("G0", 6), Group("G1", 2), Group("G2", 1)], Rule("common_centroid", 3, 3))
