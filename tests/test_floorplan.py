@@ -27,7 +27,7 @@ def test_first_unit_lies_half_a_row_pitch_off_centre(root, built, tmp_path, caps
     printed = capsys.readouterr().out
 
     # one column: the first unit is half a row pitch from the centre, in y only
-    pitch_y = primitive.terminals["layout"][0][1]["pitch"][1]
+    pitch_y = primitive.plan["pitch"][1]
     first = re.search(r"^\s+1\s+B0\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", printed, re.M)
     assert first, printed
     x_um, x_pitches, y_um, y_pitches = map(float, first.groups())

@@ -225,11 +225,10 @@ def compile_array(kit, unit: Primitive, groups, rule: order.Rule, name: str = "b
     last = groups[-1].name
     column, row = next(site for site, (group, index) in site_of.items() if group == last and index == len(placed[last]) - 1)
     x, y = origin(column, row)
-    suffix = last.lstrip("ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz_")
     for probe in ("SWA", "SWB"):
         if probe in unit.terminals:
             metal, box = unit.terminals[probe][0]
-            array.name_net(metal, f"{probe}{suffix}", box.moved(x, y))
+            array.name_net(metal, f"{probe}{len(groups) - 1}", box.moved(x, y))
 
     # the intended circuit
     circuit = Circuit(name, ["P", "N", *(group.name for group in groups), "VOFF", "VSS"])
@@ -248,5 +247,5 @@ def compile_array(kit, unit: Primitive, groups, rule: order.Rule, name: str = "b
                 circuit.add(Device(f"CD{count}{side}", template.model, ["VSS", "VSS"], {"w": w, "l": l}, needs=template.needs,
                                    units=template.units))
             count += 1
-    info = {"pitch": (pitch_x, pitch_y), "sites": site_of, "columns": columns, "rows": rows, "origin": origin}
-    return Primitive(array, circuit, ports | {"layout": [(None, info)]})
+    plan = {"pitch": (pitch_x, pitch_y), "sites": site_of, "columns": columns, "rows": rows, "origin": origin}
+    return Primitive(array, circuit, ports, plan)

@@ -18,6 +18,7 @@ class Primitive:
     drawing: Drawing
     circuit: Circuit
     terminals: dict  # name: [(metal, Box)]
+    plan: dict = dataclasses.field(default_factory=dict)  # an array's pitch, sites and origins
 
 
 def positive(name: str, value, kit=None) -> float:

@@ -69,9 +69,8 @@ def rebuilt(kit_name: str, root: Path, cell: str) -> Plan:
     chosen = registry.cell(kit_name, cell)
     design = load_design(kit_name, root)
     primitive = chosen.make(kit, design)
-    found = primitive.terminals.get("layout")
-    info = found[0][1] if found else None
-    if not isinstance(info, dict) or "sites" not in info:
+    info = primitive.plan
+    if "sites" not in info:
         raise FloorplanError(f"{cell} is not an array: its build gives no sites")
 
     layout, top = primitive.drawing.layout, primitive.drawing.cell
