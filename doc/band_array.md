@@ -172,7 +172,8 @@ without finishing (A6).
 
 ## Runs
 
-All at commit 0ae4579.
+All at commit 0ae4579. The band array's GDS, SPICE and LEF built at e65ecb0 are the same bytes on both kits
+(`cmp`).
 
 1. `signoff run signoff/lc_core_sky130.toml -v`: SIGNOFF OPEN, every failure on the pending list.
 2. `signoff extract signoff/lc_core_sky130.toml band_array band_unit`, then for each case
