@@ -8,8 +8,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import kits
+from . import kits, registry
 from .cli import load_design
+from .reduction import write_reduced
 from .compiler import bank, order, writers
 from .compiler.array import compile_array
 from .compiler.order import Group, Rule
@@ -68,7 +69,8 @@ def extract(kit_name: str, root: Path, folder: Path) -> Path:
     if not layout.is_file():
         raise ReportError(f"{layout} is missing: run make views KIT={kit_name}")
     config = f"signoff/lc_core_{kit_name}.toml"
-    command = ["signoff", "extract", config, "band_array", "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
+    command = ["signoff", "extract", config, "band_array", "-D", "band_array_extracted=", "--out", str(folder / "signoff"),
+               "--to", str(folder / "extracted")]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if done.returncode != 0:
         raise ReportError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-600:]}")
@@ -140,10 +142,16 @@ def main(argv=None) -> int:
             netlist, seconds = timed(lambda: extract(args.kit, root, FOLDER))
             print(f"  signoff extract of build/{args.kit}/gds/band_array.gds: {seconds:.1f} s")
         print(f"  netlist: {netlist.relative_to(root) if netlist.is_relative_to(root) else netlist}")
-        runner.setup.extracted_paths["band_array"] = str(netlist)
-        for label, extracted, run in (("magic rc", True, "step_extracted"), ("schematic", False, "step_schematic")):
-            cost, steps = step_ms(runner, extracted, FOLDER / run)
-            print(f"  band_array ({label}) {cost:.3f} ms over {steps} steps")
+        reduced = write_reduced(netlist, root / FOLDER / "extracted" / "band_array_reduced.spice", "make bench-array",
+                                registry.cell(args.kit, "band_array").signals, fingered=(kit.NFET,))
+        costs = {}
+        for label, path, run in (("magic rc", netlist, "step_extracted"), ("reduced", reduced, "step_reduced"),
+                                 ("schematic", None, "step_schematic")):
+            if path is not None:
+                runner.setup.extracted_paths["band_array"] = str(path)
+            costs[label], steps = step_ms(runner, path is not None, FOLDER / run)
+            print(f"  band_array ({label}) {costs[label]:.3f} ms over {steps} steps")
+        print(f"  reduced / magic rc: {costs['reduced'] / costs['magic rc']:.3f} (at most 0.25)")
     except (ValueError, RuntimeError, OSError) as error:
         failure("transient step", error)
 

@@ -11,6 +11,7 @@ from pathlib import Path
 from . import kits, pex, registry
 from .compiler import writers
 from .extraction import ExtractionError, write_merged
+from .reduction import write_reduced
 from .measure import MeasureError
 from .measure.cv import TABLE_COLUMNS, sizing_rows
 from .primitives import SizeError
@@ -84,21 +85,38 @@ def kpex_extracted(kit_name: str, root: Path, cells=None) -> list:
 
 def merge_extracted(kit_name: str, root: Path) -> list:
     """build/<kit>/extracted/<cell>.spice: on SG13G2 klayout-pex's netlist of every cell; on SKY130 signoff's
-    extraction of each merged cell, parallel devices merged."""
+    extraction of each merged cell, parallel devices merged, and of each reduced cell, reduced."""
     if kit_name in pex.PDKS:
         return kpex_extracted(kit_name, root)
-    cells = registry.merged(kit_name)
+    merged, reduced = registry.merged(kit_name), registry.reduced(kit_name)
+    cells = merged + reduced
     if not cells:
         return []
     config = f"signoff/lc_core_{kit_name}.toml"
-    unset = [f"-D{cell}_extracted=" for cell in cells]
-    done = subprocess.run(["signoff", "extract", config, *cells, *unset, "--out", f"build/signoff/extract_{kit_name}"],
-                          cwd=root, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ValueError(f"signoff extract {config} {' '.join(cells)} failed: {(done.stdout + done.stderr).strip()[-600:]}")
     command = f"make views KIT={kit_name}"
-    return [write_merged(root / "build" / "extracted" / f"{cell}.spice", root / "build" / kit_name / "extracted" / f"{cell}.spice", command)
-            for cell in cells]
+    kit = kits.get(kit_name)
+    written = []
+    for name in cells:
+        # Magic's own netlist, matched to the schematic just built, so that a planted size change still extracts
+        target = root / "build" / kit_name / "extracted" / f"{name}.spice"
+        done = subprocess.run(["signoff", "extract", config, name, f"-D{name}_extracted=",
+                               f"-D{name}_schematic=build/{kit_name}/spice/{name}.spice", "--out", f"build/signoff/extract_{kit_name}"],
+                              cwd=root, capture_output=True, text=True)
+        said = (done.stdout + done.stderr).strip()
+        if done.returncode != 0 and "does not match the schematic" in said:
+            # A layout fault: no netlist, so that signoff's lvs and pex fail on this cell rather than read a stale one.
+            target.unlink(missing_ok=True)
+            print(f"arlo_bank: {name}: signoff extract finds the layout unlike its schematic, so no extracted netlist "
+                  f"is written: {said[-300:]}", file=sys.stderr)
+            continue
+        if done.returncode != 0:
+            raise ValueError(f"signoff extract {config} {name} failed: {said[-600:]}")
+        source = root / "build" / "extracted" / f"{name}.spice"
+        if name in merged:
+            written.append(write_merged(source, target, command))
+        else:
+            written.append(write_reduced(source, target, command, registry.cell(kit_name, name).signals, fingered=(kit.NFET,)))
+    return written
 
 
 def install_views(kit_name: str, root: Path) -> list:

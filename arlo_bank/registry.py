@@ -25,6 +25,7 @@ class Cell:
     merged: bool = False
     whole_design: bool = False  # built from every table of the design, not its own alone
     extracted: bool = True  # klayout-pex's netlist written by make views (SG13G2)
+    signals: tuple = ()  # a reduced cell's ports that carry signal; its other ports are AC grounds
 
     def make(self, kit, design: dict):
         """The cell's Primitive from the design's tables."""
@@ -37,13 +38,14 @@ class Cell:
 
 
 # A merged cell is signed off on Magic's extraction with identical parallel devices merged: ngspice's cost
-# grows about with the square of the number of cap_var_lvt instances.
+# grows about with the square of the number of cap_var_lvt instances. A reduced cell is signed off on Magic's rc
+# extraction reduced to what its figures need (arlo_bank.reduction).
 BUILT = {
     "sky130": (
         Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
         Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR, VARACTOR_ARRAY}), merged=True),
         Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
-        Cell("band_array", band_array, frozenset({POLY_RESISTOR}), whole_design=True),
+        Cell("band_array", band_array, frozenset({POLY_RESISTOR}), whole_design=True, signals=("P", "N")),
     ),
     "sg13g2": (
         Cell("band_unit", band_unit, frozenset({POLY_RESISTOR})),
@@ -77,6 +79,10 @@ def cell(kit_name: str, name: str) -> Cell:
 
 def extracted(kit_name: str) -> tuple:
     return tuple(cell.name for cell in cells(kit_name) if cell.extracted)
+
+
+def reduced(kit_name: str) -> tuple:
+    return tuple(cell.name for cell in cells(kit_name) if cell.signals)
 
 
 def merged(kit_name: str) -> tuple:

@@ -128,9 +128,11 @@ Design review, second round
      - The array and the core are signed off on the project's own extracted netlists, held to Magic's.
      - ms per step of both netlists and the budget table
      - part: ``arlo_bank.extraction`` merges identical parallel devices, and the varactor is signed off on
-       its merged netlist (V2). The array is built and signed off on Magic's full rc netlist, which costs
-       13.6 ms a transient step against 0.60 ms for its schematic (``make bench-array``, the band array's
-       record, Cost). Its reduced netlist is not built.
+       its merged netlist (V2). band_array is signed off on its reduced netlist (``arlo_bank.reduction``):
+       2.79 ms a transient step against 12.3 ms for Magic's full rc netlist (0.227, ``make bench-array``),
+       and within 0.0005 % in C and 0.11 % in Q of Magic's on array_q at every corner
+       (tests/test_array_reduction.py at tt; the band array's record, Reduced netlist). The budget table
+       (Sign-off budget) puts SKY130's planned runs at about 124 minutes on 2 cores against 25: not met.
    * - DR12
      - limits
      - high
@@ -458,7 +460,10 @@ Findings made while building the SKY130 varactor
      - A merged instance draws the model's mismatch once with one gate's sigma, so mismatch samples on a
        merged netlist overstate the varactor's mismatch about 22 times.
      - Not yet chosen: the core's mismatch runs must use unmerged devices or a multiplier that scales
-       the mismatch.
+       the mismatch. The kit's cap_mim_m3_1 and nfet_01v8 scale mismatch by the instance parameter mult:
+       ``m=N mult=N`` keeps the spread of N devices (a study outside the project, the band array's record,
+       Reduced netlist). cap_var_lvt counts gates with vm instead, which signoff's lvs does not read as a
+       multiplier. band_array's reduced netlist merges no device.
      - band_overlap_mc on the core
      - open: comes with the core's mismatch runs
    * - V4

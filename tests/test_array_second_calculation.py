@@ -73,8 +73,9 @@ def record(tmp_path_factory):
         shutil.copytree(ROOT / name, copy / name)
     (copy / ".venv").symlink_to(ROOT / ".venv")
     cli.build_views("sky130", copy, ["band_array", "band_unit"])
+    # Magic's own rc netlist of the array, not the reduced one that make views writes
     done = subprocess.run(["signoff", "sim", "signoff/lc_core_sky130.toml", "array_q", "switch_q", "--corner", "tt",
-                           "--out", "run"], cwd=copy, capture_output=True, text=True, timeout=300)
+                           "-D", "band_array_extracted=", "--out", "run"], cwd=copy, capture_output=True, text=True, timeout=300)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log[-3000:]
     array, unit = figures(log, "array_q"), figures(log, "switch_q")

@@ -121,9 +121,10 @@ def test_merged_varactor_has_the_same_admittance(tmp_path):
     project = tmp_path / "project"
     for name in ("signoff", "cells", "designs", "lef"):
         shutil.copytree(ROOT / name, project / name)
-    cli.build_views("sky130", project, ["varactor"])
-    merged, = cli.merge_extracted("sky130", project)
+    cli.build_views("sky130", project, ["varactor", "band_array"])
+    merged, reduced = cli.merge_extracted("sky130", project)
     assert merged == project / "build/sky130/extracted/varactor.spice"
+    assert reduced == project / "build/sky130/extracted/band_array.spice"
     extracted = project / "build/extracted/varactor.spice"
     assert extracted.read_text().count("sky130_fd_pr__cap_var_lvt") > 1
     assert merged.read_text().count("sky130_fd_pr__cap_var_lvt") == 1
@@ -151,3 +152,19 @@ def test_merged_varactor_has_the_same_admittance(tmp_path):
     assert unmerged.imag > 0
     assert abs(admittance["merged"] - unmerged) <= 1e-6 * abs(unmerged)
     assert abs(admittance["merged"].real - unmerged.real) <= 1e-6 * abs(unmerged.real)
+
+
+@pytest.mark.parametrize("said, raises", [("FAIL  band_array: the layout does not match the schematic: 35 nets", False),
+                                          ("magic: can't read the GDS", True)])
+def test_a_refused_layout_leaves_no_netlist_and_a_broken_tool_fails(tmp_path, monkeypatch, said, raises):
+    stale = tmp_path / "build/sky130/extracted/band_array.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* an earlier build's netlist\n")
+    done = subprocess.CompletedProcess([], 1, stdout=said, stderr="")
+    monkeypatch.setattr(cli.subprocess, "run", lambda *args, **kwargs: done)
+    if raises:
+        with pytest.raises(ValueError, match="can't read the GDS"):
+            cli.merge_extracted("sky130", tmp_path)
+    else:
+        assert cli.merge_extracted("sky130", tmp_path) == []
+        assert not stale.exists()

@@ -1,5 +1,7 @@
 import subprocess
 
+from pathlib import Path
+
 import pytest
 
 from arlo_bank import cli, kits
@@ -145,6 +147,27 @@ def test_command_line(project, capsys):
     assert "NAME=VALUE" in capsys.readouterr().err
     assert main(["run", "--kit", "nokit", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project)]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_runs_that_differ_only_in_at_or_netlist_keep_their_own_folders(project, capsys, tmp_path):
+    base = ["run", "--kit", "sky130", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project)]
+    assert main(base + ["--at", "vdd=2.0"]) == 0
+    assert main(base + ["--at", "vdd=1.0"]) == 0
+    printed = capsys.readouterr().out.strip().split("\n")
+    two, one = Path(printed[0]), Path(printed[2])
+    assert two.name == "tt+at_vdd=2" and one.name == "tt+at_vdd=1"
+    assert values((two / "run.log").read_text())["vout"] == pytest.approx(1.0)
+    assert values((one / "run.log").read_text())["vout"] == pytest.approx(0.5)
+
+    # a netlist other than the configured one: a folder of its own, named after it
+    runner = Runner("sky130", project)
+    job = Job("benches/divider.sp", "tt", ("band_unit",), extracted=True)
+    configured = runner.folder(job)
+    runner.setup.extracted_paths["band_unit"] = str(tmp_path / "reduced.spice")
+    other = runner.folder(job)
+    assert configured != other and other.name.startswith("tt+netlist_band_unit=reduced.")
+    runner.setup.extracted_paths["band_unit"] = str(tmp_path / "elsewhere" / "reduced.spice")
+    assert runner.folder(job) not in (configured, other)
 
 
 def test_table():

@@ -1,6 +1,7 @@
 """python -m arlo_bank.sim run: varied corners and named netlists."""
 
 import os
+from pathlib import Path
 
 import pytest
 
@@ -58,6 +59,9 @@ def test_netlist_must_exist(project, tmp_path, capsys):
     missing.write_text("* band_unit, named on the command line\n")
     assert main(command(project, "--cell", "band_unit", "--netlist", f"band_unit={missing}")) == 1
     assert "needs --extracted" in capsys.readouterr().err
+    capsys.readouterr()
     assert main(command(project, "--cell", "band_unit", "--extracted", "--netlist", f"band_unit={missing}")) == 0
-    cells = project / "build/sim/divider/extracted/tt/cells.spice"
+    folder = Path(capsys.readouterr().out.split("\n")[0])
+    assert folder.parent == project / "build/sim/divider/extracted" and folder.name.startswith("tt+netlist_band_unit=band_unit.")
+    cells = folder / "cells.spice"
     assert "* band_unit, named on the command line" in cells.read_text().split("\n")

@@ -48,3 +48,19 @@ def array_q(folder, f_q=None):
     figures["unit_q"] = unit.q
     figures["bus_r_ohm"] = unit.z.real / last * (unit.q / z[last].q - 1) / 2
     return figures
+
+
+def worst_difference(reference: dict, other: dict, names) -> tuple:
+    """(name, other / reference - 1) of the largest difference over names; the first of equal ones."""
+    worst = None
+    for name in names:
+        if name not in reference or name not in other:
+            raise MeasureError(f"{name} is not in both sets of figures")
+        if reference[name] == 0:
+            raise MeasureError(f"{name} is 0 in the reference, so no relative difference")
+        difference = other[name] / reference[name] - 1
+        if worst is None or abs(difference) > abs(worst[1]):
+            worst = (name, difference)
+    if worst is None:
+        raise MeasureError("no figures to compare")
+    return worst

@@ -61,6 +61,7 @@ class Setup:
         self.spice = self.config.get("spice", {})
         self.schematics = {entry["name"]: entry.get("schematic") for entry in self.config.get("cell", []) if "name" in entry}
         self.extracted_paths = {entry["name"]: entry.get("extracted") for entry in self.config.get("cell", []) if "name" in entry}
+        self.configured_paths = dict(self.extracted_paths)
         self.vars = {name: str(value) for name, value in self.config.get("vars", {}).items()}
 
     def corner(self, name: str) -> Corner:
@@ -84,7 +85,7 @@ class Setup:
         return found
 
     def schematic(self, cell: str) -> Path:
-        return self.root / (self.schematics.get(cell) or f"cells/{self.kit_name}/{cell}.spice")
+        return self.root / (self.expand(self.schematics.get(cell) or "") or f"cells/{self.kit_name}/{cell}.spice")
 
     def expand(self, text: str) -> str:
         """A path with the entries of [vars] and the environment's variables put in."""

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import concurrent.futures
 import dataclasses
+import hashlib
 import re
 import shutil
 import subprocess
@@ -78,10 +79,19 @@ class Runner:
         self.timeout = timeout
 
     def folder(self, job: Job) -> Path:
+        """build/sim/<bench>/<view>/<corner>, with the sample, each --at and each netlist other than the
+        configured one in the name, so that no two different runs share a folder."""
         if job.folder is not None:
             return self.root / job.folder
         view = "extracted" if job.extracted else "schematic"
         name = job.corner + (f"_sample_{job.sample}" if job.sample else "")
+        name += "".join(f"+at_{key}={value:g}" for key, value in job.at)
+        if job.extracted:
+            for cell in (job.cells,) if isinstance(job.cells, str) else job.cells:
+                path = self.setup.extracted_paths.get(cell)
+                if path != self.setup.configured_paths.get(cell):
+                    digest = hashlib.sha1(str(path).encode()).hexdigest()[:6]
+                    name += f"+netlist_{cell}={Path(str(path)).stem}.{digest}"
         return self.root / "build" / "sim" / Path(job.bench).stem / view / name
 
     def files(self, job: Job) -> dict:

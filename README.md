@@ -28,7 +28,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make views KIT=sky130          build/sky130/: gds/*.gds (never committed), spice/*.spice, lef/*.lef of every
                                    cell (band_unit, varactor, cross_pair and band_array, the bank of ten units),
                                    sizing.spice (the .params that benches read), and extracted/*.spice
-                                   (Magic's netlist through `signoff extract`, parallel devices merged)
+                                   (Magic's netlist through `signoff extract`: the varactor's with parallel
+                                   devices merged, band_array's reduced by arlo_bank.reduction)
     make views KIT=sg13g2          the same under build/sg13g2/, where extracted/*.spice is klayout-pex's netlist
                                    of every cell but band_array, with resistance, fingers merged (arlo_bank.pex)
     make install-views KIT=sky130  copy the built SPICE and LEF views to cells/sky130/ and lef/sky130/
@@ -84,6 +85,8 @@ and `--netlist CELL=PATH` takes that extracted netlist, such as klayout-pex's bu
                            (pair, poly resistor, cap_var_lvt varactor array) the layout checks look for
     arlo_bank/netlist.py   Circuit (ports, devices, instances) to SPICE subcircuits
     arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m
+    arlo_bank/reduction.py   an extracted netlist reduced to what a cell's figures need (AC-ground nets joined,
+                           dummies dropped, fingers with shared nodes merged)
     arlo_bank/pex.py       klayout-pex's netlist of a cell as its extracted view
     arlo_bank/compiler/    the array compiler (common-centroid order, tiling with a ring of dummies, routed
                            buses and lines; band_array, the band bank) and the view writers (GDS, SPICE, LEF)

@@ -135,6 +135,47 @@ Every case holds array_q; the least Q is at the locked ss_hot corner.
 | ss, passives low | 27.51 | 1.0031 | 0.115 | 13392.2 |
 | ff, passives high | 32.54 | 1.0025 | 0.080 | 16668.9 |
 
+## Reduced netlist
+
+signoff signs band_array off on its own extracted netlist (`extracted`), which `make views` writes to
+build/sky130/extracted/band_array.spice from Magic's rc extraction (`arlo_bank.reduction`). Every planted
+fault's build therefore rebuilds it. The reduction keeps what array_q needs:
+
+| what | Magic's netlist | reduced | why |
+|---|---|---|---|
+| resistors | 4184 | 678 | VSS, VOFF and B0 to B9 each joined into one node, because the benches hold them at AC ground; P, N and every unit's switch nodes keep Magic's network |
+| capacitors | 1649 | 1074 | those between two pieces of one joined net drop, and parallel ones merge |
+| devices | 272 | 220 | the 52 dummy MIMs have both plates on VSS and drop, as signoff's lvs drops them; their coupling to P and N stays in the parasitic capacitors |
+
+Two further steps are in the code but change nothing here. It shorts resistors under 0.01 ohm within a net
+(Magic gives none on P, N or the switch nodes) and merges series resistors through a node that holds nothing
+else (every such node here holds a capacitor). It also merges fingers of one device whose terminals share
+nodes, but no switch finger is merged: in Magic's network each finger's contacts sit 13 to 150 ohm apart on
+the diffusion straps, which is comparable with a finger's channel, so the fingers keep their own nodes.
+Shorting every resistor under 0.1 ohm, which would join the P and N sheets, raises Q at k = 10 by 2.0 % at
+tt, so the sheets keep their network too.
+
+Held to Magic's full netlist from the same extraction, on array_q at every corner (run 10):
+
+| corner | worst C difference | worst Q difference (k) | least Q, Magic's | least Q, reduced |
+|---|---|---|---|---|
+| tt | -0.0003 % | +0.089 % (10) | 30.62 | 30.65 |
+| ss_hot | -0.0002 % | +0.068 % (9) | 21.97 | 21.99 |
+| ff_cold | -0.0005 % | +0.109 % (10) | 38.14 | 38.17 |
+
+`make views` asks signoff extract to match the layout to the schematic it has just built, so a planted fault
+that changes a size (switch_shrunk) still extracts. Where the layout is unlike its schematic (unit_open), no
+netlist is written, and signoff's lvs and pex fail on the cell instead of reading a stale one.
+
+tests/test_array_reduction.py holds k = 0, 1 and 10 at tt to 0.5 % in C and 2 % in Q. signoff's lvs matches the
+reduced netlist to the schematic, and its pex takes it (2969 fF and 678 resistors of wiring, run 11).
+
+The reduced netlist merges no device, so its mismatch is Magic's: one sample a finger and a MIM. Where a later
+netlist merges N identical devices, the kit's models scale mismatch by the instance parameter mult, not by m:
+`m=N mult=N` keeps the spread of N separate devices for cap_mim_m3_1 and nfet_01v8. A study outside the
+project (300 samples, not kept) gave 0.98 and 0.93 of the separate devices' spread that way, against 3.45 and
+3.24 with m alone. One nfet_01v8 of the fingers' total width and nf gives 0.86 of it.
+
 ## Cost
 
 `make bench-array` (run 6):
@@ -146,8 +187,8 @@ Every case holds array_q; the least Q is at the locked ss_hot corner.
 
 A transient of 60 ns at 50 ps with all ten units on a tank (benches/array_step.sp, tt, one thread) costs
 13.6 ms a step on Magic's rc netlist of the array and 0.60 ms on its schematic. An earlier run with other
-jobs on the machine gave 12.2 and 0.63 ms. The array's own reduced
-netlist is the next step.
+jobs on the machine gave 12.2 and 0.63 ms. The reduced netlist costs 2.79 ms a step against 12.31 ms for
+Magic's in the same run, 0.227 of it (run 12).
 
 ## SG13G2
 
@@ -192,3 +233,12 @@ All at commit 0ae4579. The band array's GDS, SPICE and LEF built at e65ecb0 are 
    capacitor values are the same sets. array_q at ss_hot on each (`.venv/bin/python -m arlo_bank.sim run ...
    --netlist band_array=PATH`) gives a least Q of 21.982 and 21.983.
 9. `make klayout-lvs KIT=sg13g2` after `make views KIT=sg13g2`.
+
+Runs 10 to 12 are on the working tree after ef76e22 that holds the reduction, with the same layout.
+
+10. `make views KIT=sky130`, then for each corner C and each netlist (build/extracted/band_array.spice,
+    Magic's, and build/sky130/extracted/band_array.spice, reduced)
+    `.venv/bin/python -m arlo_bank.sim run --kit sky130 --corner C --bench benches/array_q.sp --cell band_array --cell band_unit --extracted --netlist band_array=NETLIST`,
+    each folder read by `.venv/bin/python -m arlo_bank.measure array_q`.
+11. `signoff run signoff/lc_core_sky130.toml --only lvs,pex,spec`.
+12. `make bench-array`.

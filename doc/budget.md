@@ -1,0 +1,63 @@
+# Sign-off budget
+
+The project's budget is 60 minutes for `.ci/run` on a 2-core machine, and 25 minutes for one kit's
+`signoff run` (architecture, section 9). This page plans the SKY130 sign-off's simulations as steps times the
+measured cost of a step, before the core exists to measure them whole.
+
+## Measured cost of a step
+
+All at tt, one ngspice thread, 60 ns at 50 ps unless the bench runs otherwise:
+
+| netlist | ms a step | run |
+|---|---|---|
+| band_array, Magic's rc extraction | 12.3 | `make bench-array` (the band array's record, run 12) |
+| band_array, reduced (signed off) | 2.79 | the same run |
+| band_array, schematic | 0.62 | the same run |
+| band_unit, Magic's rc extraction (unit_stress) | 0.49 | `make budgets` in `.ci/run` at ef76e22 |
+| cross_pair, Magic's rc extraction (pair_tank) | 0.15 | the same |
+| varactor, merged (cv_tran) | 0.06 | the same |
+
+The core is not built, so its cost is taken as the sum of its parts: the reduced array, the pair and two
+varactors, about 3.1 ms a step. The tail mirror and the interaction of the parts are not in that figure.
+
+## Planned simulations
+
+A bands point runs at most 150 ns at 50 ps (3000 steps), and a bands run is 22 points. Start-up runs bands 0
+and 10 at both window ends for 1 us, or 3.5 us where the envelope has not settled, as under pair_cut. Minutes
+are on 2 cores at 3.1 ms a step, two runs at a time.
+
+| simulation | runs | steps a run | minutes on 2 cores |
+|---|---|---|---|
+| bands, 3 corners | 3 | 66,000 | 5.1 |
+| bands, 30 mismatch samples at tt | 30 | 66,000 | 51.1 |
+| bands under unit_open, 3 corners | 3 | 66,000 | 5.1 |
+| start-up, 3 corners (4 cases of 1 us) | 3 | 80,000 | 6.2 |
+| start-up under pair_cut, 3 corners (4 cases of 3.5 us) | 3 | 280,000 | 21.7 |
+| stress, 3 corners (8 points) | 3 | 24,000 | 1.9 |
+| curves, 3 corners (11 bands, 13 Vtune points each) | 3 | 429,000 | 33.2 |
+| total | | | 124 |
+
+The plan does not fit: 124 minutes against 25, about five times over. The SKY130 run of `.ci/run` at ef76e22
+took 87 s of checks without any of these (`make budgets`), and SG13G2's 213 s.
+
+## Knobs, in the order we would turn them
+
+1. **Step size.** ngspice's trapezoidal rule puts a linear tank's frequency low by (2/(wh)) atan(wh/2) - 1,
+   a known, one-sided error that the measure step could divide out. Measured on an ideal tank with the
+   maximum step held (benches/tank_step.sp, tests/test_tank_step.py):
+
+   | step | error at 165 MHz | error at 230 MHz |
+   |---|---|---|
+   | 25 ps | -56 ppm | -109 ppm |
+   | 50 ps | -224 ppm | -435 ppm |
+   | 100 ps | -894 ppm | -1736 ppm |
+   | 200 ps | -3560 ppm | -6878 ppm |
+
+   Gear integration at the same step is about four times worse, and it damps the tank. 100 ps halves every
+   run's steps, for 0.17 % at 230 MHz.
+2. **Periods a point.** Settling and ten whole periods need about 90 ns at 165 MHz, not 150 ns.
+3. **Curves.** kvco_monotonic is a stretch row. Run at tt only, it costs 11 minutes, not 33.
+4. **The netlist.** The reduced array is 0.23 of Magic's per step and 4.5 times its schematic. Merging each
+   switch's ten fingers, after reducing the straps between them to one resistance each, is the next step.
+
+With 100 ps and 90 ns points, the same plan is about 43 minutes on 2 cores, still over.
