@@ -178,14 +178,18 @@ def merge_parallel(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_merged(source: Path, target: Path, command: str) -> Path:
-    source, target = Path(source), Path(target)
+def read_netlist(source: Path) -> str:
     try:
-        text = source.read_text()
+        text = Path(source).read_text()
     except OSError as error:
         raise ExtractionError(f"the extracted netlist {source} can't be read: {error.strerror}") from None
     if not text.strip():
         raise ExtractionError(f"the extracted netlist {source} is empty")
-    merged = merge_parallel(text)
+    return text
+
+
+def write_merged(source: Path, target: Path, command: str) -> Path:
+    source, target = Path(source), Path(target)
+    merged = merge_parallel(read_netlist(source))
     header = "* " + GENERATED.format(command=command, source=source)
     return _atomic(target, lambda path: path.write_text(header + "\n" + merged))

@@ -54,6 +54,20 @@ def project_copy(tmp_path_factory):
     return copy
 
 
+def array_copy(tmp_path_factory):
+    """A copy of the project with band_array's and band_unit's views built, and the project's venv."""
+    from arlo_bank import cli
+
+    for tool in ("signoff", "magic", "ngspice"):
+        need(tool)
+    copy = tmp_path_factory.mktemp("project")
+    for name in ("signoff", "benches", "cells", "designs", "lef"):
+        shutil.copytree(ROOT / name, copy / name)
+    (copy / ".venv").symlink_to(ROOT / ".venv")
+    cli.build_views("sky130", copy, ["band_array", "band_unit"])
+    return copy
+
+
 def hand_q_deck(models, vdd, f_q, switch, pulldown, plate):
     """A deck that prints ron, rpd (gate at vdd, 10 mV across) and cmim (AC at f_q) of a band unit's switch,
     pull-down and MIM lines, each split into words; and Q = 2 / (w R Cmim) from what it prints."""

@@ -1,28 +1,21 @@
 """The band array's reduced netlist held to Magic's full rc netlist on array_q at tt."""
 
-import shutil
 import subprocess
 
 import pytest
 
-from arlo_bank import cli, registry
+from arlo_bank import registry
 from arlo_bank.measure.array import array_q, worst_difference
 from arlo_bank.reduction import write_reduced
 from arlo_bank.sim import Job, Runner
-from conftest import ROOT, need
+from conftest import array_copy
 
 C_BOUND, Q_BOUND = 0.005, 0.02
 
 
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
-    for tool in ("signoff", "magic", "ngspice"):
-        need(tool)
-    copy = tmp_path_factory.mktemp("project")
-    for name in ("signoff", "benches", "cells", "designs", "lef"):
-        shutil.copytree(ROOT / name, copy / name)
-    (copy / ".venv").symlink_to(ROOT / ".venv")
-    cli.build_views("sky130", copy, ["band_array", "band_unit"])
+    copy = array_copy(tmp_path_factory)
     done = subprocess.run(["signoff", "extract", "signoff/lc_core_sky130.toml", "band_array", "band_unit", "-D", "band_array_extracted="],
                           cwd=copy, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]

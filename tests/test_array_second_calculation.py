@@ -13,14 +13,12 @@ the two sides, so the prediction adds the mean of the P and N wiring.
 """
 
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from arlo_bank import cli
 from arlo_bank.measure.wiring import coupling, subcircuit
-from conftest import ROOT, need
+from conftest import array_copy
 
 UNITS = 10
 SIDES = {"P": ("N", "swa"), "N": ("P", "swb")}
@@ -64,15 +62,8 @@ def wiring(cells, net, on):
 
 @pytest.fixture(scope="module")
 def record(tmp_path_factory):
-    for tool in ("signoff", "magic", "ngspice"):
-        need(tool)
-
     # a copy, so the project's own build stays CI's
-    copy = tmp_path_factory.mktemp("project")
-    for name in ("signoff", "benches", "cells", "designs", "lef"):
-        shutil.copytree(ROOT / name, copy / name)
-    (copy / ".venv").symlink_to(ROOT / ".venv")
-    cli.build_views("sky130", copy, ["band_array", "band_unit"])
+    copy = array_copy(tmp_path_factory)
     # Magic's own rc netlist of the array, not the reduced one that make views writes
     done = subprocess.run(["signoff", "sim", "signoff/lc_core_sky130.toml", "array_q", "switch_q", "--corner", "tt",
                            "-D", "band_array_extracted=", "--out", "run"], cwd=copy, capture_output=True, text=True, timeout=300)
