@@ -84,8 +84,8 @@ def kpex_extracted(kit_name: str, root: Path, cells=None) -> list:
 
 
 def merge_extracted(kit_name: str, root: Path) -> list:
-    """build/<kit>/extracted/<cell>.spice: on SG13G2 klayout-pex's netlist of every cell; on SKY130 signoff's
-    extraction of each merged cell, parallel devices merged, and of each reduced cell, reduced."""
+    """build/<kit>/extracted/<cell>.spice: on SG13G2 klayout-pex's netlist of every cell it extracts; on SKY130
+    signoff's extraction of each merged cell, parallel devices merged, and of each reduced cell, reduced."""
     if kit_name in pex.PDKS:
         return kpex_extracted(kit_name, root)
     merged, reduced = registry.merged(kit_name), registry.reduced(kit_name)

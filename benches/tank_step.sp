@@ -1,10 +1,7 @@
 * tank_step: frequency of an ideal LC tank at a given transient step, for the step's share of the band budget
 
-.param l_tank=40n
-.param vdd=1.8
-
-* tstep, c_tank and q_tank come from the run. There are no defaults for them here, because
-* a .param later in the deck would shadow the run's own.
+* l_tank and vdd are the corner's; tstep, c_tank and q_tank come from the run. There are no
+* defaults here, because a .param later in the deck would shadow the run's own.
 LP VDD P {l_tank}
 LN VDD N {l_tank}
 CP P 0 {c_tank}

@@ -139,9 +139,11 @@ Design review, second round
      - Under unit_open a plate has no DC path, so the operating point is singular and the run is void.
      - [spice] options rshunt = 1e12.
      - the array's Q run on the patched copy prints figures, not an error
-     - fixed: [spice] options sets rshunt=1e12 on both kits, and on SKY130 array_q on the unit_open copy prints every
-       figure at all three corners, with the opened plate's step at 215 fF against 1437 fF at tt (the band
-       array's record, Faults)
+     - part: [spice] options sets rshunt=1e12 on both kits. At 0ae4579, when signoff still extracted the array
+       itself, array_q on the unit_open copy printed every figure at all three corners, with the opened
+       plate's step at 215 fF against 1437 fF at tt (the band array's record, Faults). Since the array is
+       signed off on its reduced netlist, ``make views`` writes no netlist for a layout that signoff extract
+       refuses, so on the unit_open copy array_q has no netlist to run: faults:unit_open will need one.
    * - DR13
      - mode change
      - medium

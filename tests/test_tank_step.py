@@ -4,16 +4,19 @@ import math
 
 import pytest
 
+from arlo_bank.sim.deck import Setup
 from arlo_bank.sim.runner import values
 from conftest import ROOT, run_bench
 
 DECK = ROOT / "benches/tank_step.sp"
-L_TANK, C_TANK = 40e-9, 11.97e-12
-HAND_MHZ = 1 / (2 * math.pi * math.sqrt(L_TANK * C_TANK)) / 1e6  # 230.008 MHz
+CORNER = Setup("sky130", ROOT).corner("tt")
+TT = {"l_tank": dict(CORNER.params)["l_tank"], "vdd": CORNER.vdd}
+C_TANK = 11.97e-12
+HAND_MHZ = 1 / (2 * math.pi * math.sqrt(TT["l_tank"] * C_TANK)) / 1e6  # 230.008 MHz with 40 nH
 
 
 def error(tmp_path, step, **more):
-    params = {"tstep": step, "c_tank": C_TANK, "q_tank": 1e12, **more}
+    params = {**TT, "tstep": step, "c_tank": C_TANK, "q_tank": 1e12, **more}
     log = run_bench(tmp_path / str(step), "tank_step test run", params, "", DECK)
     return values(log)["f_mhz"] / HAND_MHZ - 1
 
@@ -34,4 +37,4 @@ def test_error_grows_with_the_step(tmp_path):
 
 def test_missing_step_fails(tmp_path):
     with pytest.raises(AssertionError):
-        run_bench(tmp_path, "tank_step test run", {"c_tank": C_TANK, "q_tank": 1e12}, "", DECK)
+        run_bench(tmp_path, "tank_step test run", {**TT, "c_tank": C_TANK, "q_tank": 1e12}, "", DECK)

@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kits, registry
-from . import CheckError
+from . import CheckError, read_cell
 
 PREFIX = "klayout-lvs"
 TIMEOUT = 600.0  # seconds a cell
@@ -150,17 +150,7 @@ def deck_schematic(source: Path, cell: str) -> DeckSchematic:
 def deck_layout(gds: Path, cell: str, ports: list, target: Path) -> list:
     """A copy of the GDS for the deck, without the cell's own net labels that name none of its ports (a bench's
     probe names); the names taken out. Such a text over a subcell's shape would make a pin of that subcell's net."""
-    if not gds.is_file():
-        raise CheckError(f"{gds} is missing")
-    layout = db.Layout(True)
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        said = str(error).split(" in Layout.read")[0].splitlines()[0]
-        raise CheckError(f"{gds} can't be read: {said[:200]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise CheckError(f"{gds} has no cell {cell}")
+    layout, top = read_cell(gds, cell)
 
     named = {port.upper() for port in ports}
     removed = []

@@ -138,7 +138,7 @@ def compile_array(kit, unit: Primitive, groups, rule: order.Rule, name: str = "b
             inner = [min(inner[0], _r(outer[0] + array_rule["bus_max"])), max(inner[1], _r(outer[1] - array_rule["bus_max"]))]
         left = array.rect(bus, Box(outer[0], y_low, inner[0], y_high))
         right = array.rect(bus, Box(inner[1], y_low, outer[1], y_high))
-        for text, sheet, edge in (("P", left, left.x0), ("N", right, _r(right.x1 - riser))):
+        for text, edge in (("P", left.x0), ("N", _r(right.x1 - riser))):
             pin = Box(edge, _r(middle - riser / 2), _r(edge + riser), _r(middle + riser / 2))
             array.label(bus, text, pin)
             ports.setdefault(text, []).append((bus, pin))

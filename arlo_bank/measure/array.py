@@ -1,14 +1,4 @@
-"""Band array figures from the array_q bench's AC data.
-
-The bench (benches/array_q.sp) writes array_q_k0 ... array_q_kN, the array between P and N with k units on in
-thermometer order, and array_q_unit, one band unit alone with its bit on, each as switch_q's files are written.
-Z, Q and the capacitance per side are switch_q's (arlo_bank.measure.q).
-
-- step_spread: the largest step C(k) - C(k-1) over the smallest; negative where C falls at a step.
-- bus_r_ohm: the series resistance per side that, added to N units alone, gives the array's Q at k = N:
-  Re Z(unit) / N x (Q(unit) / Q(N) - 1) / 2. It lumps buses, risers, the plates' feed and any lossy coupling,
-  and it is effective: the wiring's loss-free capacitance raises Q(N) and so lowers it.
-"""
+"""Band array figures from the array_q bench's AC data."""
 
 import re
 from pathlib import Path
@@ -31,6 +21,11 @@ def codes(folder) -> int:
 
 
 def array_q(folder, f_q=None):
+    """Figures of the files array_q_k0 ... array_q_kN (k units on) and array_q_unit (one unit alone, on), each read
+    as switch_q reads its files. step_spread is the largest step C(k) - C(k-1) over the smallest, negative where C
+    falls. bus_r_ohm is the series resistance per side that, added to N units alone, gives the array's Q at k = N:
+    Re Z(unit) / N x (Q(unit) / Q(N) - 1) / 2. It is effective, because the wiring's loss-free capacitance raises
+    Q(N)."""
     folder = Path(folder)
     last = codes(folder)
     z = [impedance(folder / f"{PREFIX}{k}", f_q) for k in range(last + 1)]

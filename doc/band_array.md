@@ -68,6 +68,7 @@ devices on both sides.
 band_array is listed in signoff/lc_core_sky130.toml with `parasitics = "rc"`, because the buses carry the
 tank's circulating current (second review, case 2). In run 1 drc, lvs (122 devices and 14 ports, band_unit
 compared as a subcircuit of its own), pex (2969 fF and 4184 resistors of wiring), lef and rebuilt pass.
+Runs 1 to 9 simulate Magic's full netlist. Since then the array is signed off on its reduced netlist (below).
 
 The array_q bench (benches/array_q.sp) drives the extracted array between P and N at f_q, with k = 10 down
 to 0 units on, beside one band unit alone. Its figures use switch_q's definitions (arlo_bank.measure.q): C
@@ -121,7 +122,10 @@ and a swapped on and off outside the 3 % (run 5).
 On the unit_open copy, array_q prints every figure at the three corners, not an error, because [spice]
 options sets rshunt = 1e12 (design review DR12). The opened unit's step from k = 9 to 10 falls to 215 fF at
 tt, against about 1437 fF, so step_spread rises to 6.71 (9.05 at ss_hot, 5.00 at ff_cold), and the least Q
-falls to 21.19 at tt and 17.99 at ss_hot, where the array_q row fails too (run 3).
+falls to 21.19 at tt and 17.99 at ss_hot, where the array_q row fails too (run 3). That was before the array
+was signed off on its reduced netlist. Now `make views` writes no netlist for the unit_open layout, which
+signoff extract refuses as unlike its schematic, so array_q has nothing to run on that copy. The bands fault
+(faults:unit_open) will need a netlist of the faulted layout.
 
 ## Crossings
 

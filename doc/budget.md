@@ -14,7 +14,7 @@ All at tt, one ngspice thread, 60 ns at 50 ps unless the bench runs otherwise:
 | band_array, reduced (signed off) | 2.79 | the same run |
 | band_array, schematic | 0.62 | the same run |
 | band_unit, Magic's rc extraction (unit_stress) | 0.49 | `make budgets` in `.ci/run` at ef76e22 |
-| cross_pair, Magic's rc extraction (pair_tank) | 0.15 | the same |
+| cross_pair, Magic's rc extraction (pair_tank) | 0.14 | the same |
 | varactor, merged (cv_tran) | 0.06 | the same |
 
 The core is not built, so its cost is taken as the sum of its parts: the reduced array, the pair and two
@@ -37,8 +37,8 @@ are on 2 cores at 3.1 ms a step, two runs at a time.
 | curves, 3 corners (11 bands, 13 Vtune points each) | 3 | 429,000 | 33.2 |
 | total | | | 124 |
 
-The plan does not fit: 124 minutes against 25, about five times over. The SKY130 run of `.ci/run` at ef76e22
-took 87 s of checks without any of these (`make budgets`), and SG13G2's 213 s.
+The plan does not fit: 124 minutes against 25, about five times over. In `.ci/run` at ef76e22 SKY130's sign-off
+took 81 s of checks without any of these, and SG13G2's 213 s (`make budgets`).
 
 ## Knobs, in the order we would turn them
 
