@@ -113,7 +113,7 @@ def merge_extracted(kit_name: str, root: Path) -> list:
             raise ValueError(f"signoff extract {config} {name} failed: {said[-600:]}")
         source = root / "build" / "extracted" / f"{name}.spice"
         if name in merged:
-            written.append(write_merged(source, target, command))
+            written.append(write_merged(source, target, command, kit.COUNTED_MISMATCH))
         else:
             written.append(write_reduced(source, target, command, registry.cell(kit_name, name).signals, fingered=(kit.NFET,)))
     return written

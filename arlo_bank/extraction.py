@@ -46,14 +46,14 @@ class _Device:
     def key(self, parameters: dict) -> tuple:
         return self.model, self.nets, tuple(sorted(parameters.items()))
 
-    def render(self) -> list:
+    def render(self, counted=()) -> list:
         if self.members == 1:
             return self.line.physical
-        total = f"m={_format(self.count)}"
-        assignments = [total if token.split("=")[0].lower() == "m" else token for token in self.assignments]
-        if total not in assignments:
-            assignments.append(total)
-        return [" ".join([self.name, *self.nets, self.model, *assignments])]
+        words = {"m": f"m={_format(self.count)}"}
+        if self.model in counted:
+            words["mult"] = f"mult={_format(self.count)}"
+        assignments = [words.pop(token.split("=")[0].lower(), token) for token in self.assignments]
+        return [" ".join([self.name, *self.nets, self.model, *assignments, *words.values()])]
 
 
 def number(text: str) -> float | None:
@@ -124,9 +124,11 @@ def _check_passive(line: _Line):
             raise line.error(f"the parameter {token} is not key=number")
 
 
-def merge_parallel(text: str) -> str:
+def merge_parallel(text: str, counted=()) -> str:
     """The netlist with each set of identical devices in parallel written as its first one with m=count.
-    Identical means the same model, the same nets in the same order and the same parameters, other than m."""
+    Identical means the same model, the same nets in the same order and the same parameters, other than m.
+    A merged device of a model in counted, whose mismatch the kit divides by the square root of mult, also
+    gets mult=count, so that a mismatch sample keeps the spread of count separate devices."""
     output, scope, groups, subcircuits, devices_in = [], None, {}, 0, 0
     for line in lines_of(text):
         first = line.physical[0]
@@ -155,6 +157,8 @@ def merge_parallel(text: str) -> str:
         elif first[0] in "xX":
             devices_in += 1
             device, parameters = _device(line)
+            if device.model in counted and "mult" in parameters:
+                raise line.error("a device with mult, which the merge can't count")
             key = device.key(parameters)
             if key not in groups:
                 groups[key] = device
@@ -171,7 +175,7 @@ def merge_parallel(text: str) -> str:
     if not subcircuits:
         raise ExtractionError("no subcircuit in the netlist")
 
-    rendered = [item.render() if isinstance(item, _Device) else item for item in output]
+    rendered = [item.render(counted) if isinstance(item, _Device) else item for item in output]
     devices_out = sum(isinstance(item, _Device) for item in output)
     note = f"* Parallel devices merged by arlo_bank.extraction: {devices_in} device lines became {devices_out}."
     lines = [*rendered[0], note, *(line for physical in rendered[1:] for line in physical)]
@@ -188,8 +192,8 @@ def read_netlist(source: Path) -> str:
     return text
 
 
-def write_merged(source: Path, target: Path, command: str) -> Path:
+def write_merged(source: Path, target: Path, command: str, counted=()) -> Path:
     source, target = Path(source), Path(target)
-    merged = merge_parallel(read_netlist(source))
+    merged = merge_parallel(read_netlist(source), counted)
     header = "* " + GENERATED.format(command=command, source=source)
     return _atomic(target, lambda path: path.write_text(header + "\n" + merged))

@@ -36,6 +36,7 @@ def seconds(report_path: Path) -> list:
 # run sits mid-window with half the target swing on TANK.
 STEP_RUNS = (
     ("band_unit", "benches/unit_stress.sp", lambda params, bias: ()),
+    ("band_array", "benches/array_step.sp", lambda params, bias: ()),
     ("cross_pair", "benches/pair_tank.sp", lambda params, bias: ()),
     ("varactor", "benches/cv_tran.sp", lambda params, bias: (("tran_amplitude", bias["swing_target_v"] / 2),
                                                              ("tran_vtune", (params["vtune_lo"] + params["vtune_hi"]) / 2))),

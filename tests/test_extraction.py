@@ -53,6 +53,21 @@ def test_existing_multipliers_add(first, second, merged):
     assert merge_parallel(subcircuit(first, second)).splitlines()[3:-1] == [merged]
 
 
+@pytest.mark.parametrize("lines, merged", [
+    (["X0 A B mim w=30 l=30", "X1 A B mim w=30 l=30", "X2 A B mim w=30 l=30"], ["X0 A B mim w=30 l=30 m=3 mult=3"]),
+    (["X0 A B mim w=30 l=30 m=2", "X1 A B mim w=30 l=30"], ["X0 A B mim w=30 l=30 m=3 mult=3"]),
+    (["X0 A B var w=5 l=0.3", "X1 A B var w=5 l=0.3"], ["X0 A B var w=5 l=0.3 m=2"]),
+    (["X0 A B mim w=30 l=30", "X1 A B mim w=20 l=30"], ["X0 A B mim w=30 l=30", "X1 A B mim w=20 l=30"]),
+])
+def test_counted_models_carry_mult(lines, merged):
+    assert merge_parallel(subcircuit(*lines), counted=("mim",)).splitlines()[3:-1] == merged
+
+
+def test_counted_device_with_mult_is_refused():
+    with pytest.raises(ExtractionError, match="line 3: a device with mult, which the merge can't count"):
+        merge_parallel(subcircuit("X0 A B mim w=30 l=30 mult=2", "X1 A B mim w=30 l=30 mult=2"), counted=("mim",))
+
+
 @pytest.mark.parametrize("lines, words", [
     (["Q0 A B VSS npn"], "line 3: not a line of an extracted netlist: Q0 A B VSS npn"),
     (["X0 A B var w=five"], "line 3: the parameter w=five is not key=number: X0 A B var w=five"),

@@ -181,6 +181,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "wcs", "bcs")
 MODEL_PARAMS = {}
 MISMATCH_PARAMS = {}
+COUNTED_MISMATCH = ()  # no mismatch sample is drawn on this kit yet
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SPICEINIT = tuple(f"osdi '{kit_path('libs.tech/ngspice/osdi/' + name)}'" for name in OSDI)
 

@@ -119,6 +119,9 @@ PASSIVE_CORNERS = {
 # The section's switches; a mismatch sample (the _mm sections) sets MC_MM_SWITCH=1
 MODEL_PARAMS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1, "mismatch_factor": 1}
 MISMATCH_PARAMS = {"MC_MM_SWITCH": 1}
+# Models whose mismatch the kit divides by sqrt(mult): a merged instance of them carries mult=m as well as m.
+# cap_var_lvt divides by vm instead, which also multiplies its capacitance, so a merged varactor can't keep it.
+COUNTED_MISMATCH = (NFET, MIM, *XHIGH_PO_WIDTHS.values())
 SPICEINIT = ("set ngbehavior=hsa",)
 
 
