@@ -133,6 +133,7 @@ Design review, second round
        and within 0.0005 % in C and 0.11 % in Q of Magic's on array_q at every corner
        (tests/test_array_reduction.py at tt; the band array's record, Reduced netlist). The budget table
        (Sign-off budget) puts SKY130's planned runs at about 124 minutes on 2 cores against 25: not met.
+       A merge of fingers keeps the mismatch spread (V3).
    * - DR12
      - limits
      - high
@@ -461,13 +462,16 @@ Findings made while building the SKY130 varactor
      - medium
      - A merged instance draws the model's mismatch once with one gate's sigma, so mismatch samples on a
        merged netlist overstate the varactor's mismatch about 22 times.
-     - Not yet chosen: the core's mismatch runs must use unmerged devices or a multiplier that scales
-       the mismatch. The kit's cap_mim_m3_1 and nfet_01v8 scale mismatch by the instance parameter mult:
-       ``m=N mult=N`` keeps the spread of N devices (a study outside the project, the band array's record,
-       Reduced netlist). cap_var_lvt counts gates with vm instead, which signoff's lvs does not read as a
-       multiplier. band_array's reduced netlist merges no device.
-     - band_overlap_mc on the core
-     - open: comes with the core's mismatch runs
+     - ``make views`` writes ``m=N mult=N`` wherever it merges N devices of a model whose mismatch the kit
+       divides by sqrt(mult) (nfet_01v8, cap_mim_m3_1, res_xhigh_po), which signoff's lvs takes. The reduction
+       merges fingers into one device of their total width and nf. Neither is possible for cap_var_lvt, which
+       divides by vm, and vm also multiplies its capacitance. The signed-off band unit and band array merge
+       no device.
+     - tests/test_mismatch_merge.py: one band unit's C_on and Q_on spread over 30 samples, merged both ways,
+       within a factor of 1.3 of the unmerged netlist; ten fingers as one instance with m alone give 3.28
+       and are refused (the band array's record, Mismatch). tests/test_extraction.py for mult.
+     - part: fixed for the switch, the MIMs and the bias resistors. Open for the varactor, whose 480 gates
+       still draw one sample: the core's mismatch runs (band_overlap_mc) need its gates unmerged
    * - V4
      - ordinary
      - medium

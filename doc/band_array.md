@@ -174,11 +174,36 @@ netlist is written, and signoff's lvs and pex fail on the cell instead of readin
 tests/test_array_reduction.py holds k = 0, 1 and 10 at tt to 0.5 % in C and 2 % in Q. signoff's lvs matches the
 reduced netlist to the schematic, and its pex takes it (2969 fF and 678 resistors of wiring, run 11).
 
-The reduced netlist merges no device, so its mismatch is Magic's: one sample a finger and a MIM. Where a later
-netlist merges N identical devices, the kit's models scale mismatch by the instance parameter mult, not by m:
-`m=N mult=N` keeps the spread of N separate devices for cap_mim_m3_1 and nfet_01v8. A study outside the
-project (300 samples, not kept) gave 0.98 and 0.93 of the separate devices' spread that way, against 3.45 and
-3.24 with m alone. One nfet_01v8 of the fingers' total width and nf gives 0.86 of it.
+## Mismatch
+
+A mismatch sample on the reduced netlist draws one sample a switch finger and a MIM, as Magic's netlist
+does, because the reduction merges no device of the array. Where a netlist does merge devices, the kit's
+models divide the mismatch by the square root of the instance parameter mult, not of m. `make views` therefore
+writes `m=N mult=N` wherever it merges N identical nfet_01v8, cap_mim_m3_1 or res_xhigh_po devices (the
+varactor's six MIMs), and the reduction merges fingers into one device of their total width and nf, whose
+mismatch the model takes from that width. signoff's lvs takes the varactor with mult (run 13).
+
+Both merges are held to the unmerged netlist on one band unit (tests/test_mismatch_merge.py, run 14). The
+test takes Magic's rc extraction of band_unit with every resistor inside a net shorted, so that the ten
+switch fingers share their nodes. It then runs switch_q at tt on 30 mismatch samples (seeds 1 to 30) of each
+netlist below.
+
+| netlist | sd of C_on | sd of Q_on | C_on spread / unmerged | Q_on spread / unmerged |
+|---|---|---|---|---|
+| unmerged, one device a finger | 0.166 fF | 0.107 | 1 | 1 |
+| fingers merged by the reduction (two devices of nf = 5) | 0.196 fF | 0.109 | 1.18 | 1.02 |
+| parallel fingers merged with m and mult | 0.171 fF | 0.115 | 1.03 | 1.08 |
+| the ten fingers as one instance with m = 10 and no mult | 0.199 fF | 0.350 | 1.20 | 3.28 |
+
+The test requires a spread within a factor of 1.3 of the unmerged one for both figures, and refuses the last
+netlist, whose Q_on spread is sqrt(10) too wide. C_on spreads by 0.012 % of its 1439 fF, and that spread is
+the two MIMs', so a merge of the switch does not move it. The ratios of about 1.2 in C_on are the sampling
+error of 30 samples, since the draws land on different devices in each netlist. No MIM of the unit is merged
+anywhere, so the check on C_on holds by construction.
+
+The varactor's 480 cap_var_lvt gates stay merged with m alone, so their mismatch is still about 22 times too
+wide. That model divides its mismatch by vm, which also multiplies its capacitance, and signoff's lvs reads
+only m as a multiplier (design review V3).
 
 ## Cost
 
@@ -246,3 +271,8 @@ Runs 10 to 12 are on the working tree after ef76e22 that holds the reduction, wi
     each folder read by `.venv/bin/python -m arlo_bank.measure array_q`.
 11. `signoff run signoff/lc_core_sky130.toml --only lvs,pex,spec`.
 12. `make bench-array`.
+
+Runs 13 and 14 are at commit e869e4b.
+
+13. `make views KIT=sky130`, then `signoff run signoff/lc_core_sky130.toml --only lvs,pex`: both pass.
+14. `.venv/bin/python -m pytest -s tests/test_mismatch_merge.py`.
