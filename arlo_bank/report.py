@@ -56,6 +56,15 @@ def step_cost(log_text: str) -> tuple:
     return 1000 * float(times[0]) / steps, steps
 
 
+def with_rusage(text: str, bench) -> str:
+    """The deck with `rusage all` as the last line of its control block, once."""
+    if text.count(".endc") != 1:
+        raise ReportError(f"{bench} has no single .endc to add rusage before")
+    if re.search(r"(?m)^\s*rusage all\s*$", text):
+        return text
+    return text.replace(".endc", "rusage all\n.endc")
+
+
 def step_costs(kit_name: str, root: Path, name: str) -> list:
     """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
     from . import pex, registry
@@ -70,20 +79,18 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
     netlists = [(cell, bench, conditions, Path("build/signoff") / name / "netlists" / f"{cell}.spice", cell)
                 for cell, bench, conditions in STEP_RUNS if cell in built]
     if kit_name in pex.PDKS:
-        # klayout-pex's netlists too, of the cells that signoff simulates on Magic's (signoff/pending, brief:sg13g2:kpex)
-        magic = on_magic(runner.setup.config, built)
+        # klayout-pex's netlists too, of the cells that signoff simulates on Magic's and make views extracts
+        # (signoff/pending, brief:sg13g2:kpex)
+        magic = set(on_magic(runner.setup.config, built)) & set(registry.extracted(kit_name))
         netlists += [(cell, bench, conditions, Path("build") / kit_name / "extracted" / f"{cell}.spice", f"{cell} (klayout-pex)")
                      for cell, bench, conditions in STEP_RUNS if cell in magic]
     for cell, bench, conditions, netlist, label in netlists:
         if not (root / netlist).is_file():
             raise ReportError(f"{netlist} is missing: signoff or make views has not run")
         runner.setup.extracted_paths[cell] = str(netlist)
-        text = (root / bench).read_text()
-        if text.count(".endc") != 1:
-            raise ReportError(f"{bench} has no single .endc to add rusage before")
         timed = root / "build" / "budgets" / Path(bench).name
         timed.parent.mkdir(parents=True, exist_ok=True)
-        timed.write_text(text.replace(".endc", "rusage all\n.endc"))
+        timed.write_text(with_rusage((root / bench).read_text(), bench))
         try:
             at = conditions(params, bias)
             result = runner.run(Job(timed, "tt", (cell,), extracted=True, folder=root / "build" / "budgets" / label.split()[0], at=at))

@@ -54,8 +54,8 @@ def project_copy(tmp_path_factory):
     return copy
 
 
-def array_copy(tmp_path_factory):
-    """A copy of the project with band_array's and band_unit's views built, and the project's venv."""
+def built_copy(tmp_path_factory, cells=("band_array", "band_unit")):
+    """A copy of the project with the cells' SKY130 views built, and the project's venv."""
     from arlo_bank import cli
 
     for tool in ("signoff", "magic", "ngspice"):
@@ -64,7 +64,7 @@ def array_copy(tmp_path_factory):
     for name in ("signoff", "benches", "cells", "designs", "lef"):
         shutil.copytree(ROOT / name, copy / name)
     (copy / ".venv").symlink_to(ROOT / ".venv")
-    cli.build_views("sky130", copy, ["band_array", "band_unit"])
+    cli.build_views("sky130", copy, list(cells))
     return copy
 
 

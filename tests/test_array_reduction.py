@@ -8,14 +8,14 @@ from arlo_bank import registry
 from arlo_bank.measure.array import array_q, worst_difference
 from arlo_bank.reduction import write_reduced
 from arlo_bank.sim import Job, Runner
-from conftest import array_copy
+from conftest import built_copy
 
 C_BOUND, Q_BOUND = 0.005, 0.02
 
 
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
-    copy = array_copy(tmp_path_factory)
+    copy = built_copy(tmp_path_factory)
     done = subprocess.run(["signoff", "extract", "signoff/lc_core_sky130.toml", "band_array", "band_unit", "-D", "band_array_extracted="],
                           cwd=copy, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]

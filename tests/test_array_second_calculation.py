@@ -18,7 +18,7 @@ import subprocess
 import pytest
 
 from arlo_bank.measure.wiring import coupling, subcircuit
-from conftest import array_copy
+from conftest import built_copy
 
 UNITS = 10
 SIDES = {"P": ("N", "swa"), "N": ("P", "swb")}
@@ -63,7 +63,7 @@ def wiring(cells, net, on):
 @pytest.fixture(scope="module")
 def record(tmp_path_factory):
     # a copy, so the project's own build stays CI's
-    copy = array_copy(tmp_path_factory)
+    copy = built_copy(tmp_path_factory)
     # Magic's own rc netlist of the array, not the reduced one that make views writes
     done = subprocess.run(["signoff", "sim", "signoff/lc_core_sky130.toml", "array_q", "switch_q", "--corner", "tt",
                            "-D", "band_array_extracted=", "--out", "run"], cwd=copy, capture_output=True, text=True, timeout=300)

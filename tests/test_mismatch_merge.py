@@ -1,19 +1,17 @@
 """Mismatch spread of one band unit, its switch fingers merged and not, over 30 samples at tt."""
 
 import math
-import shutil
 import subprocess
 
 import pytest
 
-from arlo_bank import cli
 from arlo_bank.extraction import merge_parallel
 from arlo_bank.kits import sky130
 from arlo_bank.measure.mismatch import spread, spread_ratio, within_factor
 from arlo_bank.measure.q import switch_q
 from arlo_bank.reduction import net_of, reduce
 from arlo_bank.sim import Job, Runner
-from conftest import ROOT, need
+from conftest import built_copy
 
 SAMPLES, FACTOR = 30, 1.3
 
@@ -35,13 +33,7 @@ def lone_switch(joined: str) -> str:
 
 @pytest.fixture(scope="module")
 def spreads(tmp_path_factory):
-    for tool in ("signoff", "magic", "ngspice"):
-        need(tool)
-    copy = tmp_path_factory.mktemp("project")
-    for name in ("signoff", "benches", "cells", "designs", "lef"):
-        shutil.copytree(ROOT / name, copy / name)
-    (copy / ".venv").symlink_to(ROOT / ".venv")
-    cli.build_views("sky130", copy, ["band_unit"])
+    copy = built_copy(tmp_path_factory, ["band_unit"])
     done = subprocess.run(["signoff", "extract", "signoff/lc_core_sky130.toml", "band_unit"], cwd=copy,
                           capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]

@@ -40,3 +40,14 @@ def test_step_cost_from_a_log():
 def test_step_cost_needs_one_time_and_one_count(text):
     with pytest.raises(report.ReportError):
         report.step_cost(text)
+
+
+@pytest.mark.parametrize("deck, count", [(".control\nrun\n.endc\n", 1), (".control\nrun\nrusage all\n.endc\n", 1)])
+def test_rusage_is_added_once(deck, count):
+    assert report.with_rusage(deck, "bench.sp").count("rusage all") == count
+
+
+@pytest.mark.parametrize("deck", ["run\n", ".control\n.endc\n.control\n.endc\n"])
+def test_deck_without_one_control_block_fails(deck):
+    with pytest.raises(report.ReportError, match="no single .endc"):
+        report.with_rusage(deck, "bench.sp")
