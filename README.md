@@ -84,7 +84,8 @@ and `--netlist CELL=PATH` takes that extracted netlist, such as klayout-pex's bu
     arlo_bank/registry.py  the cells each kit builds, which are merged after extraction, and which parts
                            (pair, poly resistor, cap_var_lvt varactor array) the layout checks look for
     arlo_bank/netlist.py   Circuit (ports, devices, instances) to SPICE subcircuits
-    arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m
+    arlo_bank/extraction.py  identical parallel devices of an extracted netlist merged into one with m (and mult,
+                           where the kit's model scales its mismatch by mult)
     arlo_bank/reduction.py   an extracted netlist reduced to what a cell's figures need (AC-ground nets joined,
                            dummies dropped, fingers with shared nodes merged)
     arlo_bank/pex.py       klayout-pex's netlist of a cell as its extracted view

@@ -80,12 +80,12 @@ cost of junction capacitance on every off node; that trade is left to the sizing
 
 The band array is signed off on a reduced netlist of its own (the band array's record, Reduced netlist), but
 the unit is not. Its rows (switch_q, off_node_low_a) run on the netlist that signoff extracts itself, with
-Magic's 291 resistors. That netlist costs 0.49 ms a transient step on unit_stress, against 2.79 ms for the
+Magic's 291 resistors. That netlist costs 0.50 ms a transient step on unit_stress, against 3.02 ms for the
 reduced array (the sign-off budget, Measured cost of a step), and switch_q is an AC run of two points.
 Reducing it would save seconds of a sign-off. It would also put the unit's Q, which the extracted straps set
-("What the extraction adds" above), on a netlist that signoff only holds to half of Magic's capacitance. The
-unit's fingers share no nodes in Magic's network, so the reduction would merge no finger either. Its
-mismatch is therefore Magic's, one sample a finger and a MIM.
+("What the extraction adds" above), on a netlist that signoff holds to Magic's only by lvs and by half of
+its capacitance. The unit's fingers share no nodes in Magic's network, so the reduction would merge no
+finger either. Its mismatch is therefore Magic's, one sample a finger and a MIM.
 
 ## The P+ implant over the bias resistors
 

@@ -13,12 +13,14 @@ All at tt, one ngspice thread, 60 ns at 50 ps unless the bench runs otherwise:
 | band_array, Magic's rc extraction | 12.3 | `make bench-array` (the band array's record, run 12) |
 | band_array, reduced (signed off) | 2.79 | the same run |
 | band_array, schematic | 0.62 | the same run |
-| band_unit, Magic's rc extraction (unit_stress) | 0.49 | `make budgets` in `.ci/run` at ef76e22 |
-| cross_pair, Magic's rc extraction (pair_tank) | 0.14 | the same |
-| varactor, merged (cv_tran) | 0.06 | the same |
+| band_array, reduced (array_step) | 3.02 | `make budgets` in `.ci/run` at 2071cfa |
+| band_unit, Magic's rc extraction (unit_stress) | 0.50 | the same |
+| cross_pair, Magic's rc extraction (pair_tank) | 0.15 | the same |
+| varactor, merged (cv_tran) | 0.07 | the same |
 
 The core is not built, so its cost is taken as the sum of its parts: the reduced array, the pair and two
-varactors, about 3.1 ms a step. The tail mirror and the interaction of the parts are not in that figure.
+varactors, about 3.1 ms a step. The tail mirror and the interaction of the parts are not in that figure. With
+the 3.02 ms that CI's run gives for the array, it is 3.3 ms, and every figure below is about 7 % higher.
 
 ## Planned simulations
 
@@ -37,8 +39,8 @@ are on 2 cores at 3.1 ms a step, two runs at a time.
 | curves, 3 corners (11 bands, 13 Vtune points each) | 3 | 429,000 | 33.2 |
 | total | | | 124 |
 
-The plan does not fit: 124 minutes against 25, about five times over. In `.ci/run` at ef76e22 SKY130's sign-off
-took 81 s of checks without any of these, and SG13G2's 213 s (`make budgets`).
+The plan does not fit: 124 minutes against 25, about five times over. In `.ci/run` at 2071cfa SKY130's sign-off
+took 78 s of checks without any of these, and SG13G2's 220 s (`make budgets`).
 
 ## Knobs, in the order we would turn them
 
