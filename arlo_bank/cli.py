@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import kits, pex, registry
 from .compiler import writers
-from .extraction import ExtractionError, write_merged
+from .extraction import ExtractionError, lines_of, write_merged
 from .reduction import write_reduced
 from .measure import MeasureError
 from .measure.cv import TABLE_COLUMNS, sizing_rows
@@ -60,12 +60,22 @@ def build_views(kit_name: str, root: Path, cells=None) -> list:
     return written
 
 
-def schematic_ports(path: Path) -> list:
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            return words[2:]
-    raise ValueError(f"{path} holds no .subckt")
+def schematic_ports(path: Path, cell: str) -> list:
+    """The ports of cell's own .subckt in path. A hierarchical cell's file holds its subcells first."""
+    try:
+        lines = lines_of(Path(path).read_text())
+    except ExtractionError as error:
+        raise ValueError(f"{path}: {error}") from None
+    found = []
+    for line in lines:
+        words = line.text.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            found.append([word for word in words[2:] if "=" not in word and word.lower() != "params:"])
+    if not found:
+        raise ValueError(f"{path} holds no .subckt {cell}")
+    if len(found) > 1:
+        raise ValueError(f"{path} holds .subckt {cell} {len(found)} times")
+    return found[0]
 
 
 def kpex_extracted(kit_name: str, root: Path, cells=None) -> list:
@@ -77,7 +87,7 @@ def kpex_extracted(kit_name: str, root: Path, cells=None) -> list:
         spice = root / "build" / kit_name / "spice" / f"{name}.spice"
         if not spice.is_file():
             raise ValueError(f"{spice} is missing: run make views KIT={kit_name}")
-        written.append(pex.extract(kit_name, root / "build" / kit_name / "gds" / f"{name}.gds", name, schematic_ports(spice),
+        written.append(pex.extract(kit_name, root / "build" / kit_name / "gds" / f"{name}.gds", name, schematic_ports(spice, name),
                                    root / "build" / kit_name / "extracted" / f"{name}.spice",
                                    root / "build" / kit_name / "kpex" / name, command))
     return written

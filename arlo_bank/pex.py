@@ -26,7 +26,10 @@ PDKS = {"sg13g2": "ihp-sg13g2"}
 # 2.5D engine, wire resistance and coupled capacitance, kit devices as devices (a MIM is a cap_cmim, not
 # two plates). The LVS cache is off, so that every build reads its own layout.
 OPTIONS = ["--2.5D", "--mode", "RC", "--blackbox", "y", "--cache-lvs", "false", "--threads", "2"]
-TIMEOUT = 600
+
+# A guard against a hung run, not a limit on the layout. The longest measured run, band_array with VSS kept
+# (which make views does not extract), took 12 to 17 min, and CI itself stops at 120 min.
+GUARD = 7200.0
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 RESISTORS = ("rppd", "rhigh", "rsil")
@@ -43,7 +46,7 @@ class PexError(ExtractionError):
 
 
 def extract(kit_name: str, gds: Path, cell: str, ports: list, out: Path, workdir: Path, command: str | None = None,
-            kpex: Path | None = None, timeout: float = TIMEOUT) -> Path:
+            kpex: Path | None = None, guard: float = GUARD) -> Path:
     """Extract cell from gds with kpex in workdir, and write out: .subckt cell with ports in the given order."""
     if kit_name not in PDKS:
         raise PexError(f"kpex extracts no cells of kit {kit_name!r} here, only of {', '.join(PDKS)}")
@@ -67,12 +70,13 @@ def extract(kit_name: str, gds: Path, cell: str, ports: list, out: Path, workdir
         process = subprocess.Popen(arguments, cwd=workdir, stdout=output, stderr=subprocess.STDOUT, env=environment,
                                    start_new_session=True)
         try:
-            code = process.wait(timeout=timeout)
+            code = process.wait(timeout=guard)
         except subprocess.TimeoutExpired:
             # kpex runs KLayout as a child, so the whole session goes
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
-            raise PexError(f"kpex did not finish {cell} within {timeout:g} s; its output is in {log}") from None
+            raise PexError(f"kpex was stopped by the hang guard of {guard:g} s on {cell}, with no netlist; this says "
+                           f"nothing about the layout, and its output is in {log}") from None
     if code:
         raise PexError(f"kpex failed on {cell} (exit {code}): {_reasons(result, log)}")
     if not netlist.is_file() or not netlist.stat().st_size:

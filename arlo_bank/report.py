@@ -80,7 +80,7 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
                 for cell, bench, conditions in STEP_RUNS if cell in built]
     if kit_name in pex.PDKS:
         # klayout-pex's netlists too, of the cells that signoff simulates on Magic's and make views extracts
-        # (signoff/pending, brief:sg13g2:kpex)
+        # (signoff/pending, brief:sg13g2:kpex_band_unit)
         magic = set(on_magic(runner.setup.config, built)) & set(registry.extracted(kit_name))
         netlists += [(cell, bench, conditions, Path("build") / kit_name / "extracted" / f"{cell}.spice", f"{cell} (klayout-pex)")
                      for cell, bench, conditions in STEP_RUNS if cell in magic]

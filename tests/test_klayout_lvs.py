@@ -129,7 +129,7 @@ def test_unknown_kit_or_kit_without_deck_cant_run(capsys):
 def test_time_out_or_missing_interpreter_cant_run(built, tmp_path, capsys, monkeypatch):
     root = copy_views(built, tmp_path)
     assert main(["--kit", KIT, "--root", str(root), "--timeout", "0.5", CELL]) == 2
-    assert "time-out of 0.5 s" in capsys.readouterr().err
+    assert "hang guard of 0.5 s, with no verdict; this says nothing about the layout" in capsys.readouterr().err
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
     assert main(["--kit", KIT, "--root", str(root), CELL]) == 2
     assert "interpreter" in capsys.readouterr().err
@@ -298,3 +298,53 @@ def test_band_array_with_one_riser_open_fails(built, tmp_path, capsys):
     assert main(["--kit", KIT, "--root", str(root), ARRAY]) == 1
     out = capsys.readouterr().out
     assert out.startswith(f"{ARRAY}: mismatch (") and re.search(r"nets .*\bP\b.* unmatched", out), out
+
+
+# a difference inside a subcircuit: the top circuit's pair can still read as matched
+
+def test_band_unit_mim_smaller_in_the_array_layout_names_the_unit_and_device(built, tmp_path, capsys):
+    """CA's MIM 0.1 um narrower in band_unit's layout, so in all ten units of band_array."""
+    root = copy_views(built, tmp_path)
+    gds = root / "build" / KIT / "gds" / f"{ARRAY}.gds"
+    layout = db.Layout(True)
+    layout.read(str(gds))
+    plates = sorted(layout.cell(CELL).shapes(layout.layer(36, 0)).each(), key=lambda shape: shape.bbox().left)
+    assert len(plates) == 2
+    box = plates[0].bbox()
+    plates[0].box = db.Box(box.left, box.bottom, box.right - 100, box.top)
+    layout.write(str(gds))
+
+    assert main(["--kit", KIT, "--root", str(root), ARRAY]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith(f"{ARRAY}: mismatch (in {CELL}: cap_cmim CA: A ") and "um2 in layout" in out, out
+    assert "named no difference" not in out, out
+
+
+def test_band_unit_switch_wider_in_the_array_schematic_names_the_unit_and_device(built, tmp_path, capsys):
+    root = copy_views(built, tmp_path)
+    source = root / "build" / KIT / "spice" / f"{ARRAY}.spice"
+    text = source.read_text()
+    unit = re.search(rf"(?ms)^\.subckt {CELL} .*?^\.ends", text).group(0)
+    switch = re.search(r"(?m)^XMSW .* w=([\d.]+)u", unit)
+    assert switch, unit
+    wider = switch.group(0).replace(f"w={switch.group(1)}u", f"w={float(switch.group(1)) + 1:g}u")
+    source.write_text(text.replace(unit, unit.replace(switch.group(0), wider)))
+
+    assert main(["--kit", KIT, "--root", str(root), ARRAY]) == 1
+    out = capsys.readouterr().out
+    drawn = float(switch.group(1))
+    assert out.startswith(f"{ARRAY}: mismatch (in {CELL}: sg13_lv_nmos MSW: W {drawn:g} um in layout, "
+                          f"{drawn + 1:g} um in schematic"), out
+
+
+def test_match_in_the_log_against_a_mismatched_subcircuit_cant_run(built, tmp_path):
+    root = copy_views(built, tmp_path)
+    folder = klayout_lvs.run_deck(KIT, root, ARRAY).folder
+    assert klayout_lvs.read_report(folder, ARRAY).matched
+    report = folder / f"{ARRAY}.lvsdb"
+    text = report.read_text()
+    start = text.index("\nZ(")
+    assert f"X({CELL} {CELL.upper()} 1" in text[start:]
+    report.write_text(text[:start] + text[start:].replace(f"X({CELL} {CELL.upper()} 1", f"X({CELL} {CELL.upper()} X", 1))
+    with pytest.raises(CheckError, match="says the netlists match"):
+        klayout_lvs.read_report(folder, ARRAY)

@@ -152,14 +152,14 @@ def test_missing_kpex_names_the_setup(tmp_path):
 @pytest.mark.parametrize("body, words", [
     ("echo 'Could not find cell'; exit 1", r"kpex failed on band_unit \(exit 1\): .*Could not find cell"),
     ("exit 0", "kpex wrote no netlist"),
-    ("sleep 30", "did not finish band_unit within 1 s"),
+    ("sleep 30", "stopped by the hang guard of 1 s on band_unit, with no netlist; this says nothing about the layout"),
 ])
 def test_kpex_that_fails_writes_nothing(tmp_path, body, words):
     kpex = write_script(tmp_path / "kpex", body)
     (tmp_path / "layout.gds").write_bytes(b"")
     (tmp_path / "out.spice").write_text("earlier\n")
     with pytest.raises(pex.PexError, match=words):
-        pex.extract("sg13g2", tmp_path / "layout.gds", "band_unit", PORTS, tmp_path / "out.spice", tmp_path / "work", kpex=kpex, timeout=1)
+        pex.extract("sg13g2", tmp_path / "layout.gds", "band_unit", PORTS, tmp_path / "out.spice", tmp_path / "work", kpex=kpex, guard=1)
     assert (tmp_path / "out.spice").read_text() == "earlier\n"
 
 
@@ -223,3 +223,36 @@ def test_kpex_wiring_of_the_small_band_unit_keeps_its_capacitance(small_unit):
     assert all(float(line.split()[3]) > 0 for line in resistors)
     assert readable(text)
     assert "9 device lines became 9." in merge_parallel(text)
+
+
+# the ports that kpex's netlist is written with: the cell's own .subckt, wherever it stands in the file
+
+LEAF = ".subckt band_unit P N B VOFF VSS\nXCA SWA P cap_cmim w=30u l=30u\n.ends band_unit\n"
+TOP = ".subckt band_array P N B0 B1\n+ VOFF VSS\nXU0 P N B0 VOFF VSS band_unit\nXU1 P N B1 VOFF VSS band_unit\n.ends band_array\n"
+
+
+@pytest.mark.parametrize("text", [f"* cell first\n{TOP}{LEAF}", f"* cell last\n{LEAF}{TOP}"])
+def test_ports_are_the_cells_own_wherever_its_subcircuit_stands(tmp_path, text):
+    path = tmp_path / "band_array.spice"
+    path.write_text(text)
+    assert cli.schematic_ports(path, "band_array") == ["P", "N", "B0", "B1", "VOFF", "VSS"]
+    assert cli.schematic_ports(path, "band_unit") == ["P", "N", "B", "VOFF", "VSS"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (LEAF, "holds no .subckt band_array"),
+    (TOP + TOP, "holds .subckt band_array 2 times"),
+    ("+ P N\n" + TOP, "a continuation with no line to continue"),
+])
+def test_ports_of_a_file_without_the_cells_own_subcircuit_fail(tmp_path, text, words):
+    path = tmp_path / "band_array.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        cli.schematic_ports(path, "band_array")
+
+
+def test_ports_of_the_committed_band_array_are_its_own():
+    text = (ROOT / "cells/sg13g2/band_array.spice").read_text()
+    assert text.index(".subckt band_unit") < text.index(".subckt band_array")
+    ports = cli.schematic_ports(ROOT / "cells/sg13g2/band_array.spice", "band_array")
+    assert ports == ["P", "N", *(f"B{bit}" for bit in range(10)), "VOFF", "VSS"]

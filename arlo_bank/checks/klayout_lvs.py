@@ -21,7 +21,8 @@ from .. import kits, registry
 from . import CheckError, read_cell
 
 PREFIX = "klayout-lvs"
-TIMEOUT = 600.0  # seconds a cell
+# A hang guard a cell, not a limit on the layout: the deck takes about 5 s on band_array and band_unit.
+TIMEOUT = 600.0
 
 # kit: its deck under $PDK_ROOT
 DECKS = {"sg13g2": "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"}
@@ -231,7 +232,8 @@ def run_deck(kit_name: str, root: Path, cell: str, timeout: float = TIMEOUT) -> 
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
-        raise CheckError(f"the deck ran past its time-out of {timeout:g} s") from None
+        raise CheckError(f"the deck was stopped by the hang guard of {timeout:g} s, with no verdict; this says "
+                         f"nothing about the layout") from None
     (folder / "run_lvs.out").write_text(output)
     if process.returncode != 0:
         errors = [line.strip() for line in output.splitlines() if "ERROR" in line]
@@ -281,8 +283,9 @@ def groups(items: list):
             yield items[index], items[index + 1]
 
 
-def xref_messages(tree: list, cell: str) -> list:
-    """The comparison's log of the cell: (level, text) for each entry, errors first."""
+def xref_messages(tree: list, cell: str, required: bool = True) -> list:
+    """The comparison's log of the cell: (level, text) for each entry, errors first. A subcircuit that the report
+    holds no log for has none (required=False)."""
     found = None
     for key, body in groups(tree):
         if key in ("Z", "xref"):
@@ -291,6 +294,8 @@ def xref_messages(tree: list, cell: str) -> list:
                 if inner_key in ("X", "circuit") and named:
                     found = circuit
     if found is None:
+        if not required:
+            return []
         raise CheckError(f"the report compares no layout circuit {cell}")
     messages = []
     for key, body in groups(found):
@@ -337,6 +342,44 @@ def parameter_difference(layout_device, schematic_device) -> str:
     return ", ".join(differences) or "parameters differ"
 
 
+def circuit_reasons(xref, pair, messages: list) -> list:
+    """What differs within one circuit pair: device counts, devices, the comparison's errors, nets."""
+    layout_devices = device_counts(pair.first())
+    schematic_devices = device_counts(pair.second()) if pair.second() else {}
+
+    # The deck logs each unmatched net on its own line; those are summed up with the net pairs below.
+    logged_nets = set()
+    logged = []
+    for level, said in messages:
+        net = UNMATCHED_NET.match(said)
+        if net:
+            logged_nets.add(net.group(1))
+        elif level == "error" and said:
+            logged.append(said)
+
+    reasons = []
+    for name in sorted(set(layout_devices) | set(schematic_devices)):
+        drawn, meant = layout_devices.get(name, 0), schematic_devices.get(name, 0)
+        if drawn != meant:
+            reasons.append(f"{drawn} {name} in layout, {meant} in schematic")
+    unpaired, changed = [], []
+    for devices in xref.each_device_pair(pair):
+        status = devices.status()
+        drawn, meant = devices.first(), devices.second()
+        if drawn is None or meant is None:
+            unpaired.append(f"{device_text(drawn or meant)} only in {'layout' if meant is None else 'schematic'}")
+        elif status == db.NetlistCrossReference.MatchWithWarning:
+            changed.append(f"{device_text(meant)}: {parameter_difference(drawn, meant)}")
+        elif status != db.NetlistCrossReference.Match:
+            unpaired.append(f"{device_text(meant)} {STATUS.get(status, 'unmatched')}")
+    reasons += changed + unpaired + logged
+    nets = sorted(logged_nets | {net_name(one) for one in xref.each_net_pair(pair) if one.status() not in PAIRED})
+    if nets:
+        shown = ", ".join(nets[:4]) + (f" and {len(nets) - 4} more" if len(nets) > 4 else "")
+        reasons.append(f"net{'s' if len(nets) != 1 else ''} {shown} unmatched")
+    return reasons
+
+
 def read_report(folder: Path, cell: str, seconds: float = 0.0) -> Outcome:
     """The deck's verdict from its log, with the reasons read from its report (.lvsdb)."""
     folder = Path(folder)
@@ -368,47 +411,35 @@ def read_report(folder: Path, cell: str, seconds: float = 0.0) -> Outcome:
                      if one.first() and one.first().name.lower() == cell.lower()), None)
     if pair is None:
         raise CheckError(f"the report {report} compares no layout circuit {cell}")
-    messages = xref_messages(tree, cell)
-
-    layout_circuit, schematic_circuit = pair.first(), pair.second()
-    layout_devices = device_counts(layout_circuit)
-    schematic_devices = device_counts(schematic_circuit) if schematic_circuit else {}
     extraction = [entry.message for entry in lvs.each_log_entry() if entry.severity == db.LogEntryData.Error]
-
-    # The deck logs each unmatched net on its own line; those are summed up with the net pairs below.
-    logged_nets = set()
-    logged = []
-    for level, said in messages:
-        net = UNMATCHED_NET.match(said)
-        if net:
-            logged_nets.add(net.group(1))
-        elif level == "error" and said:
-            logged.append(said)
-
     reasons = [f"extraction: {message}" for message in extraction]
-    if schematic_circuit is None:
+    if pair.second() is None:
         reasons.append(f"the schematic has no circuit {cell}")
-    for name in sorted(set(layout_devices) | set(schematic_devices)):
-        drawn, meant = layout_devices.get(name, 0), schematic_devices.get(name, 0)
-        if drawn != meant:
-            reasons.append(f"{drawn} {name} in layout, {meant} in schematic")
-    unpaired, changed = [], []
-    for devices in xref.each_device_pair(pair):
-        status = devices.status()
-        drawn, meant = devices.first(), devices.second()
-        if drawn is None or meant is None:
-            unpaired.append(f"{device_text(drawn or meant)} only in {'layout' if meant is None else 'schematic'}")
-        elif status == db.NetlistCrossReference.MatchWithWarning:
-            changed.append(f"{device_text(meant)}: {parameter_difference(drawn, meant)}")
-        elif status != db.NetlistCrossReference.Match:
-            unpaired.append(f"{device_text(meant)} {STATUS.get(status, 'unmatched')}")
-    reasons += changed + unpaired + logged
-    nets = sorted(logged_nets | {net_name(one) for one in xref.each_net_pair(pair) if one.status() not in PAIRED})
-    if nets:
-        shown = ", ".join(nets[:4]) + (f" and {len(nets) - 4} more" if len(nets) > 4 else "")
-        reasons.append(f"net{'s' if len(nets) != 1 else ''} {shown} unmatched")
 
-    if matched and (pair.status() not in PAIRED or any(level == "error" for level, _ in messages)):
+    # Subcircuits first: a mismatch inside one leaves the top circuit's pair matched or unmatched without reason.
+    unpaired_circuits = []
+    for other in xref.each_circuit_pair():
+        if other.first() is not None and other.first().name.lower() == cell.lower():
+            continue
+        if other.status() == db.NetlistCrossReference.Match:
+            continue
+        if other.first() is None or other.second() is None:
+            name = (other.first() or other.second()).name
+            unpaired_circuits.append(name)
+            reasons.append(f"subcircuit {name} only in {'layout' if other.second() is None else 'schematic'}")
+            continue
+        name = other.first().name
+        found = circuit_reasons(xref, other, xref_messages(tree, name, required=False))
+        if other.status() not in PAIRED:
+            unpaired_circuits.append(name)
+            found = found or [f"{STATUS.get(other.status(), 'no match')} with no difference named"]
+        reasons += [f"in {name}: {reason}" for reason in found]
+    messages = xref_messages(tree, cell)
+    reasons += circuit_reasons(xref, pair, messages)
+
+    layout_devices = device_counts(pair.first())
+    schematic_devices = device_counts(pair.second()) if pair.second() else {}
+    if matched and (pair.status() not in PAIRED or unpaired_circuits or any(level == "error" for level, _ in messages)):
         raise CheckError(f"the deck's log says the netlists match, but its report {report} shows "
                          f"{'; '.join(reasons) or STATUS.get(pair.status(), 'no match')}")
     if not matched and not reasons:
@@ -429,7 +460,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m arlo_bank.checks.klayout_lvs", description=__doc__)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--root", default=".")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT, help=f"seconds a cell (default {TIMEOUT:g})")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help=f"hang guard, seconds a cell (default {TIMEOUT:g})")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell the kit builds)")
     args = parser.parse_args(argv)
     try:

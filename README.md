@@ -53,8 +53,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
                                    a line a cell, non-zero on any mismatch and when it can't run
     make kpex-rows KIT=sg13g2      the binding rows of the cells that signoff signs off on Magic's netlist
                                    (band_unit), at every corner on klayout-pex's netlists, which signoff
-                                   refuses for them (the 'tool:' row brief:sg13g2:kpex); the varactor is
-                                   signed off on klayout-pex's netlist itself
+                                   refuses for them (the 'tool:' row brief:sg13g2:kpex_band_unit); the
+                                   varactor is signed off on klayout-pex's netlist itself
     make unit                      the unit tests alone
     make budgets                   seconds per sign-off check (from report.json), ms per transient step of
                                    the simulated netlists, and disk under build/

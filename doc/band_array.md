@@ -231,8 +231,20 @@ that the two Metal5 bottom plates lie 0.1 um apart, under M5.b's 0.21 um. `make 
 matches it too (run 9). The kit's deck purges devices whose terminals share one net from the layout only
 and reads the top cell's probe names as pins of band_unit, so the check hands it a schematic without the 52
 shorted dummy MIMs and a GDS without SWA9 and SWB9 (design review A7); an opened P riser is still caught.
-Its rows come with the SG13G2 core, and klayout-pex is not run on it, because it ran over five minutes
-without finishing (A6).
+Its rows come with the SG13G2 core. `make views` does not run klayout-pex on it yet, because the run takes
+longer than the views' budget of 3 min (A6, K1). Run to the end with the project's options, klayout-pex
+finishes it in 12 min 17 s (run 16). Most of that time goes into sharing the capacitance of the 52 dummy
+MIMs' VSS top plates out over the resistor network's nodes, and with VSS left out it takes 1 min 47 s
+(run 15). Both netlists carry the array's own ports and pass signoff's lvs and pex:
+
+| netlist | time | memory | resistors | capacitors | wiring |
+|---|---|---|---|---|---|
+| klayout-pex, RC | 12 min 17 s | 705 MB | 13,274 | 30,805 | 2031 fF |
+| klayout-pex, RC, `--exclude-net VSS` | 1 min 47 s | 420 MB | 9,302 | 24,752 | 1167 fF |
+
+A difference inside band_unit is named by `make klayout-lvs` with the unit and the device. With CA's MIM
+0.1 um narrower on one side, in all ten units, it prints "in band_unit: cap_cmim CA: A 909.02 um2 in
+layout, 912.04 um2 in schematic" (run 17, K4).
 
 ## Limits of the compiler
 
@@ -276,3 +288,15 @@ Runs 13 and 14 are at commit e869e4b.
 
 13. `make views KIT=sky130`, then `signoff run signoff/lc_core_sky130.toml --only lvs,pex`: both pass.
 14. `.venv/bin/python -m pytest -s tests/test_mismatch_merge.py`.
+
+Runs 15 to 17 are on the working tree after 62e504b, with the layout of 62e504b (`make views KIT=sg13g2`),
+on a machine of 8 cores shared with other runs.
+
+15. `.kpex-venv/bin/kpex extract --pdk ihp-sg13g2 --gds build/sg13g2/gds/band_array.gds --cell band_array`
+    with arlo_bank.pex's OPTIONS and `--exclude-net VSS`, under `/usr/bin/time -v`; its netlist converted by
+    `arlo_bank.pex.convert` with the ports of `cli.schematic_ports`, then `signoff run
+    signoff/lc_core_sg13g2.toml --only lvs,pex -v` on a copy of the project whose configuration names it as
+    band_array's `extracted` netlist.
+16. The same without `--exclude-net VSS`.
+17. A copy of the views with the first MIM shape of band_unit in band_array's GDS 0.1 um narrower, then
+    `.venv/bin/python -m arlo_bank.checks.klayout_lvs --kit sg13g2 --root COPY band_array`.

@@ -151,7 +151,7 @@ still holds 2.56 of a 30 um segment's 2.96 fF (run 9, an AC run of one segment).
 counts the bodies about twice, while klayout-pex leaves them to the model. On every other pair of nets the
 two agree within 2.2 fF. The unit is therefore signed off on Magic's rc netlist, and `make kpex-rows
 KIT=sg13g2` measures the same rows at every corner on klayout-pex's netlist as the stand-in. This is the
-'tool:' row brief:sg13g2:kpex on signoff/pending.
+'tool:' row brief:sg13g2:kpex_band_unit on signoff/pending.
 
 | item | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
