@@ -53,7 +53,7 @@ BUILT = {
         # varactor array of cap_var_lvt's kind, whose taps only the tap check sees.
         Cell("varactor", varactor_cell, frozenset({POLY_RESISTOR})),
         Cell("cross_pair", cross_pair, frozenset({PAIR, POLY_RESISTOR})),
-        # klayout-pex takes 17 min on it, over the views' budget; its netlist comes with the SG13G2 budget step
+        # klayout-pex takes 12 to 17 min on it, over the views' budget; its netlist comes with the SG13G2 budget step
         Cell("band_array", band_array, frozenset({POLY_RESISTOR}), whole_design=True, extracted=False),
     ),
 }

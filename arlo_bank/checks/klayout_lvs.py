@@ -21,7 +21,7 @@ from .. import kits, registry
 from . import CheckError, read_cell
 
 PREFIX = "klayout-lvs"
-# A hang guard a cell, not a limit on the layout: the deck takes about 5 s on band_array and band_unit.
+# A hang guard for each cell, not a limit on the layout. The deck takes about 5 s on band_array and band_unit.
 TIMEOUT = 600.0
 
 # kit: its deck under $PDK_ROOT

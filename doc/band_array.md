@@ -289,8 +289,8 @@ Runs 13 and 14 are at commit e869e4b.
 13. `make views KIT=sky130`, then `signoff run signoff/lc_core_sky130.toml --only lvs,pex`: both pass.
 14. `.venv/bin/python -m pytest -s tests/test_mismatch_merge.py`.
 
-Runs 15 to 17 are on the working tree after 62e504b, with the layout of 62e504b (`make views KIT=sg13g2`),
-on a machine of 8 cores shared with other runs.
+Runs 15 to 17 are on the working tree after 62e504b, with the layout of 62e504b, drawn by `cli.build_views`
+as `make views KIT=sg13g2` draws it, on a machine of 8 cores shared with other runs.
 
 15. `.kpex-venv/bin/kpex extract --pdk ihp-sg13g2 --gds build/sg13g2/gds/band_array.gds --cell band_array`
     with arlo_bank.pex's OPTIONS and `--exclude-net VSS`, under `/usr/bin/time -v`; its netlist converted by
