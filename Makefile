@@ -3,18 +3,18 @@
 
 KIT ?= sky130
 KITS_SIGNED := sky130 sg13g2
-# the layout checks of each kit: those of the parts it builds
-CHECKS_sky130 := check-ring check-implants check-taps
-CHECKS_sg13g2 := check-ring check-implants klayout-lvs kpex-rows
+# the layout checks of each kit (those of the parts it builds) and the band plan's second calculations
+CHECKS_sky130 := check-ring check-implants check-taps tank-check varactor-check
+CHECKS_sg13g2 := check-ring check-implants klayout-lvs kpex-rows tank-check varactor-check
 CORES := $(shell nproc)
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables signoff test kit-test unit pending check-ring check-implants check-taps klayout-lvs kpex-rows budgets floorplan bench-array clean
+.PHONY: all setup views install-views tables sizing signoff test kit-test unit pending check-ring check-implants check-taps tank-check varactor-check klayout-lvs kpex-rows budgets floorplan bench-array clean
 
-all: setup views install-views tables signoff pending
+all: setup sizing install-views signoff pending
 
 # The project's imports (klayout, spicelib, numpy, matplotlib, pytest) in a venv of its own.
 setup: $(VENV)/.done
@@ -50,7 +50,15 @@ tables: views
 	mkdir -p designs/tables/$(KIT)
 	cp build/$(KIT)/tables/*.csv designs/tables/$(KIT)/
 
+# The band plan: views, tables and plan again until the plan's sizes are those its cells were built at. Writes
+# designs/lc_core/$(KIT).plan.toml and copies the tables it came from to designs/tables/$(KIT)/.
+sizing: setup $(if $(filter sg13g2,$(KIT)),$(KPEX_VENV)/bin/kpex)
+	$(PY) -m arlo_bank sizing --kit $(KIT) --workers $(CORES)
+
+# signoff's [[rebuilt]] holds the committed tables and plan to these, made from the views just built.
 signoff: views
+	$(PY) -m arlo_bank tables --kit $(KIT) --workers $(CORES)
+	$(PY) -m arlo_bank sizing --kit $(KIT) --once
 	signoff run signoff/lc_core_$(KIT).toml
 
 unit: setup $(KPEX_VENV)/bin/kpex
@@ -71,6 +79,14 @@ check-implants: setup
 # Every cell that holds a varactor array: each tap region beside or between its gates holds a licon (reads the built GDS).
 check-taps: setup
 	$(PY) -m arlo_bank.checks taps --kit $(KIT)
+
+# The tank bench at tt against the band plan's small-signal bands: every band edge within 1 %.
+tank-check: setup
+	$(PY) -m arlo_bank.sizing.tank_check --kit $(KIT)
+
+# The band plan's varactor C at the per-side amplitude against cv_tran on the extracted varactor at tt: within 2 %.
+varactor-check: setup
+	$(PY) -m arlo_bank.sizing.varactor_check --kit $(KIT)
 
 # The kit's KLayout LVS deck on every cell of the kit (SG13G2), beside signoff's own LVS.
 klayout-lvs: setup
@@ -100,9 +116,7 @@ test: unit
 	@$(MAKE) --no-print-directory budgets pending
 
 kit-test:
-	$(MAKE) --no-print-directory views KIT=$(KIT)
-	$(PY) -m arlo_bank tables --kit $(KIT) --workers $(CORES)
-	signoff run signoff/lc_core_$(KIT).toml
+	$(MAKE) --no-print-directory signoff KIT=$(KIT)
 	@set -e; for check in $(CHECKS_$(KIT)); do $(MAKE) --no-print-directory $$check KIT=$(KIT); done
 
 clean:

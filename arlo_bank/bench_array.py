@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import kits, registry
-from .cli import load_design
+from .sizing import load_design
 from .reduction import write_reduced
 from .compiler import bank, order, writers
 from .compiler.array import compile_array

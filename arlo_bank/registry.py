@@ -20,7 +20,7 @@ PARTS = (PAIR, POLY_RESISTOR, VARACTOR_ARRAY)
 @dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
-    build: object  # function of a kit and the cell's table of designs/lc_core/<kit>.toml
+    build: object  # function of a kit and the cell's table of the design files
     holds: frozenset = frozenset()
     merged: bool = False
     whole_design: bool = False  # built from every table of the design, not its own alone

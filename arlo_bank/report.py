@@ -69,7 +69,7 @@ def step_costs(kit_name: str, root: Path, name: str) -> list:
     """[(cell, ms a step, steps)] of each STEP_RUNS deck at tt, run with `rusage all` on signoff's netlist."""
     from . import pex, registry
     from .checks.kpex_rows import on_magic
-    from .cli import load_design
+    from .sizing import load_design
     from .sim import Job, Runner, SimError
 
     runner = Runner(kit_name, root)

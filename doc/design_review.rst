@@ -8,7 +8,8 @@ review's cases filed as an issue (SR1 to SR4), the findings made while the SKY13
 the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5), the SG13G2 varactor (G6 to G8)
 the SG13G2 cross-coupled pair (G9 to G11) and the band array (A1 to A8) were built, the
 layout-fault draw on the signed-off cells at commit 08f6b85 (M2), and the fault draws on the pair and the
-arrays with the klayout-pex run on SG13G2's array at commit 62e504b (K1 to K4). Severity follows the design review. High means a row or fault could sign off wrongly,
+arrays with the klayout-pex run on SG13G2's array at commit 62e504b (K1 to K4), and the review of the sizing
+step (DR19, DR20, DR23) with A9. Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
 
@@ -74,11 +75,15 @@ Design review, first round
      - ordinary, limits, budget
      - high
      - Sizing from the small-signal C-V over-states the varactor's range under a 1 V swing.
-     - The cv bench measures the cycle-averaged C at each swing; sizing iterates to a fixed point.
-     - benches/cv.sp and designs/tables/sky130/varactor_cv.csv (``make tables``); one point against a
-       transient in tests/test_cv_second_simulation.py; the row varactor_range
-     - part: the bench, the table and the check are built ("SKY130 varactor: design and characterisation
-       record"). Sizing and its 1 % test against the bands bench are not (pending: brief:sizing).
+     - The cv bench measures the cycle-averaged C at each swing, and the band plan reads it at the per-side
+       amplitude. Each band's own swing, iterated with the plan to a fixed point, comes with sizing's
+       second part.
+     - benches/cv.sp and designs/tables/<kit>/varactor_cv.csv (``make tables``); one point against a
+       transient in tests/test_cv_second_simulation.py; ``make varactor-check`` on the extracted varactor;
+       the row varactor_range
+     - part: the plan reads one swing target for every band ("Band plan: sizing of the tank on both
+       kits"). The per-band swing and the 1 % test against the bands bench are not built (pending:
+       brief:sizing).
    * - DR7
      - ordinary
      - high
@@ -159,8 +164,10 @@ Design review, second round
      - medium
      - A sizing test held the AC resonance to the cycle-averaged band edges, and fails a correct plan.
      - The AC resonance is held to the small-signal prediction, the cycle-averaged edges to the bands bench.
-     - sizing's second calculation
-     - open: sizing is not built
+     - ``make tank-check`` on both kits (every band edge within 1 % at tt, measured within 0.09 %), the
+       stretch rows tank_f_low, tank_f_high and tank_overlap at every corner, tests/test_tank.py
+     - part: the AC check is built. The hold of the cycle-averaged edges waits for the bands bench
+       (pending: f_low, f_high, band_overlap).
    * - DR15
      - limits
      - medium
@@ -269,9 +276,10 @@ Findings made while building the SG13G2 band unit
      - medium
      - An off unit adds 57.7 fF per side at tt on klayout-pex's netlist (63.0 fF on Magic's), against
        30.0 fF on the schematic. The band plan's step took about 30 fF, so f_high would come out low.
-     - The sizing step takes c_off from the extracted unit, which switch_q prints at every corner.
-     - the band unit's record, SG13G2 crossings (run 11)
-     - open: brief:sizing
+     - The band plan takes C(k) from array_q on the extracted array at every corner, which holds each off
+       unit's capacitance, and the least N takes C_off from the extracted unit (band_unit.csv).
+     - designs/tables/sg13g2/band_array.csv and band_unit.csv; tests/test_sizing.py
+     - fixed
    * - G4
      - ordinary
      - medium
@@ -595,9 +603,10 @@ Findings made while building the band array
      - In the array each unit's SWA couples about 110 fF to the P bus and its risers, against 58 fF inside the
        unit alone, so a band step is 1437 fF per side at tt where C_on - C_off of the unit gives 1384 fF.
        Sizing from the unit's figures alone would misplace every band by about 4 % of a step.
-     - Sizing must take the step and C(0) from array_q on the extracted array, not from the unit.
-     - tests/test_array_second_calculation.py (the wiring read from the netlists)
-     - open: sizing is not built
+     - The band plan takes the step and C(0) from array_q on the extracted array, at every corner.
+     - tests/test_array_second_calculation.py (the wiring read from the netlists); designs/tables/<kit>/
+       band_array.csv; ``make tank-check``, where the array's C(k) in the tank meets the plan within 0.09 %
+     - fixed
    * - A5
      - limits
      - medium
@@ -632,10 +641,11 @@ Findings made while building the band array
      - Two of Magic's rc extractions of the same band_array GDS attach some device terminals to different
        nodes of the resistor network, so array_q's Q differs in its fourth digit between runs (21.971 and
        21.983 at ss_hot).
-     - None needed for a row with 10 % of margin. A comparison of netlists (the reduced array against
-       Magic's) must allow for it.
-     - the band array's record, run 8
-     - open: the array's reduced netlist is not built
+     - Every ``signoff extract`` that the project runs goes under ``setarch -R`` (DR20), so the committed
+       tables and plans, which hold the array's Q, are the same from run to run.
+     - tests/test_repeat.py (five clean runs on SKY130); five runs on SG13G2 recorded in "Band plan:
+       sizing of the tank on both kits"; signoff's [[rebuilt]] on both kits
+     - fixed
 
 Layout-fault draw on the signed-off cells
 -----------------------------------------
@@ -736,3 +746,67 @@ runs and K4's case were repeated (the band array's record, runs 15 to 17).
        subcircuit's pair does not is refused.
      - tests/test_klayout_lvs.py (CA shrunk in the array's layout, the switch widened in its schematic)
      - fixed
+
+Review of the sizing step
+-------------------------
+
+DR19, DR20 and DR23 are from the review of the sizing step. A9 was found while the SG13G2 array's tables
+were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 7 26 20 20 12
+
+   * - finding
+     - kind
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR19
+     - planned faults
+     - high
+     - switch_shrunk edited switch_nf in designs/lc_core/<kit>.toml with mim_side as context. Once the MIM
+       moves into the plan file, the patch applies with fuzz and then fails. Its fixed cut from 10 to 8
+       fingers (Q 23.0 to 18.96) would leave a switch above about 24.3 still over 20.
+     - Both kits' switch_shrunk patches are cut again against the hand file, which no longer holds
+       mim_side, and apply without fuzz. The cut re-derived from the sized switch comes with the switch's
+       sizing.
+     - ``signoff run ... --only faults`` in CI on both kits; ``git apply --check`` of each patch
+     - part: the patches are cut again. The cut from the sized switch waits for sizing's second part
+       (pending: brief:sizing).
+   * - DR20
+     - ordinary
+     - high
+     - Magic's rc extraction attaches terminals to different nodes from run to run (array_q 21.971 and
+       21.983 at ss_hot), so Q columns in committed tables, and sizes derived from them, would fail
+       [[rebuilt]] on an unchanged commit.
+     - ``arlo_bank.flow.signoff_extract`` runs every ``signoff extract`` of the project under
+       ``setarch -R``, and the tables are made from those extractions.
+     - tests/test_repeat.py runs views, tables and plan five times on SKY130 and compares the bytes; five
+       runs on SG13G2 are recorded in the band plan's record
+     - fixed
+   * - DR23
+     - ordinary
+     - medium
+     - The varactor table's amplitude is per side. Read at the differential 1.1 V instead of 0.55 V, the
+       window's high end gives 2018.5 fF against 1784.1 fF on SKY130 at tt.
+     - The plan reads the table at half of swing_target_v. ``make varactor-check`` holds its C at the
+       window end that the swing moves most to cv_tran on the extracted varactor at that amplitude, within
+       2 % (0.00 % on SKY130, +0.12 % on SG13G2).
+     - ``make varactor-check`` on both kits; tests/test_sizing_tables.py (the differential swing is
+       refused); tests/test_sizing.py (the amplitude is half the swing)
+     - part: the plan's amplitude against half the measured swing waits for the bands bench
+   * - A9
+     - limits
+     - medium
+     - SG13G2's band_array reads Q 19.52 at tt, 19.07 at ss_hot and 18.75 at ff_cold with one unit on, on
+       Magic's rc netlist, under the project's row of 20. The nine off units' rppd bias strings load the
+       tank (the unit's off-state Q is 8.3 at tt). With two units on the Q is 23.7 or more.
+     - The array_q row stands on SG13G2 as a stretch row. The bias strings are sized with the switch in
+       sizing's second part (G2), and Magic's netlist counts their body capacitance about twice
+       (brief:sg13g2:kpex_band_unit).
+     - the array_q bench in signoff/lc_core_sg13g2.toml, printed in every CI run;
+       designs/tables/sg13g2/band_array.csv
+     - open: pending brief:sizing

@@ -43,20 +43,20 @@ def run_bench(folder, title, params, cell, deck):
 
 def project_copy(tmp_path_factory):
     """A copy of the project with its sizing.spice, where runs and signoff may write (the project's own build is CI's)."""
-    from arlo_bank import cli
+    from arlo_bank import kits, sizing
 
     need("ngspice")
     copy = tmp_path_factory.mktemp("project")
     for name in ("signoff", "benches", "cells", "designs"):
         shutil.copytree(ROOT / name, copy / name)
     (copy / "build/sky130").mkdir(parents=True)
-    (copy / "build/sky130/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sky130", copy), "test"))
+    (copy / "build/sky130/sizing.spice").write_text(sizing.sizing_spice(sizing.load_design("sky130", copy), "test"))
     return copy
 
 
 def built_copy(tmp_path_factory, cells=("band_array", "band_unit")):
     """A copy of the project with the cells' SKY130 views built, and the project's venv."""
-    from arlo_bank import cli
+    from arlo_bank import flow
 
     for tool in ("signoff", "magic", "ngspice"):
         need(tool)
@@ -64,7 +64,7 @@ def built_copy(tmp_path_factory, cells=("band_array", "band_unit")):
     for name in ("signoff", "benches", "cells", "designs", "lef"):
         shutil.copytree(ROOT / name, copy / name)
     (copy / ".venv").symlink_to(ROOT / ".venv")
-    cli.build_views("sky130", copy, list(cells))
+    flow.build_views("sky130", copy, list(cells))
     return copy
 
 

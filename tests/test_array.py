@@ -4,7 +4,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import flow, sizing, kits
 from arlo_bank.compiler import bank
 from arlo_bank.compiler.array import compile_array
 from arlo_bank.compiler.order import Group, OrderError, Rule
@@ -18,7 +18,7 @@ KIT = kits.get("sky130")
 
 @pytest.fixture(scope="module")
 def array():
-    return bank.band_array(KIT, cli.load_design("sky130", ROOT))
+    return bank.band_array(KIT, sizing.load_design("sky130", ROOT))
 
 
 def subcircuit(spice, name):
@@ -74,7 +74,7 @@ def replaced(pattern, line):
 
 
 def test_the_copied_project_builds(tmp_path, root):
-    written = cli.build_views("sky130", project(tmp_path, root))
+    written = flow.build_views("sky130", project(tmp_path, root))
     assert tmp_path / "build/sky130/spice/band_array.spice" in written
 
 
@@ -86,20 +86,20 @@ def test_the_copied_project_builds(tmp_path, root):
 def test_bad_band_array_writes_nothing(tmp_path, root, edit, message):
     copy = project(tmp_path, root, edit)
     with pytest.raises(SizeError, match=message):
-        cli.build_views("sky130", copy)
+        flow.build_views("sky130", copy)
     assert not (copy / "build").exists()
 
 
 def test_unknown_kit_writes_nothing(tmp_path, root):
     copy = project(tmp_path, root)
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
-        cli.build_views("nokit", copy)
+        flow.build_views("nokit", copy)
     assert not (copy / "build").exists()
 
 
 @pytest.fixture(scope="module")
 def unit():
-    return band_unit(KIT, cli.load_design("sky130", ROOT)["band_unit"])
+    return band_unit(KIT, sizing.load_design("sky130", ROOT)["band_unit"])
 
 
 def test_unit_whose_p_plate_is_not_its_left_edge_is_refused(unit):

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from arlo_bank import bench_array, kits
-from arlo_bank.cli import load_design
+from arlo_bank.sizing import load_design
 from arlo_bank.compiler.order import Group, OrderError, Rule
 from arlo_bank.primitives.band_unit import band_unit
 from arlo_bank.report import ReportError

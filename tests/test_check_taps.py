@@ -7,7 +7,7 @@ import pytest
 from arlo_bank import kits, registry
 from arlo_bank.checks import CheckError, taps
 from arlo_bank.checks.__main__ import CHECKS, main
-from arlo_bank.cli import load_design
+from arlo_bank.sizing import load_design
 from arlo_bank.compiler import writers
 from conftest import ROOT
 from sketch import Sketch, gds_tree, text

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import sizing, kits
 from arlo_bank.layout import Box
 from arlo_bank.primitives import SizeError
 from arlo_bank.primitives.cross_pair import cross_pair, finger_order, stripe_nets
@@ -12,7 +12,7 @@ KITS = ("sky130", "sg13g2")
 
 
 def sizes(root, kit="sky130"):
-    return cli.load_design(kit, root)["cross_pair"]
+    return sizing.load_design(kit, root)["cross_pair"]
 
 
 def centroid(order, device):

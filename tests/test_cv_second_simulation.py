@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import sizing
 from arlo_bank.measure.cv import amplitude_name, cv as cv_figures
 from arlo_bank.measure.fourier import fundamental
 from arlo_bank.measure.q import read_wrdata
@@ -21,7 +21,7 @@ AMPLITUDES = {"sky130": 1.0, "sg13g2": 0.6}
 def project(tmp_path_factory):
     copy = project_copy(tmp_path_factory)
     (copy / "build/sg13g2").mkdir(parents=True)
-    (copy / "build/sg13g2/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sg13g2", copy), "test"))
+    (copy / "build/sg13g2/sizing.spice").write_text(sizing.sizing_spice(sizing.load_design("sg13g2", copy), "test"))
     return copy
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import cli, flow
 from arlo_bank.extraction import ExtractionError, merge_parallel, write_merged
 from conftest import ROOT, need
 
@@ -136,8 +136,8 @@ def test_merged_varactor_has_the_same_admittance(tmp_path):
     project = tmp_path / "project"
     for name in ("signoff", "cells", "designs", "lef"):
         shutil.copytree(ROOT / name, project / name)
-    cli.build_views("sky130", project, ["varactor", "band_array"])
-    merged, reduced = cli.merge_extracted("sky130", project)
+    flow.build_views("sky130", project, ["varactor", "band_array"])
+    merged, reduced = flow.merge_extracted("sky130", project)
     assert merged == project / "build/sky130/extracted/varactor.spice"
     assert reduced == project / "build/sky130/extracted/band_array.spice"
     extracted = project / "build/extracted/varactor.spice"
@@ -176,10 +176,10 @@ def test_a_refused_layout_leaves_no_netlist_and_a_broken_tool_fails(tmp_path, mo
     stale.parent.mkdir(parents=True)
     stale.write_text("* an earlier build's netlist\n")
     done = subprocess.CompletedProcess([], 1, stdout=said, stderr="")
-    monkeypatch.setattr(cli.subprocess, "run", lambda *args, **kwargs: done)
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: done)
     if raises:
         with pytest.raises(ValueError, match="can't read the GDS"):
-            cli.merge_extracted("sky130", tmp_path)
+            flow.merge_extracted("sky130", tmp_path)
     else:
-        assert cli.merge_extracted("sky130", tmp_path) == []
+        assert flow.merge_extracted("sky130", tmp_path) == []
         assert not stale.exists()

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from arlo_bank import kits
-from arlo_bank.cli import load_design
+from arlo_bank.sizing import load_design
 from arlo_bank.compiler import bank, writers
 from arlo_bank.views import floorplan
 from conftest import ROOT

@@ -4,7 +4,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import flow
 from arlo_bank.checks import CheckError, klayout_lvs
 from arlo_bank.checks.klayout_lvs import main
 from conftest import ROOT, need
@@ -20,8 +20,9 @@ def built(tmp_path_factory):
     need("klayout")
     root = tmp_path_factory.mktemp("built")
     (root / "designs/lc_core").mkdir(parents=True)
-    shutil.copy(ROOT / f"designs/lc_core/{KIT}.toml", root / f"designs/lc_core/{KIT}.toml")
-    cli.build_views(KIT, root, [CELL, ARRAY])
+    for name in (f"{KIT}.toml", f"{KIT}.plan.toml"):
+        shutil.copy(ROOT / "designs/lc_core" / name, root / "designs/lc_core" / name)
+    flow.build_views(KIT, root, [CELL, ARRAY])
     return root
 
 

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from arlo_bank import cli, pex
+from arlo_bank import flow, pex
 from arlo_bank.checks import kpex_rows
 from arlo_bank.checks.kpex_rows import Row, RowsError, rows, on_magic
 
@@ -77,8 +77,8 @@ def test_a_missing_netlist_cant_run(root, tmp_path, capsys):
 
 
 def built(copy):
-    cli.build_views("sg13g2", copy, ["band_unit"])
-    cli.kpex_extracted("sg13g2", copy, ["band_unit"])
+    flow.build_views("sg13g2", copy, ["band_unit"])
+    flow.kpex_extracted("sg13g2", copy, ["band_unit"])
 
 
 def test_the_shrunk_switch_fails_on_its_fresh_netlist(root, tmp_path, capsys):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import sizing
 from arlo_bank.sim import Job, Runner
 from conftest import project_copy
 
@@ -31,7 +31,7 @@ def test_conductance_is_negative_and_near_gm_over_two(result):
 def test_conductance_against_the_hand_figure(root, result):
     # -(gm k - gds) / 2 between P and N, less the bias resistors' load k^2 / (2 Rbias); k is the gate's
     # share of the opposite drain's swing, from the MIM against a gate of twice cgg.
-    sizes = cli.load_design("sky130", root)["cross_pair"]
+    sizes = sizing.load_design("sky130", root)["cross_pair"]
     coupling = MIM_FF_PER_UM2 * sizes["coupling_side"] ** 2
     k = coupling / (coupling + 2 * result.value("cgg_a_ff"))
     hand = (result.value("gm_a_ms") * k - result.value("gds_a_ms")) / 2 - k ** 2 / (2 * RBIAS_KOHM)

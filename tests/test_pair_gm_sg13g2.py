@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import sizing
 from arlo_bank.sim import Job, Runner
 from conftest import project_copy
 from test_switch_q_second_calculation_sg13g2 import models, run, value
@@ -19,7 +19,7 @@ MIM_FF_PER_UM2, MIM_FF_PER_UM = 1.5, 0.04
 def result(tmp_path_factory):
     copy = project_copy(tmp_path_factory)
     (copy / "build/sg13g2").mkdir(parents=True)
-    (copy / "build/sg13g2/sizing.spice").write_text(cli.sizing_spice(cli.load_design("sg13g2", copy), "test"))
+    (copy / "build/sg13g2/sizing.spice").write_text(sizing.sizing_spice(sizing.load_design("sg13g2", copy), "test"))
     runner = Runner("sg13g2", copy)
     return runner.run(Job("benches/pair_gm_sg13g2.sp", "tt", ("cross_pair",)))
 
@@ -83,7 +83,7 @@ def test_conductance_against_the_hand_figure(root, result, tmp_path):
     coupling, rbias = parts(tmp_path / "parts", text)
 
     # the measured MIM against the kit's card, so that the hand figure's k rests on the kit's density
-    side = cli.load_design("sg13g2", root)["cross_pair"]["coupling_side"]
+    side = sizing.load_design("sg13g2", root)["cross_pair"]["coupling_side"]
     assert coupling == pytest.approx(MIM_FF_PER_UM2 * side ** 2 + MIM_FF_PER_UM * 4 * side, rel=0.01)
 
     hand, k = hand_conductance(result.value("gm_a_ms"), result.value("gds_a_ms"), result.value("cgg_a_ff"), coupling, rbias)

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import sizing
 from arlo_bank.sim import Job, Runner
 from conftest import project_copy
 
@@ -19,7 +19,7 @@ def runs(tmp_path_factory):
     tank = runner.run(Job("benches/pair_tank.sp", CORNER, ("cross_pair",)))
     frequency = tank.value("f_mhz") * 1e6
     admittance = runner.run(Job("benches/pair_y.sp", CORNER, ("cross_pair",), at=(("f_q", frequency),)))
-    return runner, tank, admittance, cli.load_design("sky130", copy)["bias"]
+    return runner, tank, admittance, sizing.load_design("sky130", copy)["bias"]
 
 
 def test_settled_swing_against_the_hand_figure(runs):

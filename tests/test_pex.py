@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from arlo_bank import cli, kits, pex
+from arlo_bank import flow, sizing, kits, pex
 from arlo_bank.extraction import merge_parallel
 from arlo_bank.primitives.band_unit import band_unit
 from conftest import ROOT, need
@@ -179,7 +179,7 @@ def small_unit(tmp_path_factory):
     kpex = pex.VENV / "bin" / "kpex"
     assert kpex.is_file(), f"klayout-pex is not installed at {kpex}: run `{pex.SETUP}`"
     folder = tmp_path_factory.mktemp("small_unit")
-    unit = band_unit(kits.get("sg13g2"), cli.load_design("sg13g2", ROOT)["band_unit"] | SMALL)
+    unit = band_unit(kits.get("sg13g2"), sizing.load_design("sg13g2", ROOT)["band_unit"] | SMALL)
     unit.drawing.layout.write(str(folder / "band_unit.gds"))
     out = pex.extract("sg13g2", folder / "band_unit.gds", "band_unit", UNIT_PORTS, folder / "band_unit.spice", folder / "work")
     return (folder / "work/kpex.spice").read_text(), out.read_text()
@@ -235,8 +235,8 @@ TOP = ".subckt band_array P N B0 B1\n+ VOFF VSS\nXU0 P N B0 VOFF VSS band_unit\n
 def test_ports_are_the_cells_own_wherever_its_subcircuit_stands(tmp_path, text):
     path = tmp_path / "band_array.spice"
     path.write_text(text)
-    assert cli.schematic_ports(path, "band_array") == ["P", "N", "B0", "B1", "VOFF", "VSS"]
-    assert cli.schematic_ports(path, "band_unit") == ["P", "N", "B", "VOFF", "VSS"]
+    assert flow.schematic_ports(path, "band_array") == ["P", "N", "B0", "B1", "VOFF", "VSS"]
+    assert flow.schematic_ports(path, "band_unit") == ["P", "N", "B", "VOFF", "VSS"]
 
 
 @pytest.mark.parametrize("text, words", [
@@ -248,11 +248,11 @@ def test_ports_of_a_file_without_the_cells_own_subcircuit_fail(tmp_path, text, w
     path = tmp_path / "band_array.spice"
     path.write_text(text)
     with pytest.raises(ValueError, match=words):
-        cli.schematic_ports(path, "band_array")
+        flow.schematic_ports(path, "band_array")
 
 
 def test_ports_of_the_committed_band_array_are_its_own():
     text = (ROOT / "cells/sg13g2/band_array.spice").read_text()
     assert text.index(".subckt band_unit") < text.index(".subckt band_array")
-    ports = cli.schematic_ports(ROOT / "cells/sg13g2/band_array.spice", "band_array")
+    ports = flow.schematic_ports(ROOT / "cells/sg13g2/band_array.spice", "band_array")
     assert ports == ["P", "N", *(f"B{bit}" for bit in range(10)), "VOFF", "VSS"]

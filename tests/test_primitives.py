@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import sizing, kits
 from arlo_bank.layout import LayoutError
 from arlo_bank.primitives import SizeError
 from arlo_bank.primitives.band_unit import band_unit
@@ -15,7 +15,7 @@ KIT = kits.get("sky130")
 
 
 def sizes(root):
-    return cli.load_design("sky130", root)["band_unit"]
+    return sizing.load_design("sky130", root)["band_unit"]
 
 
 @pytest.mark.parametrize("maker", [
@@ -77,14 +77,14 @@ def test_band_unit_switch_nodes_have_dc_paths(root):
 def test_band_unit_switch_nodes_settle_in_ngspice(root, tmp_path):
     """The same, by an operating point of the committed schematic at tt: VOFF when off, VSS when on."""
     need("ngspice")
-    sizing = tmp_path / "sizing.spice"
-    sizing.write_text(cli.sizing_spice(cli.load_design("sky130", root), "test"))
+    params = tmp_path / "sizing.spice"
+    params.write_text(sizing.sizing_spice(sizing.load_design("sky130", root), "test"))
     deck = tmp_path / "dc.sp"
     deck.write_text(f"""* switch nodes' DC levels
 .lib {KIT.MODELS.replace('$PDK_ROOT', __import__('os').environ['PDK_ROOT'])} tt
 .include {root}/cells/sky130/band_unit.spice
 .param vdd=1.8
-.include {sizing}
+.include {params}
 Vvss vss 0 0
 Vvoff voff 0 {{voff_ratio*vdd}}
 Vb b 0 0

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import sizing, kits
 from arlo_bank.kits import KitError
 from arlo_bank.primitives import SizeError
 from arlo_bank.primitives.band_unit import band_unit
@@ -14,7 +14,7 @@ KIT = kits.get("sg13g2")
 
 
 def sizes(root):
-    return cli.load_design("sg13g2", root)["band_unit"]
+    return sizing.load_design("sg13g2", root)["band_unit"]
 
 
 @pytest.mark.parametrize("maker, message", [
@@ -78,7 +78,7 @@ def test_band_unit_refuses_an_odd_segment_count(root):
 
 
 def varactor_sizes(root):
-    return cli.load_design("sg13g2", root)["varactor"]
+    return sizing.load_design("sg13g2", root)["varactor"]
 
 
 def test_varactor_cell_holds_its_devices(root):

@@ -3,7 +3,7 @@ import ast
 import pytest
 
 from arlo_bank import kits, registry
-from arlo_bank.cli import load_design
+from arlo_bank.sizing import load_design
 from conftest import ROOT
 
 KIT = kits.get("sky130")

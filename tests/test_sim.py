@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import flow, kits
 from arlo_bank.sim import Job, Runner, SimError, table_text
 from arlo_bank.sim.__main__ import main
 from arlo_bank.sim.deck import flat_nodes
@@ -83,7 +83,7 @@ def test_deck_as_signoff_composes_it(project, signoff_runs):
 
 def test_extracted_deck_as_signoff_composes_it(project):
     need("magic")
-    cli.build_views("sky130", project, ["band_unit"])
+    flow.build_views("sky130", project, ["band_unit"])
     runner, job = Runner("sky130", project), Job("benches/unit_stress.sp", "ff_cold", ("band_unit",), extracted=True)
     with pytest.raises(SimError, match="build/extracted/band_unit.spice is missing.*signoff extract"):
         runner.files(job)

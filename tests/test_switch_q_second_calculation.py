@@ -15,7 +15,7 @@ import subprocess
 
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import sizing
 from arlo_bank.measure.q import switch_q
 from conftest import hand_q_deck, need
 
@@ -51,12 +51,12 @@ def value(log, name):
 
 def test_q_on_against_ron_and_cmim(root, tmp_path):
     need("ngspice")
-    sizing = tmp_path / "sizing.spice"
-    sizing.write_text(cli.sizing_spice(cli.load_design("sky130", root), "test"))
+    params = tmp_path / "sizing.spice"
+    params.write_text(sizing.sizing_spice(sizing.load_design("sky130", root), "test"))
     # The bench on the schematic, composed as signoff composes it.
     deck = (root / "benches/switch_q.sp").read_text().split("\n")
     bench = "\n".join(["* switch_q on the schematic", models(root), f".include {root}/cells/sky130/band_unit.spice",
-                       f".include {sizing}", f".param vdd={VDD} f_q={F_Q}", *deck[1:]])
+                       f".include {params}", f".param vdd={VDD} f_q={F_Q}", *deck[1:]])
     run(tmp_path / "bench", bench)
     q_bench = switch_q(tmp_path / "bench", f_q=F_Q)["q_on"]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from arlo_bank import cli
+from arlo_bank import sizing
 from arlo_bank.measure.q import switch_q
 from conftest import hand_q_deck, need
 
@@ -53,11 +53,11 @@ def value(log, name):
 
 def bench(root, folder, cell):
     """The switch_q bench on a band_unit netlist, composed as signoff composes it; its figures."""
-    sizing = folder / "sizing.spice"
+    params = folder / "sizing.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    sizing.write_text(cli.sizing_spice(cli.load_design("sg13g2", root), "test"))
+    params.write_text(sizing.sizing_spice(sizing.load_design("sg13g2", root), "test"))
     deck = (root / "benches/switch_q.sp").read_text().split("\n")
-    run(folder, "\n".join(["* switch_q on the schematic", models(), f".include {cell}", f".include {sizing}",
+    run(folder, "\n".join(["* switch_q on the schematic", models(), f".include {cell}", f".include {params}",
                            f".param vdd={VDD} f_q={F_Q}", *deck[1:]]))
     return switch_q(folder, f_q=F_Q)
 

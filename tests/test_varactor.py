@@ -1,6 +1,6 @@
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import sizing, kits
 from arlo_bank.primitives import SizeError
 from arlo_bank.primitives.varactor import varactor, varactor_cell
 
@@ -8,7 +8,7 @@ KIT = kits.get("sky130")
 
 
 def sizes(root):
-    return cli.load_design("sky130", root)["varactor"]
+    return sizing.load_design("sky130", root)["varactor"]
 
 
 def dbu(um):

@@ -2,18 +2,23 @@
 import klayout.db as db
 import pytest
 
-from arlo_bank import cli, kits
+from arlo_bank import cli, flow, sizing, kits
 from arlo_bank.primitives import SizeError
 
 
-def project(tmp_path, root, text=None):
+def project(tmp_path, root, change=None):
+    """The two design files under tmp_path, change made in the one that holds its first string."""
     (tmp_path / "designs/lc_core").mkdir(parents=True)
-    (tmp_path / "designs/lc_core/sky130.toml").write_text(text or (root / "designs/lc_core/sky130.toml").read_text())
+    for name in ("sky130.toml", "sky130.plan.toml"):
+        text = (root / "designs/lc_core" / name).read_text()
+        if change and change[0] in text:
+            text = text.replace(*change)
+        (tmp_path / "designs/lc_core" / name).write_text(text)
     return tmp_path
 
 
 def test_views_are_written_with_their_generator_named(tmp_path, root):
-    written = cli.build_views("sky130", project(tmp_path, root))
+    written = flow.build_views("sky130", project(tmp_path, root))
     names = sorted(path.relative_to(tmp_path).as_posix() for path in written)
     cells = ("band_unit", "varactor", "cross_pair", "band_array")
     assert names == sorted([*(f"build/sky130/{kind}/{cell}.{kind}" for cell in cells for kind in ("gds", "lef", "spice")),
@@ -34,44 +39,43 @@ def test_views_are_written_with_their_generator_named(tmp_path, root):
 def test_the_same_sizes_give_the_same_views(tmp_path, root):
     first = project(tmp_path / "one", root)
     second = project(tmp_path / "two", root)
-    cli.build_views("sky130", first)
-    cli.build_views("sky130", second)
+    flow.build_views("sky130", first)
+    flow.build_views("sky130", second)
     for view in (f"{kind}/{cell}.{kind}" for cell in ("band_unit", "varactor", "cross_pair", "band_array") for kind in ("gds", "lef", "spice")):
         assert (first / "build/sky130" / view).read_bytes() == (second / "build/sky130" / view).read_bytes()
 
 
 def test_committed_views_equal_the_built_ones(tmp_path, root):
-    cli.build_views("sky130", project(tmp_path, root))
+    flow.build_views("sky130", project(tmp_path, root))
     for cell in ("band_unit", "varactor"):
         for built, committed in ((f"spice/{cell}.spice", f"cells/sky130/{cell}.spice"), (f"lef/{cell}.lef", f"lef/sky130/{cell}.lef")):
             assert (tmp_path / "build/sky130" / built).read_text() == (root / committed).read_text(), f"{committed} is stale: make install-views"
 
 
 @pytest.mark.parametrize("change, words", [
-    (("mim_side = 26.0", "mim_side = 0.0"), "positive"),
-    (("mim_side = 26.0", "mim_side = 26.002"), "grid"),
+    (("mim_side = 26", "mim_side = 0.0"), "positive"),
+    (("mim_side = 26", "mim_side = 26.002"), "grid"),
     (("switch_nf = 10", "switch_nf = 7"), "even"),
     (("voff_ratio = 0.6", "voff_ratio = -0.6"), "voff_ratio"),
     (("[band_unit]", "[band_unit"), "can't be read"),
 ])
 def test_bad_sizes_leave_nothing_written(tmp_path, root, change, words):
-    text = (root / "designs/lc_core/sky130.toml").read_text()
-    assert change[0] in text
-    where = project(tmp_path, root, text.replace(*change))
+    assert any(change[0] in (root / "designs/lc_core" / name).read_text() for name in ("sky130.toml", "sky130.plan.toml"))
+    where = project(tmp_path, root, change)
     with pytest.raises(SizeError, match=words):
-        cli.build_views("sky130", where)
+        flow.build_views("sky130", where)
     assert not (where / "build").exists()
 
 
 def test_unknown_kit_and_missing_sizes_fail(tmp_path, root, capsys):
     with pytest.raises(kits.KitError, match="nokit"):
-        cli.build_views("nokit", project(tmp_path, root))
+        flow.build_views("nokit", project(tmp_path, root))
     assert cli.main(["views", "--kit", "nokit", "--root", str(tmp_path)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     empty = tmp_path / "empty"
     empty.mkdir()
     with pytest.raises(SizeError, match="missing"):
-        cli.build_views("sky130", empty)
+        flow.build_views("sky130", empty)
     assert not (empty / "build").exists()
     assert cli.main(["install", "--kit", "sky130", "--root", str(empty)]) == 2
 
@@ -81,11 +85,11 @@ def test_sizing_spice_equals_the_designs_bias_values(tmp_path, root):
     import re
     import tomllib
 
-    cli.build_views("sky130", project(tmp_path, root))
+    flow.build_views("sky130", project(tmp_path, root))
     bias = tomllib.loads((root / "designs/lc_core/sky130.toml").read_text())["bias"]
     found = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", (tmp_path / "build/sky130/sizing.spice").read_text()))
-    assert set(found) == set(cli.SIZING_PARAMS) <= set(bias)
-    for name in cli.SIZING_PARAMS:
+    assert set(found) == set(sizing.SIZING_PARAMS) <= set(bias)
+    for name in sizing.SIZING_PARAMS:
         assert float(found[name]) == bias[name]
 
 
@@ -96,13 +100,14 @@ def test_committed_varactor_table_is_whole(root):
     from arlo_bank.measure.cv import AMPLITUDES, TABLE_COLUMNS
     from arlo_bank.sim.tables import GENERATED, check_cv_table, read_table
 
+    for path in sorted(root.glob("designs/tables/*/*.csv")):
+        line = GENERATED.fullmatch(path.read_text().split("\n")[0])
+        assert line, f"{path}: first line"
+        assert line[1] == f"make tables KIT={path.parent.name}" and "uncommitted" not in line[2], path
     paths = sorted(root.glob("designs/tables/*/varactor_cv.csv"))
     assert "sky130" in [path.parent.name for path in paths]
     for path in paths:
         kit = path.parent.name
-        line = GENERATED.fullmatch(path.read_text().split("\n")[0])
-        assert line, f"{path}: first line"
-        assert line[1] == f"make tables KIT={kit}" and "uncommitted" not in line[2]
         limits = tomllib.loads((root / f"signoff/lc_core_{kit}.limits.toml").read_text())
         corners = [corner["name"] for corner in limits["corner"]]
         check_cv_table(read_table(path, ["corner", *TABLE_COLUMNS]), corners, AMPLITUDES)

@@ -7,8 +7,9 @@ import sys
 from .array import array_q
 from .cv import cv
 from .q import MeasureError, spice_number, switch_q
+from .tank import tank
 
-BENCHES = {"switch_q": switch_q, "cv": cv, "array_q": array_q}
+BENCHES = {"switch_q": switch_q, "cv": cv, "array_q": array_q, "tank": tank}
 
 
 def main(argv=None):

@@ -37,7 +37,7 @@ def array_q(folder, f_q=None):
     if min(steps) == 0:
         raise MeasureError(f"{folder}: C per side does not move from k = {steps.index(0)} to k = {steps.index(0) + 1}")
     figures = {f"c_k{k}_ff": c[k] for k in range(last + 1)}
-    figures |= {f"q_k{k}": z[k].q for k in range(1, last + 1)}
+    figures |= {f"q_k{k}": z[k].q for k in range(last + 1)}
     figures["q_min"] = min(z[k].q for k in range(1, last + 1))
     figures["step_spread"] = max(steps) / min(steps)
     figures["unit_q"] = unit.q

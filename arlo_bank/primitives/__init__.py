@@ -33,7 +33,7 @@ def positive(name: str, value, kit=None) -> float:
 
 
 def table_sizes(table: dict, section: str, wanted: tuple) -> dict:
-    """The sizes named in wanted, from one table of designs/lc_core/<kit>.toml; a missing one is an error."""
+    """The sizes named in wanted, from one table of the design; a missing one is an error."""
     missing = [key for key in wanted if key not in table]
     if missing:
         raise SizeError(f"[{section}] lacks {', '.join(missing)}")

@@ -19,7 +19,7 @@ SPINE_GAP = 0.4  # a spine to its pull-down's diffusion
 
 
 def sizes_of(table: dict) -> dict:
-    """The unit's sizes from the [band_unit] table of designs/lc_core/<kit>.toml, each checked; bias_w, the bias
+    """The unit's sizes from the [band_unit] table of the design, each checked; bias_w, the bias
     resistors' width, is the kit's where the table has none."""
     sizes = table_sizes(table, "band_unit", ("mim_side", "switch_w_finger", "switch_l", "switch_nf", "pulldown_w", "pulldown_l",
                                              "bias_segments", "bias_l_segment"))

@@ -23,7 +23,7 @@ VG_BUS = 0.6
 
 
 def sizes_of(table: dict) -> dict:
-    """The pair's sizes from the [cross_pair] table of designs/lc_core/<kit>.toml; bias_segments and bias_w are
+    """The pair's sizes from the [cross_pair] table of the design; bias_segments and bias_w are
     one segment and the kit's bias width where the table has none."""
     sizes = table_sizes(table, "cross_pair", ("finger_w", "finger_l", "fingers", "coupling_side", "bias_l"))
     return sizes | {key: table[key] for key in ("bias_segments", "bias_w") if key in table}

@@ -131,7 +131,7 @@ def nmos_varactor(kit, w: float, l: float, fingers: int, rows: int, nets: dict |
 
 
 def sizes_of(table: dict) -> dict:
-    """The cell's sizes from the [varactor] table of designs/lc_core/<kit>.toml; bias_segments and bias_w are
+    """The cell's sizes from the [varactor] table of the design; bias_segments and bias_w are
     one segment and the kit's bias width where the table has none."""
     sizes = table_sizes(table, "varactor", ("finger_w", "finger_l", "fingers", "rows", "coupling_side", "coupling_columns",
                                             "coupling_rows", "bias_l"))

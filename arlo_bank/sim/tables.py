@@ -12,7 +12,8 @@ from pathlib import Path
 from ..compiler.writers import _atomic
 from .deck import SimError, finite
 
-# the files that decide a kit's table numbers, from the project root
+# the files that decide a kit's table numbers, from the project root. designs/lc_core/<kit>.plan.toml is left out:
+# sizing writes it from these, and as an input its own commit would name a newer commit than the one it holds.
 TABLE_INPUTS = (
     "arlo_bank/primitives",
     "arlo_bank/kits",
@@ -24,8 +25,13 @@ TABLE_INPUTS = (
     "arlo_bank/measure",
     "arlo_bank/sim",
     "arlo_bank/cli.py",
+    "arlo_bank/flow.py",
+    "arlo_bank/sizing",
     "arlo_bank/registry.py",
     "benches/cv.sp",
+    "benches/array_q.sp",
+    "benches/switch_q.sp",
+    "benches/pair_y.sp",
     "designs/lc_core/{kit}.toml",
     "signoff/lc_core_{kit}.toml",
     "signoff/lc_core_{kit}.limits.toml",

@@ -14,7 +14,7 @@ import klayout.db as db
 
 from .. import kits, registry
 from ..checks import CheckError, read_cell
-from ..cli import load_design
+from ..sizing import load_design
 from ..compiler import order
 from ..layout import LayoutError
 from ..primitives import SizeError

@@ -1,0 +1,389 @@
+"""The band plan: band edges per corner from the cells' tables, and the sizes that hold the window."""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+from pathlib import Path
+
+from .. import kits
+from ..compiler import writers
+from ..primitives import SizeError
+from ..sim.deck import Setup
+from ..sim.tables import table_commit
+from . import design_paths, load_design
+from .tables import read_tables
+
+SIDE_STEP = 0.05  # um, the grid of a size that sizing writes
+BISECTIONS = 60
+
+
+@dataclasses.dataclass(frozen=True)
+class Rows:
+    """The specification's limits that the plan predicts."""
+    f_low: float  # MHz, at most
+    f_high: float  # MHz, at least
+    overlap: float  # MHz, at least
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """One corner's tables, in fF, and its tank."""
+    name: str
+    l_tank: float  # H per side
+    c_pad: float  # fF
+    array: tuple  # C per side at k = 0 .. N
+    c_off: float  # one unit alone, off, per side
+    pair: float
+    mim_area: float  # fF/um2
+    mim_perimeter: float  # fF/um
+    varactor: tuple  # ((amplitude, c_vlo, c_vhi), ...), amplitude rising
+
+    def mim(self, side: float, plates: int = 1) -> float:
+        return plates * (self.mim_area * side * side + 4 * self.mim_perimeter * side)
+
+    def varactor_c(self, amplitude: float) -> tuple:
+        """(C at vtune_lo, C at vtune_hi) at this amplitude per side, linear between the table's rows."""
+        points = self.varactor
+        if not points[0][0] <= amplitude <= points[-1][0]:
+            raise SizeError(f"corner {self.name}: amplitude {amplitude:g} V is outside the varactor table "
+                            f"({points[0][0]:g} to {points[-1][0]:g} V)")
+        for low, high in zip(points, points[1:]):
+            if low[0] <= amplitude <= high[0]:
+                share = 0.0 if high[0] == low[0] else (amplitude - low[0]) / (high[0] - low[0])
+                return tuple(low[i] + share * (high[i] - low[i]) for i in (1, 2))
+        return points[0][1:]
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    unit_mim_side: float  # um
+    varactor_rows: int
+    coupling_side: float  # um
+    fixed_mim_side: float  # um
+    fixed_mim_plates: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Band:
+    k: int
+    f_min: float  # MHz
+    f_max: float  # MHz
+
+
+@dataclasses.dataclass(frozen=True)
+class Margins:
+    corner: str
+    f_low: float  # MHz: the row's limit less the lowest frequency reached
+    f_high: float  # MHz: the highest frequency reached less the row's limit
+    overlap: float  # MHz: the least overlap less the row's limit
+    pair: tuple  # (k, k + 1) of the least overlap
+
+
+def resonance_mhz(l_tank: float, c_side_ff: float) -> float:
+    """The tank's resonance: l_tank and C per side (the differential tank is 2L with C / 2)."""
+    if not (l_tank > 0 and c_side_ff > 0):
+        raise SizeError(f"no resonance of L = {l_tank:g} H with C = {c_side_ff:g} fF")
+    return 1e-6 / (2 * math.pi * math.sqrt(l_tank * c_side_ff * 1e-15))
+
+
+def c_for_mhz(l_tank: float, f_mhz: float) -> float:
+    """C per side in fF that resonates with l_tank at f_mhz."""
+    return 1e15 / (l_tank * (2 * math.pi * f_mhz * 1e6) ** 2)
+
+
+def bands(corner: Corner, sizes: Sizes, built: Sizes, amplitude: float) -> list:
+    """fmin(k) and fmax(k) of k = 0 .. N. A cell built at other sizes scales by its MIM's capacitance at this
+    corner (unit) or by its gate count (varactor, with its coupling MIM)."""
+    unit = corner.mim(sizes.unit_mim_side) / corner.mim(built.unit_mim_side)
+    gates = sizes.varactor_rows / built.varactor_rows
+    low, high = sorted(corner.varactor_c(amplitude))
+    fixed = corner.mim(sizes.fixed_mim_side, sizes.fixed_mim_plates) + corner.c_pad + corner.pair
+    found = []
+    for k, c in enumerate(corner.array):
+        switched = corner.array[0] + unit * (c - corner.array[0])
+        found.append(Band(k, resonance_mhz(corner.l_tank, fixed + switched + gates * high),
+                          resonance_mhz(corner.l_tank, fixed + switched + gates * low)))
+    return found
+
+
+def overlap(lower: Band, upper: Band) -> float:
+    """The band overlap row's definition, upper being band k and lower band k + 1."""
+    return min(lower.f_max - upper.f_min, upper.f_min - lower.f_min)
+
+
+def margins(corner_name: str, found: list, rows: Rows) -> Margins:
+    """Each row's margin over bands k = 0 .. N; the least overlap's band pair, the first of equal ones."""
+    found = sorted(found, key=lambda band: band.k)
+    if len(found) < 2 or [band.k for band in found] != list(range(len(found))):
+        raise SizeError(f"a plan needs bands k = 0 to N, N at least 1, not {[band.k for band in found]}")
+    least = None
+    for upper, lower in zip(found, found[1:]):
+        value = overlap(lower, upper)
+        if least is None or value < least[0]:
+            least = (value, (upper.k, lower.k))
+    return Margins(corner_name, rows.f_low - min(band.f_min for band in found), max(band.f_max for band in found) - rows.f_high,
+                   least[0] - rows.overlap, least[1])
+
+
+def worst(all_margins: list) -> dict:
+    """{row: the corner's Margins with the least margin}, the first of equal ones."""
+    if not all_margins:
+        raise SizeError("no corners to take the worst of")
+    return {row: min(all_margins, key=lambda one: getattr(one, row)) for row in ("f_low", "f_high", "overlap")}
+
+
+# reading
+
+
+def limit_rows(setup: Setup) -> Rows:
+    found = {}
+    for spec in setup.config.get("spec", []):
+        if spec.get("name") in ("f_low", "f_high", "band_overlap"):
+            found[spec["name"]] = spec.get("max" if spec["name"] == "f_low" else "min")
+    missing = [name for name in ("f_low", "f_high", "band_overlap") if not isinstance(found.get(name), (int, float))]
+    if missing:
+        raise SizeError(f"{setup.config_path} states no limit of {', '.join(missing)}")
+    return Rows(found["f_low"], found["f_high"], found["band_overlap"])
+
+
+def corners_of(setup: Setup, tables: dict) -> list:
+    corners = []
+    for name, corner in setup.corners.items():
+        params = dict(corner.params)
+        mine = {table: [row for row in rows if row["corner"] == name] for table, rows in tables.items()}
+        if any(len(mine[table]) != 1 for table in ("band_unit", "cross_pair", "mim")) or not mine["band_array"]:
+            raise SizeError(f"the tables do not hold corner {name} once")
+        array = sorted(mine["band_array"], key=lambda row: row["k"])
+        if [row["k"] for row in array] != list(range(len(array))):
+            raise SizeError(f"band_array's rows at {name} are not k = 0 to N")
+        unit, pair, mim = mine["band_unit"][0], mine["cross_pair"][0], mine["mim"][0]
+        points = tuple(sorted((row["amplitude_v"], row["c_vlo_ff"], row["c_vhi_ff"]) for row in mine["varactor_cv"]))
+        if len(points) < 2:
+            raise SizeError(f"the varactor table holds fewer than two amplitudes at {name}")
+        corners.append(Corner(name, params["l_tank"], params["c_pad"] * 1e15, tuple(row["c_side_ff"] for row in array),
+                              unit["c_off_ff"], pair["c_side_ff"], mim["c_area_ff_um2"], mim["c_perimeter_ff_um"], points))
+    return corners
+
+
+def built_sizes(design: dict) -> Sizes:
+    try:
+        return Sizes(design["band_unit"]["mim_side"], design["varactor"]["rows"], design["varactor"]["coupling_side"],
+                     design["core"]["fixed_mim_side"], design["core"]["fixed_mim_plates"])
+    except (KeyError, TypeError) as error:
+        raise SizeError(f"the design lacks {error}") from None
+
+
+def choices(design: dict) -> dict:
+    plan = design.get("plan", {})
+    wanted = {"f_margin": float, "overlap_margin_mhz": float, "rounds": int}
+    for name, kind in wanted.items():
+        value = plan.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0 or kind is int and not isinstance(value, int):
+            raise SizeError(f"[plan] {name} must be a number of at least 0, not {value!r}")
+    return plan
+
+
+# solving
+
+
+def _grid(value: float, up: bool = False) -> float:
+    steps = value / SIDE_STEP
+    return round((math.ceil(steps - 1e-9) if up else round(steps)) * SIDE_STEP, 3)
+
+
+def holds(all_margins: list, rows: Rows, f_margin: float, overlap_margin: float) -> bool:
+    return all(one.f_low >= rows.f_low * f_margin and one.f_high >= rows.f_high * f_margin and one.overlap >= overlap_margin
+               for one in all_margins)
+
+
+def evaluate(corners, sizes, built, amplitude, rows) -> list:
+    return [margins(corner.name, bands(corner, sizes, built, amplitude), rows) for corner in corners]
+
+
+def fixed_side(corners, sizes, built, amplitude, rows, kit) -> float:
+    """The fixed MIM's side that leaves f_low and f_high the same least relative margin over the corners."""
+    def balance(side):
+        found = evaluate(corners, dataclasses.replace(sizes, fixed_mim_side=side), built, amplitude, rows)
+        return min(one.f_high for one in found) / rows.f_high - min(one.f_low for one in found) / rows.f_low
+
+    low, high = kit.MIM_LIMITS["min"], kit.MIM_LIMITS["max"]
+    if balance(low) < 0:
+        return low
+    if balance(high) > 0:
+        return high
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if balance(middle) > 0 else (low, middle)
+    return _grid((low + high) / 2)
+
+
+def least_factor(works, start: float = 1.0, limit: float = 16.0) -> float:
+    """The least factor from start at which works(factor) holds; SizeError where none up to limit does."""
+    if works(start):
+        return start
+    if not works(limit):
+        raise SizeError(f"no factor up to {limit:g} meets the rows")
+    low, high = start, limit
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        low, high = (low, middle) if works(middle) else (middle, high)
+    return high
+
+
+def solve(corners, built: Sizes, amplitude: float, rows: Rows, plan: dict, kit) -> tuple:
+    """(sizes, margins at them). A cell keeps the size it was built at while every row holds with its margin
+    there; otherwise the unit grows by equation (2)'s need, then the varactor by equation (3)'s."""
+    f_margin, overlap_margin = plan["f_margin"], plan["overlap_margin_mhz"]
+
+    def sized(unit=1.0, gates=1.0):
+        sizes = dataclasses.replace(built, unit_mim_side=unit_side(unit), varactor_rows=math.ceil(built.varactor_rows * gates - 1e-9))
+        return dataclasses.replace(sizes, fixed_mim_side=fixed_side(corners, sizes, built, amplitude, rows, kit))
+
+    def unit_side(factor):
+        if factor == 1.0:
+            return built.unit_mim_side
+        tt = corners[0]
+        target = factor * tt.mim(built.unit_mim_side)
+        # area s^2 + 4 perimeter s = target
+        side = (-4 * tt.mim_perimeter + math.sqrt(16 * tt.mim_perimeter ** 2 + 4 * tt.mim_area * target)) / (2 * tt.mim_area)
+        return _grid(side, up=True)
+
+    def window(unit):
+        found = evaluate(corners, sized(unit), built, amplitude, rows)
+        return all(one.f_low >= rows.f_low * f_margin and one.f_high >= rows.f_high * f_margin for one in found)
+
+    unit = least_factor(window)
+    gates = least_factor(lambda gates: holds(evaluate(corners, sized(unit, gates), built, amplitude, rows), rows, f_margin, overlap_margin))
+    sizes = sized(unit, gates)
+    if sizes.varactor_rows != built.varactor_rows:
+        sizes = dataclasses.replace(sizes, coupling_side=_grid(built.coupling_side * math.sqrt(sizes.varactor_rows / built.varactor_rows), up=True))
+    for name, side in (("band_unit mim_side", sizes.unit_mim_side), ("fixed_mim_side", sizes.fixed_mim_side),
+                       ("varactor coupling_side", sizes.coupling_side)):
+        if not kit.MIM_LIMITS["min"] <= side <= kit.MIM_LIMITS["max"]:
+            raise SizeError(f"{name} {side:g} um is outside the kit's MIM plate ({kit.MIM_LIMITS['min']:g} to "
+                            f"{kit.MIM_LIMITS['max']:g} um)")
+    return sizes, evaluate(corners, sizes, built, amplitude, rows)
+
+
+def least_n(corners, sizes: Sizes, amplitude: float, rows: Rows, plan: dict, kit, most: int = 20) -> int | None:
+    """The least number of units that meets every row with its margin, the fixed MIM solved again for each; an
+    array of n units is the built one with (N - n) units, each its step and its own off capacitance, taken out
+    or added."""
+    for n in range(1, most + 1):
+        trial = []
+        for corner in corners:
+            last = len(corner.array) - 1
+            step = (corner.array[-1] - corner.array[0]) / last
+            base = corner.array[0] + (n - last) * corner.c_off
+            trial.append(dataclasses.replace(corner, array=tuple(base + k * step for k in range(n + 1))))
+        side = fixed_side(trial, sizes, sizes, amplitude, rows, kit)
+        if holds(evaluate(trial, dataclasses.replace(sizes, fixed_mim_side=side), sizes, amplitude, rows), rows,
+                 plan["f_margin"], plan["overlap_margin_mhz"]):
+            return n
+    return None
+
+
+def per_side_amplitude(design: dict) -> float:
+    """The varactor table's amplitude is per side: half the differential swing target."""
+    swing = design.get("bias", {}).get("swing_target_v")
+    if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not swing > 0:
+        raise SizeError(f"[bias] swing_target_v must be a positive number, not {swing!r}")
+    return swing / 2
+
+
+@dataclasses.dataclass
+class Result:
+    sizes: Sizes
+    built: Sizes
+    amplitude: float
+    margins: list
+    small_signal: list  # Margins with the varactor's small-signal C
+    bands: dict  # corner: [Band], cycle-averaged
+    small_bands: dict  # corner: [Band], small-signal
+    least_n: int | None
+    rows: Rows
+
+
+def make_plan(kit_name: str, root: Path, tables_folder: Path | None = None, views: Path | None = None, amplitude=None) -> Result:
+    kit = kits.get(kit_name)
+    root = Path(root)
+    design = load_design(kit_name, root)
+    plan = choices(design)
+    setup = Setup(kit_name, root)
+    rows = limit_rows(setup)
+    tables = read_tables(kit_name, tables_folder or root / "build" / kit_name / "tables", views)
+    corners = corners_of(setup, tables)
+    built = built_sizes(design)
+    amplitude = per_side_amplitude(design) if amplitude is None else amplitude
+    sizes, found = solve(corners, built, amplitude, rows, plan, kit)
+    small = evaluate(corners, sizes, built, 0.0, rows)
+    return Result(sizes, built, amplitude, found, small,
+                  {corner.name: bands(corner, sizes, built, amplitude) for corner in corners},
+                  {corner.name: bands(corner, sizes, built, 0.0) for corner in corners},
+                  least_n(corners, sizes, amplitude, rows, plan, kit), rows)
+
+
+# output
+
+
+def plan_text(kit_name: str, sizes: Sizes, commit: str) -> str:
+    lines = [f"# Generated by `make sizing KIT={kit_name}` at commit {commit} (arlo_bank.sizing); do not edit.", "",
+             "[band_unit]", f"mim_side = {sizes.unit_mim_side:g}", "",
+             "[varactor]", f"rows = {sizes.varactor_rows}", f"coupling_side = {sizes.coupling_side:g}", "",
+             "[core]", f"fixed_mim_side = {sizes.fixed_mim_side:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_plan(kit_name: str, root: Path) -> tuple:
+    """build/<kit>/plan.toml from the kit's built tables, and its margins beside it: (paths, Result)."""
+    root = Path(root)
+    result = make_plan(kit_name, root, views=root / "build" / kit_name / "spice")
+    text = plan_text(kit_name, result.sizes, table_commit(root, kit_name))
+    written = [writers._atomic(root / "build" / kit_name / "plan.toml", lambda path: path.write_text(text)),
+               writers._atomic(root / "build" / kit_name / "plan_margins.txt", lambda path: path.write_text(margins_text(result)))]
+    print(margins_text(result), end="")
+    return written, result
+
+
+def size(kit_name: str, root: Path, workers: int = 1, build=None, characterise=None) -> list:
+    """Views, tables and plan again until the plan's sizes are those its cells were built at. The plan and the
+    tables it came from are then copied under designs/."""
+    from ..flow import build_views, merge_extracted
+    from .tables import COLUMNS, write_tables
+
+    root = Path(root)
+    build = build or (lambda: (build_views(kit_name, root), merge_extracted(kit_name, root)))
+    characterise = characterise or (lambda: write_tables(kit_name, root, workers))
+    rounds = choices(load_design(kit_name, root))["rounds"]
+    history = []
+    for number in range(1, rounds + 1):
+        build()
+        characterise()
+        written, result = write_plan(kit_name, root)
+        plan_path = design_paths(kit_name, root)[1]
+        text = (root / "build" / kit_name / "plan.toml").read_text()
+        written.append(writers._atomic(plan_path, lambda path: path.write_text(text)))
+        history.append(result.sizes)
+        if result.sizes == result.built:
+            for name in COLUMNS:
+                table = (root / "build" / kit_name / "tables" / f"{name}.csv").read_text()
+                written.append(writers._atomic(root / "designs" / "tables" / kit_name / f"{name}.csv",
+                                               lambda path, table=table: path.write_text(table)))
+            return written
+    raise SizeError(f"make sizing KIT={kit_name}: no fixed point in {rounds} rounds; the sizes went "
+                    + " then ".join(f"({one.unit_mim_side:g}, {one.varactor_rows}, {one.coupling_side:g}, {one.fixed_mim_side:g})"
+                                    for one in history) + " (unit MIM, varactor rows, coupling MIM, fixed MIM, um)")
+
+
+def margins_text(result: Result) -> str:
+    lines = [f"per-side amplitude {result.amplitude:g} V; least N {result.least_n}",
+             "corner   f_low MHz (margin)   f_high MHz (margin)   least overlap MHz (margin, bands)   small-signal f_low f_high overlap"]
+    for one, small in zip(result.margins, result.small_signal):
+        lines.append(f"{one.corner:8} {result.rows.f_low - one.f_low:9.2f} ({one.f_low:+.2f})   "
+                     f"{result.rows.f_high + one.f_high:9.2f} ({one.f_high:+.2f})   "
+                     f"{result.rows.overlap + one.overlap:8.2f} ({one.overlap:+.2f}, {one.pair[0]}-{one.pair[1]})   "
+                     f"{result.rows.f_low - small.f_low:.2f} {result.rows.f_high + small.f_high:.2f} {result.rows.overlap + small.overlap:.2f}")
+    return "\n".join(lines) + "\n"
+
+

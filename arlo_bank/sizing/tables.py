@@ -1,0 +1,147 @@
+"""Characterisation tables of the extracted cells, for the band plan."""
+
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+from .. import kits, registry
+from ..compiler import writers
+from ..measure.array import array_q
+from ..measure.cv import TABLE_COLUMNS as CV_COLUMNS, sizing_rows
+from ..measure.q import MeasureError, switch_q
+from ..sim import Job, Runner, SimError, write_table
+from ..sim.tables import GENERATED, read_table, table_commit
+from . import mim_plates
+
+COLUMNS = {
+    "varactor_cv": ("corner", *CV_COLUMNS),
+    "band_array": ("corner", "k", "c_side_ff", "q"),
+    "band_unit": ("corner", "c_on_ff", "c_off_ff", "q_on", "q_off"),
+    "cross_pair": ("corner", "c_side_ff", "g_side_ms"),
+    "mim": ("corner", "c_area_ff_um2", "c_perimeter_ff_um"),
+}
+# the cells that each table's bench runs on
+CELLS = {"varactor_cv": ("varactor",), "band_array": ("band_array", "band_unit"), "band_unit": ("band_unit",),
+         "cross_pair": ("cross_pair",), "mim": ()}
+BENCHES = {"varactor_cv": "benches/cv.sp", "band_array": "benches/array_q.sp", "band_unit": "benches/switch_q.sp",
+           "cross_pair": "benches/pair_y.sp"}
+MIM_SIDES = (10.0, 25.0)  # um, the two plates whose capacitance gives per-area and per-perimeter values
+COMMAND = "make tables KIT={kit}"
+
+
+def mim_deck(kit) -> str:
+    """A deck that prints the capacitance of a MIM plate of each of MIM_SIDES at f_q."""
+    lines = ["* mim: the kit's MIM plate at two sizes, at f_q"]
+    for index, side in enumerate(MIM_SIDES):
+        lines.append(mim_plates(kit, side, 1, f"mim_{index}").body())
+        lines += [f"X{index} T{index} 0 mim_{index}", f"V{index} T{index} 0 dc 0 ac 1"]
+    lines += [".ac lin 1 {f_q} {f_q}", ".control", "set num_threads=1", "run"]
+    lines += [f"let c{index}_ff = imag(i(v{index})) / (-2 * pi * real(frequency)) * 1e15" for index in range(len(MIM_SIDES))]
+    lines += [f"print {' '.join(f'c{index}_ff' for index in range(len(MIM_SIDES)))}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mim_values(c_small: float, c_large: float) -> tuple:
+    """(fF per um2, fF per um of perimeter) from the capacitance of the two square plates of MIM_SIDES."""
+    (a, b), ca, cb = MIM_SIDES, c_small, c_large
+    # ca = area a^2 + perimeter 4a, cb = area b^2 + perimeter 4b
+    area = (cb / b - ca / a) / (b - a)
+    perimeter = (ca / a - area * a) / 4
+    if not area > 0 or perimeter < 0:
+        raise SimError(f"MIM plates of {a:g} and {b:g} um give {ca:g} and {cb:g} fF: no positive area capacitance")
+    return area, perimeter
+
+
+def pair_per_side(c_diff_ff: float, g_diff_ms: float) -> tuple:
+    """pair_y prints the admittance over the differential voltage; per side, to the differential ground, it is
+    twice that."""
+    return 2 * c_diff_ff, 2 * g_diff_ms
+
+
+def extract_cells(kit_name: str, root: Path, setup) -> None:
+    """signoff's own extraction of each table cell that the configuration names no netlist for."""
+    from ..flow import signoff_extract
+
+    for name in sorted({cell for cells in CELLS.values() for cell in cells}):
+        if setup.configured_paths.get(name) or name not in registry.names(kit_name):
+            continue
+        done = signoff_extract(kit_name, root, name)
+        if done.returncode != 0:
+            raise SimError(f"signoff extract of {name} failed: {(done.stdout + done.stderr).strip()[-600:]}")
+
+
+def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
+    """build/<kit>/tables/*.csv: each table bench at every corner on the extracted cells."""
+    kits.get(kit_name)
+    root = Path(root)
+    commit = table_commit(root, kit_name)
+    runner = Runner(kit_name, root)
+    extract_cells(kit_name, root, runner.setup)
+    deck = root / "build" / kit_name / "tables" / "mim.sp"
+    writers._atomic(deck, lambda path: path.write_text(mim_deck(kits.get(kit_name))))
+    corners = list(runner.setup.corners)
+    jobs = [Job(bench, corner, CELLS[name], extracted=True) for name, bench in BENCHES.items() for corner in corners]
+    jobs += [Job(deck.relative_to(root.resolve()) if deck.is_absolute() else deck, corner) for corner in corners]
+    results = {}
+    for result in runner.run_all(jobs, workers):
+        results[(Path(result.job.bench).stem, result.job.corner)] = result
+
+    rows = {name: [] for name in COLUMNS}
+    try:
+        for corner in corners:
+            params = dict(runner.setup.corner(corner).params)
+            for row in sizing_rows(results["cv", corner].folder, params["vtune_lo"], params["vtune_hi"], params["f_q"]):
+                rows["varactor_cv"].append([corner, *(round(row[name], 4 if name == "cratio" else 1) for name in CV_COLUMNS)])
+            array = array_q(results["array_q", corner].folder, params["f_q"])
+            for k in range(len([name for name in array if name.startswith("c_k")])):
+                rows["band_array"].append([corner, k, round(array[f"c_k{k}_ff"], 1), round(array[f"q_k{k}"], 2)])
+            unit = switch_q(results["switch_q", corner].folder, params["f_q"])
+            rows["band_unit"].append([corner, round(unit["c_on_ff"], 1), round(unit["c_off_ff"], 1), round(unit["q_on"], 2),
+                                      round(unit["q_off"], 2)])
+            c_side, g_side = pair_per_side(results["pair_y", corner].value("c_diff_ff"), results["pair_y", corner].value("g_diff_ms"))
+            rows["cross_pair"].append([corner, round(c_side, 1), round(g_side, 4)])
+            mim = results["mim", corner]
+            area, perimeter = mim_values(*(mim.value(f"c{index}_ff") for index in range(len(MIM_SIDES))))
+            rows["mim"].append([corner, round(area, 6), round(perimeter, 6)])
+    except MeasureError as error:
+        raise SimError(str(error)) from None
+
+    command = COMMAND.format(kit=kit_name)
+    return [write_table(root / "build" / kit_name / "tables" / f"{name}.csv", COLUMNS[name], rows[name], command, commit)
+            for name in COLUMNS]
+
+
+def read_tables(kit_name: str, folder: Path, views: Path | None = None) -> dict:
+    """{table: rows} of every table in folder, each made for this kit and, given the views' folder, no older
+    than any view in it."""
+    kits.get(kit_name)
+    folder = Path(folder)
+    newest = max((path.stat().st_mtime for path in Path(views).glob("*.spice")), default=None) if views else None
+    if views and newest is None:
+        raise SimError(f"{views} holds no views to date the tables against (make views KIT={kit_name})")
+    tables = {}
+    for name, columns in COLUMNS.items():
+        path = folder / f"{name}.csv"
+        if not path.is_file():
+            raise SimError(f"{path}: no such table (make tables KIT={kit_name})")
+        first = path.read_text().split("\n", 1)[0]
+        match = GENERATED.fullmatch(first)
+        made = re.fullmatch(r"make tables KIT=(\w+)", match[1]) if match else None
+        if not made:
+            raise SimError(f"{path}:1: not the first line of a table that make tables wrote: {first}")
+        if made[1] != kit_name:
+            raise SimError(f"{path} is a table of kit {made[1]}, not of {kit_name}")
+        if newest is not None and path.stat().st_mtime < newest:
+            raise SimError(f"{path} is older than the views in {views}: run make tables KIT={kit_name}")
+        tables[name] = read_table(path, list(columns))
+    corners = [row["corner"] for row in tables["band_unit"]]
+    for name, rows in tables.items():
+        found = sorted({row["corner"] for row in rows})
+        if found != sorted(corners):
+            raise SimError(f"{folder / name}.csv holds corners {found}, not {sorted(corners)}")
+    for row in tables["band_array"]:
+        if not (row["k"] >= 0 and math.isclose(row["k"], round(row["k"]))):
+            raise SimError(f"{folder / 'band_array.csv'}: k = {row['k']:g} is not a whole number")
+    return tables

@@ -231,7 +231,11 @@ that the two Metal5 bottom plates lie 0.1 um apart, under M5.b's 0.21 um. `make 
 matches it too (run 9). The kit's deck purges devices whose terminals share one net from the layout only
 and reads the top cell's probe names as pins of band_unit, so the check hands it a schematic without the 52
 shorted dummy MIMs and a GDS without SWA9 and SWB9 (design review A7); an opened P riser is still caught.
-Its rows come with the SG13G2 core. `make views` does not run klayout-pex on it yet, because the run takes
+Its array_q bench runs in signoff on that netlist, and the band plan takes its C(k) from it ("Band plan:
+sizing of the tank on both kits"). With one unit on it reads Q 19.52 at tt, 19.07 at ss_hot and 18.75 at
+ff_cold, under the row of 20, because the nine off units' rppd bias strings load the tank. The row is
+therefore a stretch row on SG13G2 until the bias strings are sized with the switch (design review A9). With
+two units or more on, Q is 23.7 or more. The core's own rows come with the SG13G2 core. `make views` does not run klayout-pex on it yet, because the run takes
 longer than the views' budget of 3 min (A6, K1). Run to the end with the project's options, klayout-pex
 finishes it in 12 min 17 s (run 16). Most of that time goes into sharing the capacitance of the 52 dummy
 MIMs' VSS top plates out over the resistor network's nodes, and with VSS left out it takes 1 min 47 s
@@ -290,11 +294,11 @@ Runs 13 and 14 are at commit e869e4b.
 14. `.venv/bin/python -m pytest -s tests/test_mismatch_merge.py`.
 
 Runs 15 to 17 are on the working tree after 62e504b, with the layout of 62e504b, drawn by `cli.build_views`
-as `make views KIT=sg13g2` draws it, on a machine of 8 cores shared with other runs.
+(now `flow.build_views`) as `make views KIT=sg13g2` draws it, on a machine of 8 cores shared with other runs.
 
 15. `.kpex-venv/bin/kpex extract --pdk ihp-sg13g2 --gds build/sg13g2/gds/band_array.gds --cell band_array`
     with arlo_bank.pex's OPTIONS and `--exclude-net VSS`, under `/usr/bin/time -v`; its netlist converted by
-    `arlo_bank.pex.convert` with the ports of `cli.schematic_ports`, then `signoff run
+    `arlo_bank.pex.convert` with the ports of `cli.schematic_ports` (now in arlo_bank.flow), then `signoff run
     signoff/lc_core_sg13g2.toml --only lvs,pex -v` on a copy of the project whose configuration names it as
     band_array's `extracted` netlist.
 16. The same without `--exclude-net VSS`.
