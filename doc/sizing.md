@@ -94,7 +94,7 @@ computes the fixed MIM.
 
 Predicted band edges, with the varactor cycle-averaged at A (0.55 V per side on SKY130, 0.36 V on SG13G2)
 and small-signal. The margin is to the row's limit (f_low at most 165 MHz, f_high at least 230 MHz, an
-overlap of at least 1 MHz). Every figure is from `make sizing KIT=<kit>` at commit COMMIT
+overlap of at least 1 MHz). Every figure is from `make sizing KIT=<kit>` at commit c9d036c
 (build/<kit>/plan_margins.txt):
 
 | kit | corner | f_low, MHz | f_high, MHz | least overlap, MHz (bands) | small-signal f_low, f_high, overlap |
@@ -141,7 +141,7 @@ cycle-averaged band edges (design review DR14). Those are held to the bands benc
 
 The varactor hold gave 1784.1 fF in the plan against 1784.1 fF in the transient on SKY130 (VTUNE at
 1.5 V, 0.55 V per side), and 1325.1 fF against 1323.4 fF (+0.12 %) on SG13G2 (VTUNE at 1.0 V, 0.36 V per
-side), from `make varactor-check` at commit COMMIT. Read at the differential swing instead, the SKY130
+side), from `make varactor-check` at commit c9d036c. Read at the differential swing instead, the SKY130
 table gives 2018.5 fF at 1.1 V, 13 % above, which the check refuses (tests/test_sizing_tables.py).
 
 ## Repeatable tables
