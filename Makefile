@@ -44,14 +44,15 @@ install-views: views
 	$(PY) -m arlo_bank install --kit $(KIT)
 
 # Characterisation tables for sizing, from the extracted cells: built under build/$(KIT)/tables/ and copied to
-# designs/tables/$(KIT)/ (committed; signoff's [[rebuilt]] compares them).
+# designs/tables/$(KIT)/ (committed; signoff's [[rebuilt]] compares them), and the tables of Magic's rc
+# extractions under build/$(KIT)/figures/ (never committed: their last digits move between environments).
 tables: views
 	$(PY) -m arlo_bank tables --kit $(KIT) --workers $(CORES)
 	mkdir -p designs/tables/$(KIT)
 	cp build/$(KIT)/tables/*.csv designs/tables/$(KIT)/
 
 # The band plan: views, tables and plan again until the plan's sizes are those its cells were built at. Writes
-# designs/lc_core/$(KIT).plan.toml and copies the tables it came from to designs/tables/$(KIT)/.
+# designs/lc_core/$(KIT).plan.toml and copies the committed tables it came from to designs/tables/$(KIT)/.
 sizing: setup $(if $(filter sg13g2,$(KIT)),$(KPEX_VENV)/bin/kpex)
 	$(PY) -m arlo_bank sizing --kit $(KIT) --workers $(CORES)
 

@@ -278,7 +278,7 @@ Findings made while building the SG13G2 band unit
        30.0 fF on the schematic. The band plan's step took about 30 fF, so f_high would come out low.
      - The band plan takes C(k) from array_q on the extracted array at every corner, which holds each off
        unit's capacitance, and the least N takes C_off from the extracted unit (band_unit.csv).
-     - designs/tables/sg13g2/band_array.csv and band_unit.csv; tests/test_sizing.py
+     - the band_array and band_unit tables of ``make tables KIT=sg13g2``; tests/test_sizing.py
      - fixed
    * - G4
      - ordinary
@@ -604,8 +604,8 @@ Findings made while building the band array
        unit alone, so a band step is 1437 fF per side at tt where C_on - C_off of the unit gives 1384 fF.
        Sizing from the unit's figures alone would misplace every band by about 4 % of a step.
      - The band plan takes the step and C(0) from array_q on the extracted array, at every corner.
-     - tests/test_array_second_calculation.py (the wiring read from the netlists); designs/tables/<kit>/
-       band_array.csv; ``make tank-check``, where the array's C(k) in the tank meets the plan within 0.09 %
+     - tests/test_array_second_calculation.py (the wiring read from the netlists); the band_array table of
+       ``make tables``; ``make tank-check``, where the array's C(k) in the tank meets the plan within 0.09 %
      - fixed
    * - A5
      - limits
@@ -641,10 +641,10 @@ Findings made while building the band array
      - Two of Magic's rc extractions of the same band_array GDS attach some device terminals to different
        nodes of the resistor network, so array_q's Q differs in its fourth digit between runs (21.971 and
        21.983 at ss_hot).
-     - Every ``signoff extract`` that the project runs goes under ``setarch -R`` (DR20), so the committed
-       tables and plans, which hold the array's Q, are the same from run to run.
-     - tests/test_repeat.py (five clean runs on SKY130); five runs on SG13G2 recorded in "Band plan:
-       sizing of the tank on both kits"; signoff's [[rebuilt]] on both kits
+     - The tables of Magic's rc extractions (band_array, band_unit, cross_pair) are written under
+       build/<kit>/figures/ and never committed, and the plan keeps each size while its margins hold
+       (DR20).
+     - tests/test_repeat.py; signoff's [[rebuilt]] of the committed tables and plans on both kits
      - fixed
 
 Layout-fault draw on the signed-off cells
@@ -781,11 +781,15 @@ were made.
      - high
      - Magic's rc extraction attaches terminals to different nodes from run to run (array_q 21.971 and
        21.983 at ss_hot), so Q columns in committed tables, and sizes derived from them, would fail
-       [[rebuilt]] on an unchanged commit.
-     - ``arlo_bank.flow.signoff_extract`` runs every ``signoff extract`` of the project under
-       ``setarch -R``, and the tables are made from those extractions.
-     - tests/test_repeat.py runs views, tables and plan five times on SKY130 and compares the bytes; five
-       runs on SG13G2 are recorded in the band plan's record
+       [[rebuilt]] on an unchanged commit. ``setarch -R`` makes one environment repeatable, but CI's
+       environment (another path, an empty HOME) still moved the array's Q in its second decimal and its C by
+       up to 1.5e-3 fF.
+     - Every ``signoff extract`` of the project runs under ``setarch -R``. The tables of Magic's rc
+       extractions go to build/<kit>/figures/ and are not committed. Only varactor_cv, mim and the plan are
+       committed, and each size of the plan, the fixed MIM's too, stays as built while its margins hold.
+     - tests/test_repeat.py (five clean runs on SKY130, the committed tables and the plan compared);
+       tests/test_sizing.py (the fixed MIM kept while its margins hold); five runs on SG13G2 recorded in the
+       band plan's record; signoff's [[rebuilt]] in CI on both kits
      - fixed
    * - DR23
      - ordinary
@@ -807,6 +811,6 @@ were made.
      - The array_q row stands on SG13G2 as a stretch row. The bias strings are sized with the switch in
        sizing's second part (G2), and Magic's netlist counts their body capacitance about twice
        (brief:sg13g2:kpex_band_unit).
-     - the array_q bench in signoff/lc_core_sg13g2.toml, printed in every CI run;
-       designs/tables/sg13g2/band_array.csv
+     - the array_q bench in signoff/lc_core_sg13g2.toml, printed in every CI run; the band_array table of
+       ``make tables KIT=sg13g2``
      - open: pending brief:sizing

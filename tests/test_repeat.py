@@ -1,4 +1,4 @@
-"""Five clean runs of views, tables and plan on one tree give the same bytes (design review DR20)."""
+"""Five clean runs of views, tables and plan on one tree give the same committed bytes (design review DR20)."""
 
 import shutil
 import subprocess
@@ -30,7 +30,7 @@ def test_five_clean_runs_are_byte_identical(tmp_path):
             assert done.returncode == 0, f"run {run + 1}, {step[0]}: {done.stderr[-2000:]}"
         files = sorted((project / "build" / KIT / "tables").glob("*.csv")) + [project / "build" / KIT / "plan.toml"]
         outputs.append({path.name: path.read_bytes() for path in files})
-    assert len(outputs[0]) == 6
+    assert sorted(outputs[0]) == ["mim.csv", "plan.toml", "varactor_cv.csv"]
     for run, found in enumerate(outputs[1:], 2):
         changed = [name for name in outputs[0] if found.get(name) != outputs[0][name]]
         assert not changed, f"run {run} differs from run 1 in {changed}"

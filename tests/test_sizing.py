@@ -91,11 +91,11 @@ def test_the_per_side_amplitude_is_half_the_swing():
 @pytest.fixture
 def tables(tmp_path, root):
     folder = tmp_path / "tables"
-    shutil.copytree(root / "designs/tables/sky130", folder)
+    shutil.copytree(root / "tests/cases/sizing/sky130", folder)
     return folder
 
 
-def test_committed_tables_read(tables):
+def test_recorded_tables_read(tables):
     found = read_tables("sky130", tables)
     assert set(found) == set(COLUMNS)
     assert [row["k"] for row in found["band_array"] if row["corner"] == "tt"] == list(range(11))
@@ -107,10 +107,10 @@ def test_missing_garbled_and_other_kits_tables_fail(tables, root):
     (tables / "mim.csv").unlink()
     with pytest.raises(SimError, match="mim.csv: no such table"):
         read_tables("sky130", tables)
-    shutil.copy(root / "designs/tables/sg13g2/mim.csv", tables / "mim.csv")
+    shutil.copy(root / "tests/cases/sizing/sg13g2/mim.csv", tables / "mim.csv")
     with pytest.raises(SimError, match="a table of kit sg13g2, not of sky130"):
         read_tables("sky130", tables)
-    text = (root / "designs/tables/sky130/mim.csv").read_text()
+    text = (root / "tests/cases/sizing/sky130/mim.csv").read_text()
     (tables / "mim.csv").write_text(text.replace("\ntt,", "\ntt,x", 1))
     with pytest.raises(SimError, match="not a finite number"):
         read_tables("sky130", tables)
@@ -156,8 +156,9 @@ def test_nokit_fails(root):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_the_committed_plan_is_a_fixed_point_of_the_committed_tables(root, kit):
-    result = plan.make_plan(kit, root, root / "designs/tables" / kit)
+def test_the_committed_plan_is_a_fixed_point_of_a_recorded_run(root, kit):
+    """tests/cases/sizing holds the tables of one make tables run; CI's [[rebuilt]] holds the plan to fresh ones."""
+    result = plan.make_plan(kit, root, root / "tests/cases/sizing" / kit)
     assert "uncommitted" not in (root / f"designs/lc_core/{kit}.plan.toml").read_text().split("\n")[0]
     assert result.sizes == result.built
     assert plan.holds(result.margins, result.rows, 0.0, 0.0)
@@ -179,3 +180,26 @@ def test_a_plan_that_does_not_converge_fails(tmp_path, root, monkeypatch):
     (tmp_path / "build/sky130/plan.toml").write_text((root / "designs/lc_core/sky130.plan.toml").read_text())
     with pytest.raises(SizeError, match=r"no fixed point in 4 rounds.*\(27, 8.*then \(30, 8"):
         plan.size("sky130", tmp_path, build=lambda: None, characterise=lambda: None)
+
+
+def test_moving_tables_are_read_from_the_figures_folder(tmp_path, root):
+    shutil.copytree(root / "tests/cases/sizing/sky130", tmp_path / "figures")
+    (tmp_path / "tables").mkdir()
+    for name in ("varactor_cv", "mim"):
+        (tmp_path / "figures" / f"{name}.csv").rename(tmp_path / "tables" / f"{name}.csv")
+    assert set(read_tables("sky130", tmp_path / "tables", figures=tmp_path / "figures")) == set(COLUMNS)
+    with pytest.raises(SimError, match="band_array.csv: no such table"):
+        read_tables("sky130", tmp_path / "tables")
+
+
+@pytest.mark.parametrize("side, planned", [(19.6, 19.6), (15.0, 19.5), (24.0, 19.5)])
+def test_the_fixed_mim_keeps_its_size_while_its_margins_hold(tmp_path, root, side, planned):
+    for name in ("designs", "signoff"):
+        shutil.copytree(root / name, tmp_path / name)
+    path = tmp_path / "designs/lc_core/sky130.plan.toml"
+    text = path.read_text()
+    assert "fixed_mim_side = 19.5\n" in text
+    path.write_text(text.replace("fixed_mim_side = 19.5\n", f"fixed_mim_side = {side}\n"))
+    result = plan.make_plan("sky130", tmp_path, root / "tests/cases/sizing/sky130")
+    assert result.sizes.fixed_mim_side == planned
+    assert (result.sizes == result.built) is (side == planned)

@@ -45,7 +45,7 @@ def test_the_varactor_hold_just_past_its_tolerance():
 def test_a_plan_handed_the_differential_swing_fails_the_hold(root):
     """At 1.1 V, the whole swing, the table's high-end C is about 13 % above its value at 0.55 V per side."""
     setup = Setup("sky130", root)
-    tt = next(one for one in corners_of(setup, read_tables("sky130", root / "designs/tables/sky130")) if one.name == "tt")
+    tt = next(one for one in corners_of(setup, read_tables("sky130", root / "tests/cases/sizing/sky130")) if one.name == "tt")
     per_side = tt.varactor_c(0.55)[1]
     assert varactor_check.compare(per_side, per_side) == 0.0
     with pytest.raises(SizeError, match="off the transient"):

@@ -12,7 +12,7 @@ from ..primitives import SizeError
 from ..sim.deck import Setup
 from ..sim.tables import table_commit
 from . import design_paths, load_design
-from .tables import read_tables
+from .tables import built_tables, read_tables
 
 SIDE_STEP = 0.05  # um, the grid of a size that sizing writes
 BISECTIONS = 60
@@ -232,8 +232,9 @@ def least_factor(works, start: float = 1.0, limit: float = 16.0) -> float:
 
 
 def solve(corners, built: Sizes, amplitude: float, rows: Rows, plan: dict, kit) -> tuple:
-    """(sizes, margins at them). A cell keeps the size it was built at while every row holds with its margin
-    there; otherwise the unit grows by equation (2)'s need, then the varactor by equation (3)'s."""
+    """(sizes, margins at them). A size stays as it was built while every row holds with its margin there;
+    otherwise the unit grows by equation (2)'s need, then the varactor by equation (3)'s, and the fixed MIM
+    balances f_low against f_high."""
     f_margin, overlap_margin = plan["f_margin"], plan["overlap_margin_mhz"]
 
     def sized(unit=1.0, gates=1.0):
@@ -256,6 +257,11 @@ def solve(corners, built: Sizes, amplitude: float, rows: Rows, plan: dict, kit) 
     unit = least_factor(window)
     gates = least_factor(lambda gates: holds(evaluate(corners, sized(unit, gates), built, amplitude, rows), rows, f_margin, overlap_margin))
     sizes = sized(unit, gates)
+    # the fixed MIM too keeps its size while every row holds with its margin there
+    kept = dataclasses.replace(sizes, fixed_mim_side=built.fixed_mim_side)
+    if (sizes.unit_mim_side, sizes.varactor_rows) == (built.unit_mim_side, built.varactor_rows) and \
+            holds(evaluate(corners, kept, built, amplitude, rows), rows, f_margin, overlap_margin):
+        sizes = kept
     if sizes.varactor_rows != built.varactor_rows:
         sizes = dataclasses.replace(sizes, coupling_side=_grid(built.coupling_side * math.sqrt(sizes.varactor_rows / built.varactor_rows), up=True))
     for name, side in (("band_unit mim_side", sizes.unit_mim_side), ("fixed_mim_side", sizes.fixed_mim_side),
@@ -305,14 +311,15 @@ class Result:
     rows: Rows
 
 
-def make_plan(kit_name: str, root: Path, tables_folder: Path | None = None, views: Path | None = None, amplitude=None) -> Result:
+def make_plan(kit_name: str, root: Path, tables_folder: Path | None = None, views: bool = False, amplitude=None) -> Result:
+    """The plan from the tables that make tables last wrote, or from one folder that holds every table."""
     kit = kits.get(kit_name)
     root = Path(root)
     design = load_design(kit_name, root)
     plan = choices(design)
     setup = Setup(kit_name, root)
     rows = limit_rows(setup)
-    tables = read_tables(kit_name, tables_folder or root / "build" / kit_name / "tables", views)
+    tables = read_tables(kit_name, tables_folder) if tables_folder else built_tables(kit_name, root, views)
     corners = corners_of(setup, tables)
     built = built_sizes(design)
     amplitude = per_side_amplitude(design) if amplitude is None else amplitude
@@ -338,7 +345,7 @@ def plan_text(kit_name: str, sizes: Sizes, commit: str) -> str:
 def write_plan(kit_name: str, root: Path) -> tuple:
     """build/<kit>/plan.toml from the kit's built tables, and its margins beside it: (paths, Result)."""
     root = Path(root)
-    result = make_plan(kit_name, root, views=root / "build" / kit_name / "spice")
+    result = make_plan(kit_name, root, views=True)
     text = plan_text(kit_name, result.sizes, table_commit(root, kit_name))
     written = [writers._atomic(root / "build" / kit_name / "plan.toml", lambda path: path.write_text(text)),
                writers._atomic(root / "build" / kit_name / "plan_margins.txt", lambda path: path.write_text(margins_text(result)))]
@@ -350,7 +357,7 @@ def size(kit_name: str, root: Path, workers: int = 1, build=None, characterise=N
     """Views, tables and plan again until the plan's sizes are those its cells were built at. The plan and the
     tables it came from are then copied under designs/."""
     from ..flow import build_views, merge_extracted
-    from .tables import COLUMNS, write_tables
+    from .tables import COLUMNS, MOVING, write_tables
 
     root = Path(root)
     build = build or (lambda: (build_views(kit_name, root), merge_extracted(kit_name, root)))
@@ -366,7 +373,7 @@ def size(kit_name: str, root: Path, workers: int = 1, build=None, characterise=N
         written.append(writers._atomic(plan_path, lambda path: path.write_text(text)))
         history.append(result.sizes)
         if result.sizes == result.built:
-            for name in COLUMNS:
+            for name in sorted(set(COLUMNS) - set(MOVING)):
                 table = (root / "build" / kit_name / "tables" / f"{name}.csv").read_text()
                 written.append(writers._atomic(root / "designs" / "tables" / kit_name / f"{name}.csv",
                                                lambda path, table=table: path.write_text(table)))

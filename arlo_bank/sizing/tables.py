@@ -27,6 +27,10 @@ CELLS = {"varactor_cv": ("varactor",), "band_array": ("band_array", "band_unit")
          "cross_pair": ("cross_pair",), "mim": ()}
 BENCHES = {"varactor_cv": "benches/cv.sp", "band_array": "benches/array_q.sp", "band_unit": "benches/switch_q.sp",
            "cross_pair": "benches/pair_y.sp"}
+# Figures of Magic's rc extractions, which attach some terminals to other resistor nodes in another
+# environment (HOME, the checkout's path) even under setarch -R: their last digits move, so these tables go
+# to build/<kit>/figures/ and are never committed or compared.
+MOVING = ("band_array", "band_unit", "cross_pair")
 MIM_SIDES = (10.0, 25.0)  # um, the two plates whose capacitance gives per-area and per-perimeter values
 COMMAND = "make tables KIT={kit}"
 
@@ -109,13 +113,23 @@ def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
         raise SimError(str(error)) from None
 
     command = COMMAND.format(kit=kit_name)
-    return [write_table(root / "build" / kit_name / "tables" / f"{name}.csv", COLUMNS[name], rows[name], command, commit)
-            for name in COLUMNS]
+    return [write_table(table_path(root, kit_name, name), COLUMNS[name], rows[name], command, commit) for name in COLUMNS]
 
 
-def read_tables(kit_name: str, folder: Path, views: Path | None = None) -> dict:
-    """{table: rows} of every table in folder, each made for this kit and, given the views' folder, no older
-    than any view in it."""
+def table_path(root: Path, kit_name: str, name: str) -> Path:
+    return Path(root) / "build" / kit_name / ("figures" if name in MOVING else "tables") / f"{name}.csv"
+
+
+def built_tables(kit_name: str, root: Path, views: bool = True) -> dict:
+    """The tables that make tables last wrote, checked against the views where views is set."""
+    root = Path(root)
+    return read_tables(kit_name, root / "build" / kit_name / "tables", root / "build" / kit_name / "spice" if views else None,
+                       root / "build" / kit_name / "figures")
+
+
+def read_tables(kit_name: str, folder: Path, views: Path | None = None, figures: Path | None = None) -> dict:
+    """{table: rows} of every table, those of MOVING from figures (folder where none is given), each made for
+    this kit and, given the views' folder, no older than any view in it."""
     kits.get(kit_name)
     folder = Path(folder)
     newest = max((path.stat().st_mtime for path in Path(views).glob("*.spice")), default=None) if views else None
@@ -123,7 +137,7 @@ def read_tables(kit_name: str, folder: Path, views: Path | None = None) -> dict:
         raise SimError(f"{views} holds no views to date the tables against (make views KIT={kit_name})")
     tables = {}
     for name, columns in COLUMNS.items():
-        path = folder / f"{name}.csv"
+        path = (Path(figures) if figures and name in MOVING else folder) / f"{name}.csv"
         if not path.is_file():
             raise SimError(f"{path}: no such table (make tables KIT={kit_name})")
         first = path.read_text().split("\n", 1)[0]
@@ -140,8 +154,8 @@ def read_tables(kit_name: str, folder: Path, views: Path | None = None) -> dict:
     for name, rows in tables.items():
         found = sorted({row["corner"] for row in rows})
         if found != sorted(corners):
-            raise SimError(f"{folder / name}.csv holds corners {found}, not {sorted(corners)}")
+            raise SimError(f"table {name} of kit {kit_name} holds corners {found}, not {sorted(corners)}")
     for row in tables["band_array"]:
         if not (row["k"] >= 0 and math.isclose(row["k"], round(row["k"]))):
-            raise SimError(f"{folder / 'band_array.csv'}: k = {row['k']:g} is not a whole number")
+            raise SimError(f"table band_array of kit {kit_name}: k = {row['k']:g} is not a whole number")
     return tables

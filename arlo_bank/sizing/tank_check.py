@@ -13,7 +13,7 @@ from ..primitives import SizeError
 from ..sim import Job, Runner, SimError
 from . import plan
 from .plan import Band
-from .tables import read_tables
+from .tables import built_tables
 
 TOLERANCE = 0.01
 CORNER = "tt"
@@ -57,7 +57,7 @@ def planned_bands(kit_name: str, root: Path, setup) -> list:
     """The plan's small-signal bands at tt for the cells as built, less the pair's capacitance, which the bench
     leaves out. On SG13G2 the pair adds about 0.2 pF a side, which moves band 0 by 1 %."""
     result = plan.make_plan(kit_name, root)
-    tables = read_tables(kit_name, root / "build" / kit_name / "tables")
+    tables = built_tables(kit_name, root, views=False)
     corner = next((one for one in plan.corners_of(setup, tables) if one.name == CORNER), None)
     if corner is None:
         raise SizeError(f"the tables hold no corner {CORNER}")

@@ -15,7 +15,7 @@ from ..primitives import SizeError
 from ..sim import Job, Runner, SimError
 from . import load_design
 from .plan import corners_of, per_side_amplitude
-from .tables import read_tables
+from .tables import built_tables
 
 TOLERANCE = 0.02
 CORNER = "tt"
@@ -48,7 +48,7 @@ def check(kit_name: str, root: Path) -> str:
     runner = Runner(kit_name, root)
     design = load_design(kit_name, root)
     amplitude = per_side_amplitude(design)
-    tables = read_tables(kit_name, root / "build" / kit_name / "tables", root / "build" / kit_name / "spice")
+    tables = built_tables(kit_name, root)
     corner = next(one for one in corners_of(runner.setup, tables) if one.name == CORNER)
     params = dict(runner.setup.corner(CORNER).params)
     low, high = corner.varactor_c(amplitude)

@@ -35,15 +35,18 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make install-views KIT=sky130  copy the built SPICE and LEF views to cells/sky130/ and lef/sky130/
                                    (committed; signoff's [[rebuilt]] holds them to the built ones)
     make tables KIT=sky130         characterisation tables for sizing, from the extracted cells at every
-                                   corner (varactor_cv, band_array, band_unit, cross_pair, mim), copied to
-                                   designs/tables/sky130/ (committed, held by [[rebuilt]]); the first line
+                                   corner: varactor_cv and mim copied to designs/tables/sky130/ (committed,
+                                   held by [[rebuilt]]), and band_array, band_unit and cross_pair under
+                                   build/sky130/figures/ (Magic's rc extraction moves their last digits from
+                                   one environment to another, so they are not committed); the first line
                                    names the last commit to change the table's inputs (the list is
                                    TABLE_INPUTS in arlo_bank/sim/tables.py), so a change to those is
                                    committed first and the table after it, built from a clean tree
     make sizing KIT=sky130         the band plan (doc/sizing.md): views, tables and plan again until the
                                    plan's sizes are those its cells were built at, then the plan written to
-                                   designs/lc_core/sky130.plan.toml and its tables to designs/tables/sky130/
-                                   (both held by [[rebuilt]]); it fails after [plan] rounds without a fixed point
+                                   designs/lc_core/sky130.plan.toml and its committed tables to
+                                   designs/tables/sky130/ (both held by [[rebuilt]]); it fails after [plan]
+                                   rounds without a fixed point
     make varactor-check KIT=sky130 the plan's varactor C at the per-side amplitude against cv_tran on the
                                    extracted varactor at tt, within 2 %
     make check-ring KIT=sky130     every cell that holds the cross-coupled pair (build/<kit>/gds/, on both kits): a

@@ -5,7 +5,9 @@ to switch node a (SWA), an nfet_01v8 switch from a to b gated by the bit B, MIM 
 switch node has a res_xhigh_po bias resistor to VOFF and an nfet_01v8 pull-down to VSS gated by B.
 Every number comes from a short ngspice run on the kit's models and is then compared with the
 rc-extracted unit. The note stands until the sizing step (the architecture, section 3, step 2) computes
-these sizes. It leads to the sizes in `[band_unit]` and `[bias]` of designs/lc_core/sky130.toml:
+these sizes. It leads to the sizes in `[band_unit]` and `[bias]` of designs/lc_core/sky130.toml. The MIM's
+side is now in sky130.plan.toml, which `make sizing` keeps at 26 um because the band plan holds every row
+with it ("Band plan: sizing of the tank on both kits"):
 
 | part | size |
 |---|---|

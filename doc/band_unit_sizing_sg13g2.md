@@ -5,7 +5,9 @@ runs from P to switch node a (SWA), an sg13_lv_nmos switch from a to b is gated 
 cap_cmim runs from b (SWB) to N. Each switch node has an rppd bias string to VOFF and an sg13_lv_nmos
 pull-down to VSS gated by B. This note works out the first sizes by the method of "Band unit sizing on
 SKY130: the first calculation", on the kit's models and the schematic. It leads to the sizes in
-`[band_unit]` and `[bias]` of designs/lc_core/sg13g2.toml:
+`[band_unit]` and `[bias]` of designs/lc_core/sg13g2.toml. The MIM's side is now in sg13g2.plan.toml, which
+`make sizing` keeps at 30.2 um because the band plan holds every row with it ("Band plan: sizing of the
+tank on both kits"):
 
 | part | size |
 |---|---|

@@ -22,13 +22,19 @@ C is the capacitance per side:
 The differential tank is 2 l_tank with C / 2, so it resonates at the same f. fmax(k) takes the end with the
 least C_var and fmin(k) the end with the most.
 
-| term | source (designs/tables/<kit>/) | bench |
+| term | table | bench |
 |---|---|---|
-| C_array(k), Q(k) | band_array.csv, k = 0 to 10 | array_q on the extracted array |
-| C_on, C_off, Q of one unit | band_unit.csv | switch_q on the extracted unit |
-| C_pair, G_pair per side | cross_pair.csv, at band 10's tail and VG | pair_y on the extracted pair |
-| C_var at each end and amplitude A | varactor_cv.csv | cv on the extracted varactor |
-| MIM per um2 and per um of edge | mim.csv | two plates of the kit's MIM, 10 and 25 um |
+| C_array(k), Q(k) | build/<kit>/figures/band_array.csv, k = 0 to 10 | array_q on the extracted array |
+| C_on, C_off, Q of one unit | build/<kit>/figures/band_unit.csv | switch_q on the extracted unit |
+| C_pair, G_pair per side | build/<kit>/figures/cross_pair.csv, at band 10's tail and VG | pair_y on the extracted pair |
+| C_var at each end and amplitude A | designs/tables/<kit>/varactor_cv.csv | cv on the extracted varactor |
+| MIM per um2 and per um of edge | designs/tables/<kit>/mim.csv | two plates of the kit's MIM, 10 and 25 um |
+
+`make tables` writes every table, and each first line names the command and the last commit to change
+its inputs. The two tables under designs/tables/ are committed and held to a fresh build by signoff's
+[[rebuilt]]. The three under build/<kit>/figures/ come from Magic's rc extractions, whose last digits move
+between environments (see "Repeatable tables" below), so they are not committed. tests/cases/sizing/ holds
+all five tables of the run at commit c9d036c as test inputs.
 
 C_array(k) comes from the array, not from the unit. In the array each unit's switch node couples about
 110 fF to the P bus, so the SKY130 step is 1437.0 fF at tt where C_on - C_off of the unit alone gives
@@ -64,7 +70,7 @@ is equation (2) at k = 0 and k = N and equation (3) between each pair of bands. 
 described below, the steps are as follows.
 
 1. The fixed MIM's side is set where f_high at the worst corner and f_low at the worst corner keep the same
-   relative margin, on a 0.05 um grid. The fixed MIM is the only size that is always recomputed.
+   relative margin, on a 0.05 um grid.
 2. If no fixed MIM meets both ends with the margin [plan] f_margin (0.5 %), the window ratio of equation (2)
    is short. The unit's MIM then grows by the least factor that closes it, scaled at tt by the kit's
    per-area and per-edge values.
@@ -72,20 +78,22 @@ described below, the steps are as follows.
    (0.5 MHz), the varactor's range of equation (3) is short. The varactor then grows by the least factor of
    gate rows that meets it, and its coupling MIM grows with it.
 4. A cell keeps the size it was built at while every row holds with its margin there. The plan never
-   shrinks a cell.
+   shrinks a cell. The fixed MIM also keeps its size while every row holds, and is balanced again only
+   where one fails.
 
 A changed cell is built and measured again. `make sizing` repeats views, tables and plan until the plan's
 sizes are the ones its cells were built at, and fails with the sizes of each round after [plan] rounds (4)
 without a fixed point. The committed plans are fixed points: their sizes come back unchanged from the
-tables of cells built at them (tests/test_sizing.py, and signoff's [[rebuilt]] in every CI run).
+tables of cells built at them (signoff's [[rebuilt]] in every CI run, and tests/test_sizing.py on the
+recorded tables).
 
 The least N is found with the same steps. An array of n units is the built one with its mean step, and its
 C(0) moves by the unit's C_off for each unit taken out or added. The fixed MIM is solved again for each n.
 
 ## The plan
 
-Both kits keep the unit, the varactor and their MIMs at the sizes that they were built at. The plan only
-computes the fixed MIM.
+Both kits keep the unit, the varactor and their MIMs at the sizes that they were built at. The plan
+computed the fixed MIM, which it balanced between f_low and f_high.
 
 | kit | unit MIM | varactor | fixed MIM per side | C_fixed at tt | least N |
 |---|---|---|---|---|---|
@@ -148,16 +156,26 @@ table gives 2018.5 fF at 1.1 V, 13 % above, which the check refuses (tests/test_
 
 Magic's rc extraction of one GDS attached some terminals to other resistor nodes from run to run, so the
 array's least Q at ss_hot read 21.971 in one run and 21.983 in another (design review A8 and DR20). Every
-`signoff extract` that the project runs now runs under `setarch -R`, without address-space randomisation,
-and the tables are taken from those extractions.
+`signoff extract` that the project runs now runs under `setarch -R`, without address-space randomisation.
+In one environment that is enough. tests/test_repeat.py runs views, tables and plan five times from an
+empty build on SKY130 and finds the same bytes each time, and five such runs on SG13G2, on a working tree of
+this step, gave the same tables, plans and netlists of Magic (15 min 26 s).
 
-tests/test_repeat.py runs views, tables and plan five times from an empty build on SKY130 and finds the
-same bytes in every table and in the plan. Five such runs on SG13G2, on the tree of this step before its
-commit, gave the same tables and plans too (15 min 26 s). Here, six runs of `signoff extract` on SKY130's
-band_array without `setarch -R` also gave the same netlist, so this machine did not show the difference
-that the band array's record (run 8) and the review found. klayout-pex's netlist of SG13G2's band_unit,
-which runs with two threads, differed in 22 lines in one of the five runs (coupling capacitances near
-0.01 fF). It feeds `make kpex-rows` only, and no table or plan.
+Across environments it is not. CI's first run of this step, in a clone at another path with an empty HOME,
+extracted SKY130's band_array into a reduced netlist with 469 lines unlike that of the clone that made
+the tables. Its Q moved in the second decimal (32.50 against 32.51 at tt with one unit on) and its C by up
+to 1.5e-3 fF. Two extractions of Magic in CI's environment agreed, and one in this shell's differed from
+them in 112 lines. With a fixed, minimal environment, clones at /work/main and /tmp/tab still differed from
+one at /tmp/ci/main in 296 lines. The band plan therefore keeps these figures out of committed files. Only varactor_cv (Magic's extraction
+without resistance on SKY130, klayout-pex's on SG13G2) and mim are committed. The plan file holds sizes, and
+each size stays as built while its margins hold, so a figure that moves in its last digits leaves the plan
+unchanged. Six runs of `signoff extract` on SKY130's band_array without `setarch -R`, in one shell, gave the
+same netlist, so this machine did not show the run-to-run difference that the band array's record (run 8)
+found.
+
+klayout-pex's netlist of SG13G2's band_unit, which runs with two threads, differed in 22 lines in one of the
+five runs on SG13G2 (coupling capacitances near 0.01 fF). It feeds `make kpex-rows` only, and no table or
+plan.
 
 ## The paper's figures
 
