@@ -9,7 +9,7 @@ from arlo_bank.sizing.paper import (BANDS, C_MINBAND, band_min_for_overlap, band
                                     tuning_window)
 
 
-# ---------------------------------------------------------------- printed figures
+# printed figures
 
 def test_window_rounds_to_165_and_230_mhz():
     low, high = tuning_window()
@@ -32,7 +32,7 @@ def test_switch():
     assert round(band_ratio(), 2) == 4.05
 
 
-# ---------------------------------------------------------------- equations (2) and (3)
+# equations (2) and (3)
 
 def test_hand_examples():
     # (1 * 2 + 2 * 1 * 4) / (1 + 2 * 1) = 10 / 3
