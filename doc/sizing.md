@@ -142,7 +142,23 @@ inductive. SG13G2's pair gives 203 to 207 fF.
 | pair per side | pair_y on a stand-in of 100 fF from each node to VSS, and of 100 fF from P to N | by hand | tests/test_sizing_tables.py |
 | MIM values | 2 fF/um2 and 0.15 fF/um from plates of 10 and 25 um | by hand | tests/test_sizing_tables.py |
 
-TANK_TABLE
+The tank bench at every corner, from `signoff run` in `.ci/run` on a clean clone of commit a963ab5
+(build/signoff/lc_core_<kit>/spec/values.csv), beside the small-signal plan of the same tank, without
+the pair, from the tables of commit c9d036c. `make tank-check` in the same run held every band edge at tt
+within 0.09 % of the plan on both kits.
+
+| kit | corner | tank f_low, MHz | plan | tank f_high, MHz | plan | tank overlap, MHz | plan |
+|---|---|---|---|---|---|---|---|
+| SKY130 | tt | 152.09 | 152.21 | 247.43 | 247.51 | 3.74 | 3.73 |
+| SKY130 | ss_hot | 145.87 | 145.98 | 238.29 | 238.37 | 2.58 | 2.57 |
+| SKY130 | ff_cold | 159.07 | 159.19 | 257.11 | 257.18 | 4.24 | 4.23 |
+| SG13G2 | tt | 154.62 | 154.75 | 246.63 | 246.59 | 4.07 | 4.07 |
+| SG13G2 | ss_hot | 148.83 | 148.96 | 238.33 | 238.32 | 3.43 | 3.42 |
+| SG13G2 | ff_cold | 161.26 | 161.39 | 255.82 | 255.74 | 4.14 | 4.14 |
+
+The tank resonates up to 0.08 % below the plan, by the inductor's and the array's loss, which the plan
+leaves out. The pair adds 11 fF per side on SKY130 and 205 fF on SG13G2 at tt, which would move band 0 of
+SG13G2 by 1.0 %, so the check leaves it out of the plan as the bench leaves it out of the tank.
 
 The AC run sees the small-signal varactor, so it is held to the small-signal plan and not to the
 cycle-averaged band edges (design review DR14). Those are held to the bands bench when the core exists.
