@@ -203,3 +203,48 @@ def test_the_fixed_mim_keeps_its_size_while_its_margins_hold(tmp_path, root, sid
     result = plan.make_plan("sky130", tmp_path, root / "tests/cases/sizing/sky130")
     assert result.sizes.fixed_mim_side == planned
     assert (result.sizes == result.built) is (side == planned)
+
+
+# cells that the plan must grow
+
+
+def recorded_plan(root, kit):
+    from arlo_bank.sim import Setup
+
+    design = sizing.load_design(kit, root)
+    setup = Setup(kit, root)
+    corners = plan.corners_of(setup, read_tables(kit, root / "tests/cases/sizing" / kit))
+    return corners, plan.built_sizes(design), plan.choices(design), plan.limit_rows(setup)
+
+
+def test_a_short_window_grows_the_unit(root):
+    corners, built, choices, rows = recorded_plan(root, "sg13g2")
+    # each step at 70 %: ten units no longer span the window with any fixed MIM
+    short = [dataclasses.replace(one, array=tuple(one.array[0] + 0.7 * (c - one.array[0]) for c in one.array)) for one in corners]
+    sizes, found = plan.solve(short, built, 0.36, rows, choices, kits.get("sg13g2"))
+    assert sizes.unit_mim_side > built.unit_mim_side
+    assert plan.holds(found, rows, choices["f_margin"], choices["overlap_margin_mhz"])
+    # at 3 % no unit within the kit's plates closes it
+    tiny = [dataclasses.replace(one, array=tuple(one.array[0] + 0.03 * (c - one.array[0]) for c in one.array)) for one in corners]
+    with pytest.raises(SizeError, match="no factor up to 16|outside the kit's MIM plate"):
+        plan.solve(tiny, built, 0.36, rows, choices, kits.get("sg13g2"))
+
+
+def narrowed(corners, share):
+    """The varactor's range cut to share of itself at every amplitude."""
+    return [dataclasses.replace(one, varactor=tuple((a, high + share * (low - high), high) for a, low, high in one.varactor))
+            for one in corners]
+
+
+def test_a_short_varactor_grows_its_gates_and_coupling(root):
+    corners, built, choices, rows = recorded_plan(root, "sg13g2")
+    sizes, found = plan.solve(narrowed(corners, 0.4), built, 0.36, rows, choices, kits.get("sg13g2"))
+    # the narrower range narrows the window too, so the unit may grow first
+    assert sizes.varactor_rows > built.varactor_rows and sizes.coupling_side > built.coupling_side
+    assert plan.holds(found, rows, choices["f_margin"], choices["overlap_margin_mhz"])
+
+
+def test_a_varactor_whose_coupling_plates_are_full_fails_with_the_remedy(root):
+    corners, built, choices, rows = recorded_plan(root, "sky130")
+    with pytest.raises(SizeError, match="coupling_side .* add \\[varactor\\] coupling_columns"):
+        plan.solve(narrowed(corners, 0.4), built, 0.55, rows, choices, kits.get("sky130"))

@@ -218,13 +218,18 @@ def fixed_side(corners, sizes, built, amplitude, rows, kit) -> float:
     return _grid((low + high) / 2)
 
 
-def least_factor(works, start: float = 1.0, limit: float = 16.0) -> float:
-    """The least factor from start at which works(factor) holds; SizeError where none up to limit does."""
+def least_factor(works, start: float = 1.0, limit: float = 16.0, step: float = 1.02) -> float:
+    """The least factor from start at which works(factor) holds, found in steps of 2 % and then by bisection,
+    since too large a factor can fail again; SizeError where none up to limit does."""
     if works(start):
         return start
-    if not works(limit):
-        raise SizeError(f"no factor up to {limit:g} meets the rows")
-    low, high = start, limit
+    low = high = start
+    while True:
+        if high >= limit:
+            raise SizeError(f"no factor up to {limit:g} meets the rows")
+        low, high = high, min(high * step, limit)
+        if works(high):
+            break
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         low, high = (low, middle) if works(middle) else (middle, high)
@@ -244,7 +249,9 @@ def solve(corners, built: Sizes, amplitude: float, rows: Rows, plan: dict, kit) 
     def unit_side(factor):
         if factor == 1.0:
             return built.unit_mim_side
-        tt = corners[0]
+        tt = next((corner for corner in corners if corner.name == "tt"), None)
+        if tt is None:
+            raise SizeError("the unit's MIM is scaled at tt, which the tables do not hold")
         target = factor * tt.mim(built.unit_mim_side)
         # area s^2 + 4 perimeter s = target
         side = (-4 * tt.mim_perimeter + math.sqrt(16 * tt.mim_perimeter ** 2 + 4 * tt.mim_area * target)) / (2 * tt.mim_area)
@@ -264,11 +271,12 @@ def solve(corners, built: Sizes, amplitude: float, rows: Rows, plan: dict, kit) 
         sizes = kept
     if sizes.varactor_rows != built.varactor_rows:
         sizes = dataclasses.replace(sizes, coupling_side=_grid(built.coupling_side * math.sqrt(sizes.varactor_rows / built.varactor_rows), up=True))
-    for name, side in (("band_unit mim_side", sizes.unit_mim_side), ("fixed_mim_side", sizes.fixed_mim_side),
-                       ("varactor coupling_side", sizes.coupling_side)):
+    for name, side, remedy in (("band_unit mim_side", sizes.unit_mim_side, ""),
+                               ("fixed_mim_side", sizes.fixed_mim_side, "; change [core] fixed_mim_plates"),
+                               ("varactor coupling_side", sizes.coupling_side, "; add [varactor] coupling_columns or coupling_rows")):
         if not kit.MIM_LIMITS["min"] <= side <= kit.MIM_LIMITS["max"]:
             raise SizeError(f"{name} {side:g} um is outside the kit's MIM plate ({kit.MIM_LIMITS['min']:g} to "
-                            f"{kit.MIM_LIMITS['max']:g} um)")
+                            f"{kit.MIM_LIMITS['max']:g} um){remedy}")
     return sizes, evaluate(corners, sizes, built, amplitude, rows)
 
 

@@ -77,9 +77,13 @@ described below, the steps are as follows.
 3. If a pair of bands then overlaps by less than the row's 1 MHz plus [plan] overlap_margin_mhz
    (0.5 MHz), the varactor's range of equation (3) is short. The varactor then grows by the least factor of
    gate rows that meets it, and its coupling MIM grows with it.
-4. A cell keeps the size it was built at while every row holds with its margin there. The plan never
+4. A cell keeps the size it was built at while every row holds with its margin there, and the plan never
    shrinks a cell. The fixed MIM also keeps its size while every row holds, and is balanced again only
    where one fails.
+5. A factor that grows a cell is searched in steps of 2 % and then by bisection, because too large a
+   varactor closes the window again. Where a grown plate would pass the kit's largest, sizing fails and
+   names the key of the hand file to change. SKY130's coupling plates are already 30 um, the largest
+   cap_mim_m3_1 plate, so its varactor can only grow by more plates.
 
 A changed cell is built and measured again. `make sizing` repeats views, tables and plan until the plan's
 sizes are the ones its cells were built at, and fails with the sizes of each round after [plan] rounds (4)
