@@ -63,3 +63,24 @@ took 78 s of checks without any of these, and SG13G2's 220 s (`make budgets`).
    switch's ten fingers, after reducing the straps between them to one resistance each, is the next step.
 
 With 100 ps and 90 ns points, the same plan is about 43 minutes on 2 cores, still over.
+
+## Measured: `.ci/run` on two cores
+
+`.ci/run` on a clean clone of commit 69d7a76, pinned to two cores (`taskset -c 0,1`) with an empty HOME,
+passed in 39 min 10 s, against the budget of 60 minutes. The unit tests took 6 min 31 s, of which the five
+clean runs of tests/test_repeat.py take about 2 min. `make budgets` in the same run gave these seconds per
+check of `signoff run`:
+
+| check | SKY130 | SG13G2 |
+|---|---|---|
+| drc | 12.8 | 17.9 |
+| lvs | 19.3 | 14.2 |
+| pex | 19.1 | 16.1 |
+| spec | 42.7 | 225.7 |
+| faults | 100.3 | 520.8 |
+| total | 199.4 | 796.7 |
+
+SG13G2's sign-off is 13.3 minutes, under the 25 minutes a kit's run may take. Outside signoff, the band
+plan's varactor check runs one transient of 40,000 steps on SG13G2's klayout-pex varactor, which costs
+6.1 ms a step (3 min 46 s). The tank bench costs about 24 s a corner on SG13G2 and 1.5 s on SKY130. The same
+`.ci/run` on eight cores, at commit a963ab5, took 27 min 19 s.
