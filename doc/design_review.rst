@@ -770,7 +770,7 @@ were made.
      - switch_shrunk edited switch_nf in designs/lc_core/<kit>.toml with mim_side as context. Once the MIM
        moves into the plan file, the patch applies with fuzz and then fails. Its fixed cut from 10 to 8
        fingers (Q 23.0 to 18.96) would leave a switch above about 24.3 still over 20.
-     - Both kits' switch_shrunk patches are cut again against the hand file, which no longer holds
+     - Both kits' switch_shrunk patches are cut again against designs/lc_core/<kit>.toml, which no longer holds
        mim_side, and apply without fuzz. The cut re-derived from the sized switch comes with the switch's
        sizing.
      - ``signoff run ... --only faults`` in CI on both kits; ``git apply --check`` of each patch

@@ -124,27 +124,27 @@ def test_tables_older_than_the_views_fail(tables, tmp_path):
         read_tables("sky130", tables, views)
 
 
-def test_a_key_in_both_design_files_fails(tmp_path, root):
+def design_files(tmp_path, root, choices=None, plan_text=None):
+    """The kit's two design files under tmp_path, either replaced by the text given."""
     folder = tmp_path / "designs/lc_core"
-    folder.mkdir(parents=True)
-    shutil.copy(root / "designs/lc_core/sky130.plan.toml", folder)
-    hand = (root / "designs/lc_core/sky130.toml").read_text()
-    (folder / "sky130.toml").write_text(hand.replace("[band_unit]\n", "[band_unit]\nmim_side = 26\n"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sky130.toml").write_text(choices or (root / "designs/lc_core/sky130.toml").read_text())
+    (folder / "sky130.plan.toml").write_text(plan_text or (root / "designs/lc_core/sky130.plan.toml").read_text())
+    return tmp_path
+
+
+def test_a_key_in_both_design_files_fails(tmp_path, root):
+    choices = (root / "designs/lc_core/sky130.toml").read_text().replace("[band_unit]\n", "[band_unit]\nmim_side = 26\n")
     with pytest.raises(SizeError, match=r"\[band_unit\] mim_side is in both"):
-        sizing.load_design("sky130", tmp_path)
+        sizing.load_design("sky130", design_files(tmp_path, root, choices=choices))
 
 
 def test_a_plan_of_the_other_kit_or_without_its_line_fails(tmp_path, root):
-    folder = tmp_path / "designs/lc_core"
-    folder.mkdir(parents=True)
-    shutil.copy(root / "designs/lc_core/sky130.toml", folder)
     text = (root / "designs/lc_core/sky130.plan.toml").read_text()
-    (folder / "sky130.plan.toml").write_text(text.replace("KIT=sky130", "KIT=sg13g2"))
     with pytest.raises(SizeError, match="plan of kit sg13g2"):
-        sizing.load_design("sky130", tmp_path)
-    (folder / "sky130.plan.toml").write_text(text.split("\n", 1)[1])
+        sizing.load_design("sky130", design_files(tmp_path, root, plan_text=text.replace("KIT=sky130", "KIT=sg13g2")))
     with pytest.raises(SizeError, match="first line"):
-        sizing.load_design("sky130", tmp_path)
+        sizing.load_design("sky130", design_files(tmp_path, root, plan_text=text.split("\n", 1)[1]))
 
 
 def test_nokit_fails(root):

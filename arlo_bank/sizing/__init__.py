@@ -49,26 +49,26 @@ def read_plan(path: Path, kit_name: str) -> dict:
     return plan
 
 
-def merge(hand: dict, plan: dict, hand_path, plan_path) -> dict:
+def merge(choices: dict, plan: dict, choices_path, plan_path) -> dict:
     """The two files as one design; a key that is in both is refused."""
-    design = {table: dict(values) if isinstance(values, dict) else values for table, values in hand.items()}
+    design = {table: dict(values) if isinstance(values, dict) else values for table, values in choices.items()}
     for table, values in plan.items():
         mine = design.setdefault(table, {})
         if not isinstance(mine, dict):
-            raise SizeError(f"{hand_path}: {table} is a value, but {plan_path} holds a table [{table}]")
+            raise SizeError(f"{choices_path}: {table} is a value, but {plan_path} holds a table [{table}]")
         twice = sorted(set(mine) & set(values))
         if twice:
-            raise SizeError(f"[{table}] {', '.join(twice)} is in both {hand_path} and {plan_path}: a key lives in one of them")
+            raise SizeError(f"[{table}] {', '.join(twice)} is in both {choices_path} and {plan_path}: a key lives in one of them")
         mine.update(values)
     return design
 
 
 def load_design(kit_name: str, root: Path) -> dict:
-    """designs/lc_core/<kit>.toml, the choices written by hand, with <kit>.plan.toml, the sizes that sizing wrote."""
-    hand_path, plan_path = design_paths(kit_name, root)
-    if not hand_path.is_file():
-        raise SizeError(f"no sizes for kit {kit_name}: {hand_path} is missing")
-    return merge(_read(hand_path), read_plan(plan_path, kit_name), hand_path, plan_path)
+    """designs/lc_core/<kit>.toml, the design's choices, with <kit>.plan.toml, the sizes that sizing wrote."""
+    choices_path, plan_path = design_paths(kit_name, root)
+    if not choices_path.is_file():
+        raise SizeError(f"no sizes for kit {kit_name}: {choices_path} is missing")
+    return merge(_read(choices_path), read_plan(plan_path, kit_name), choices_path, plan_path)
 
 
 def mim_plates(kit, side, plates: int, name: str) -> Circuit:

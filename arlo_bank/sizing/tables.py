@@ -77,7 +77,7 @@ def extract_cells(kit_name: str, root: Path, setup) -> None:
 
 
 def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
-    """build/<kit>/tables/*.csv: each table bench at every corner on the extracted cells."""
+    """Each table bench at every corner on the extracted cells, into build/<kit>/tables/ and figures/."""
     kits.get(kit_name)
     root = Path(root)
     commit = table_commit(root, kit_name)
@@ -113,6 +113,9 @@ def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
         raise SimError(str(error)) from None
 
     command = COMMAND.format(kit=kit_name)
+    # an older build kept every table under tables/, where [[rebuilt]] would find them
+    for name in MOVING:
+        (root / "build" / kit_name / "tables" / f"{name}.csv").unlink(missing_ok=True)
     return [write_table(table_path(root, kit_name, name), COLUMNS[name], rows[name], command, commit) for name in COLUMNS]
 
 

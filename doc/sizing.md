@@ -5,7 +5,7 @@ fixed MIM, the cross-coupled pair, one varactor cell and the band array. The ban
 bands of the ten-unit array so that together they cover 165 to 230 MHz at every corner with the bands
 overlapping. `arlo_bank.sizing.plan` computes it from tables of the extracted cells, and
 `make sizing KIT=<kit>` writes the sizes to designs/lc_core/<kit>.plan.toml. That file is generated, while
-designs/lc_core/<kit>.toml holds the choices made by hand, such as the grid, the finger lengths, the swing
+designs/lc_core/<kit>.toml holds the design's choices, such as the grid, the finger lengths, the swing
 target, the fixed MIM's plate count and the plan's margins. A key that is in both files is refused.
 
 In this first part the plan sizes the band unit's MIM, the varactor's gate rows and coupling MIM, and the
@@ -82,7 +82,7 @@ described below, the steps are as follows.
    where one fails.
 5. A factor that grows a cell is searched in steps of 2 % and then by bisection, because too large a
    varactor closes the window again. Where a grown plate would pass the kit's largest, sizing fails and
-   names the key of the hand file to change. SKY130's coupling plates are already 30 um, the largest
+   names the key of the choices file to change. SKY130's coupling plates are already 30 um, the largest
    cap_mim_m3_1 plate, so its varactor can only grow by more plates.
 
 A changed cell is built and measured again. `make sizing` repeats views, tables and plan until the plan's
@@ -142,9 +142,9 @@ inductive. SG13G2's pair gives 203 to 207 fF.
 |---|---|---|---|
 | tank bench | AC resonance of the tank alone (array, two varactors, fixed MIM, c_pad, l_tank with r_tank) against the small-signal plan, each band at both window ends, tt | 1 % | `make tank-check KIT=<kit>`, and rows tank_f_low, tank_f_high, tank_overlap (stretch) at every corner |
 | cv_tran | the plan's C_var at A at the window end that A moves most, against a transient of the extracted varactor driven at A, tt | 2 % | `make varactor-check KIT=<kit>` |
-| resonance | 1 / (2 pi sqrt(L C)) of 40 nH and 11.97 pF per side, 230.009 MHz, against the differential 80 nH and 5.985 pF | by hand | tests/test_sizing.py |
-| pair per side | pair_y on a stand-in of 100 fF from each node to VSS, and of 100 fF from P to N | by hand | tests/test_sizing_tables.py |
-| MIM values | 2 fF/um2 and 0.15 fF/um from plates of 10 and 25 um | by hand | tests/test_sizing_tables.py |
+| resonance | 1 / (2 pi sqrt(L C)) of 40 nH and 11.97 pF per side, 230.009 MHz, against the differential 80 nH and 5.985 pF | hand calculation | tests/test_sizing.py |
+| pair per side | pair_y on a stand-in of 100 fF from each node to VSS, and of 100 fF from P to N | hand calculation | tests/test_sizing_tables.py |
+| MIM values | 2 fF/um2 and 0.15 fF/um from plates of 10 and 25 um | hand calculation | tests/test_sizing_tables.py |
 
 The tank bench at every corner, from `signoff run` in `.ci/run` on a clean clone of commit a963ab5
 (build/signoff/lc_core_<kit>/spec/values.csv), beside the small-signal plan of the same tank, without
