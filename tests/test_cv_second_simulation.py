@@ -1,15 +1,12 @@
 """One point of the cv bench's cycle-averaged capacitance against a transient of the same cell."""
 
-import math
 
-import numpy as np
 import pytest
 
 from arlo_bank import sizing
 from arlo_bank.measure.cv import amplitude_name, cv as cv_figures
-from arlo_bank.measure.fourier import fundamental
-from arlo_bank.measure.q import read_wrdata
 from arlo_bank.sim import Job, Runner
+from arlo_bank.sizing.varactor_check import transient_c
 from conftest import project_copy
 
 # V on TANK, at the window's top end, where the cycle-averaged C is well above the small-signal one. On SG13G2
@@ -23,15 +20,6 @@ def project(tmp_path_factory):
     (copy / "build/sg13g2").mkdir(parents=True)
     (copy / "build/sg13g2/sizing.spice").write_text(sizing.sizing_spice(sizing.load_design("sg13g2", copy), "test"))
     return copy
-
-
-def transient_c(folder, f_q):
-    names, rows = read_wrdata(folder / "cv_tran.dat", scale="time")
-    assert names[:3] == ["time", "v(tank)", "i(vtank)"], names
-    data = np.array(rows)
-    voltage = fundamental(data[:, 0], data[:, 1], f_q).phasor
-    current = -fundamental(data[:, 0], data[:, 2], f_q).phasor
-    return (current / voltage).imag / (2 * math.pi * f_q)
 
 
 @pytest.mark.parametrize("kit", AMPLITUDES)
@@ -49,7 +37,7 @@ def test_cycle_averaged_c_against_a_transient(project, kit):
 
     tran = runner.run(Job("benches/cv_tran.sp", "tt", ("varactor",), folder=f"build/sim/{kit}/cv_tran",
                           at=(("tran_amplitude", amplitude), ("tran_vtune", vtune_hi))))
-    second = transient_c(tran.folder, f_q)
+    second = transient_c(tran.folder, f_q) * 1e-15
 
     print(f"{kit}, C at VTUNE = {vtune_hi} V, {amplitude} V on TANK: quasi-static {quasi_static * 1e15:.1f} fF, "
           f"transient {second * 1e15:.1f} fF, small-signal {small_signal * 1e15:.1f} fF")
