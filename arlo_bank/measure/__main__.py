@@ -5,11 +5,15 @@ import os
 import sys
 
 from .array import array_q
+from .bias import bias_z
 from .cv import cv
+from .pair import sweep_ends
 from .q import MeasureError, spice_number, switch_q
 from .tank import tank
 
-BENCHES = {"switch_q": switch_q, "cv": cv, "array_q": array_q, "tank": tank}
+# bias_z runs at its own 1 MHz, so it takes no f_q
+BENCHES = {"switch_q": switch_q, "cv": cv, "array_q": array_q, "tank": tank, "pair_sweep": sweep_ends,
+           "bias_z": lambda folder, f_q: bias_z(folder)}
 
 
 def main(argv=None):

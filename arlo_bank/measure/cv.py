@@ -150,6 +150,8 @@ def window_figures(sweep, vtune_lo, vtune_hi):
         "c_vlo_ff": capacitance[ends["vtune_lo"]] * 1e15,
         "c_vhi_ff": capacitance[ends["vtune_hi"]] * 1e15,
         "q_min": sweep.quality[inside].min(),
+        "q_vlo": sweep.quality[ends["vtune_lo"]],
+        "q_vhi": sweep.quality[ends["vtune_hi"]],
     }
 
 

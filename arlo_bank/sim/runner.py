@@ -79,7 +79,7 @@ class Runner:
         self.timeout = timeout
 
     def folder(self, job: Job) -> Path:
-        """build/sim/<bench>/<view>/<corner>, with the sample, each --at and each netlist other than the
+        """build/sim/<kit>/<bench>/<view>/<corner>, with the sample, each --at and each netlist other than the
         configured one in the name, so that no two different runs share a folder."""
         if job.folder is not None:
             return self.root / job.folder
@@ -92,7 +92,7 @@ class Runner:
                 if path != self.setup.configured_paths.get(cell):
                     digest = hashlib.sha1(str(path).encode()).hexdigest()[:6]
                     name += f"+netlist_{cell}={Path(str(path)).stem}.{digest}"
-        return self.root / "build" / "sim" / Path(job.bench).stem / view / name
+        return self.root / "build" / "sim" / self.setup.kit_name / Path(job.bench).stem / view / name
 
     def files(self, job: Job) -> dict:
         """{name: text} of the run's deck, cells and .spiceinit."""

@@ -9,28 +9,34 @@ from pathlib import Path
 from .. import kits, registry
 from ..compiler import writers
 from ..measure.array import array_q
-from ..measure.cv import TABLE_COLUMNS as CV_COLUMNS, sizing_rows
+from ..measure.bias import bias_z
+from ..measure.cv import TABLE_COLUMNS as CV_COLUMNS, measure as measure_cv, sizing_rows
+from ..measure.pair import pair_sweep
 from ..measure.q import MeasureError, switch_q
 from ..sim import Job, Runner, SimError, write_table
 from ..sim.tables import GENERATED, read_table, table_commit
 from . import mim_plates
+from .switch import fingers_of, switch_deck, switch_line
 
+BIAS_COLUMNS = ("voff_on_r_kohm", "voff_off_r_kohm", "voff_off_c_pf", "vbias_r_kohm", "vbias_c_pf", "vg_r_kohm", "vg_c_pf",
+                "i_voff_on_ua")
 COLUMNS = {
     "varactor_cv": ("corner", *CV_COLUMNS),
+    "varactor_q": ("corner", "q_vlo", "q_vhi"),
     "band_array": ("corner", "k", "c_side_ff", "q"),
-    "band_unit": ("corner", "c_on_ff", "c_off_ff", "q_on", "q_off"),
-    "cross_pair": ("corner", "c_side_ff", "g_side_ms"),
+    "band_unit": ("corner", "c_on_ff", "c_off_ff", "q_on", "q_off", "bus_r_ohm", "off_min_v", "off_max_v"),
+    "switch": ("corner", "fingers", "ron_ohm", "c_off_ff"),
+    "pair_sweep": ("corner", "itail_ma", "g_side_ms", "c_side_ff", "v_tail_v"),
+    "bias": ("corner", *BIAS_COLUMNS),
     "mim": ("corner", "c_area_ff_um2", "c_perimeter_ff_um"),
 }
-# the cells that each table's bench runs on
-CELLS = {"varactor_cv": ("varactor",), "band_array": ("band_array", "band_unit"), "band_unit": ("band_unit",),
-         "cross_pair": ("cross_pair",), "mim": ()}
-BENCHES = {"varactor_cv": "benches/cv.sp", "band_array": "benches/array_q.sp", "band_unit": "benches/switch_q.sp",
-           "cross_pair": "benches/pair_y.sp"}
+# the cells that each bench runs on
+CELLS = {"cv": ("varactor",), "array_q": ("band_array", "band_unit"), "switch_q": ("band_unit",), "unit_stress": ("band_unit",),
+         "pair_sweep": ("cross_pair",), "bias_z": ("band_unit", "varactor", "cross_pair")}
 # Figures of Magic's rc extractions, which attach some terminals to other resistor nodes in another
 # environment (HOME, the checkout's path) even under setarch -R: their last digits move, so these tables go
 # to build/<kit>/figures/ and are never committed or compared.
-MOVING = ("band_array", "band_unit", "cross_pair")
+MOVING = ("band_array", "band_unit", "pair_sweep", "bias")
 MIM_SIDES = (10.0, 25.0)  # um, the two plates whose capacitance gives per-area and per-perimeter values
 COMMAND = "make tables KIT={kit}"
 
@@ -83,29 +89,46 @@ def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
     commit = table_commit(root, kit_name)
     runner = Runner(kit_name, root)
     extract_cells(kit_name, root, runner.setup)
-    deck = root / "build" / kit_name / "tables" / "mim.sp"
-    writers._atomic(deck, lambda path: path.write_text(mim_deck(kits.get(kit_name))))
+    folder = root / "build" / kit_name / "tables"
+    view = (root / "build" / kit_name / "spice" / "band_unit.spice").read_text()
+    decks = {"mim": mim_deck(kits.get(kit_name)), "switch": switch_deck(view)}
+    for name, text in decks.items():
+        writers._atomic(folder / f"{name}.sp", lambda path, text=text: path.write_text(text))
     corners = list(runner.setup.corners)
-    jobs = [Job(bench, corner, CELLS[name], extracted=True) for name, bench in BENCHES.items() for corner in corners]
-    jobs += [Job(deck.relative_to(root.resolve()) if deck.is_absolute() else deck, corner) for corner in corners]
+    jobs = [Job(f"benches/{bench}.sp", corner, cells, extracted=True) for bench, cells in CELLS.items() for corner in corners]
+    for name in decks:
+        deck = folder / f"{name}.sp"
+        jobs += [Job(deck.relative_to(root.resolve()) if deck.is_absolute() else deck, corner) for corner in corners]
     results = {}
     for result in runner.run_all(jobs, workers):
         results[(Path(result.job.bench).stem, result.job.corner)] = result
 
+    fingers = fingers_of(switch_line(view, "XMSW", "DGSB"))
     rows = {name: [] for name in COLUMNS}
     try:
         for corner in corners:
             params = dict(runner.setup.corner(corner).params)
-            for row in sizing_rows(results["cv", corner].folder, params["vtune_lo"], params["vtune_hi"], params["f_q"]):
+            cv_folder = results["cv", corner].folder
+            for row in sizing_rows(cv_folder, params["vtune_lo"], params["vtune_hi"], params["f_q"]):
                 rows["varactor_cv"].append([corner, *(round(row[name], 4 if name == "cratio" else 1) for name in CV_COLUMNS)])
+            small = measure_cv(cv_folder, params["vtune_lo"], params["vtune_hi"], params["f_q"]).small_signal
+            rows["varactor_q"].append([corner, round(small["q_vlo"], 2), round(small["q_vhi"], 2)])
             array = array_q(results["array_q", corner].folder, params["f_q"])
             for k in range(len([name for name in array if name.startswith("c_k")])):
                 rows["band_array"].append([corner, k, round(array[f"c_k{k}_ff"], 1), round(array[f"q_k{k}"], 2)])
             unit = switch_q(results["switch_q", corner].folder, params["f_q"])
+            stress = results["unit_stress", corner]
+            off_min = min(stress.value("off_swa_min_v"), stress.value("off_swb_min_v"))
+            off_max = max(stress.value("off_swa_max_v"), stress.value("off_swb_max_v"))
             rows["band_unit"].append([corner, round(unit["c_on_ff"], 1), round(unit["c_off_ff"], 1), round(unit["q_on"], 2),
-                                      round(unit["q_off"], 2)])
-            c_side, g_side = pair_per_side(results["pair_y", corner].value("c_diff_ff"), results["pair_y", corner].value("g_diff_ms"))
-            rows["cross_pair"].append([corner, round(c_side, 1), round(g_side, 4)])
+                                      round(unit["q_off"], 2), round(array["bus_r_ohm"], 4), round(off_min, 4), round(off_max, 4)])
+            switch = results["switch", corner]
+            rows["switch"].append([corner, fingers, round(switch.value("ron_ohm"), 3), round(switch.value("c_off_ff"), 2)])
+            for row in pair_sweep(results["pair_sweep", corner].folder, params["f_q"]):
+                rows["pair_sweep"].append([corner, round(row["itail_ma"], 3), round(row["g_side_ms"], 4), round(row["c_side_ff"], 1),
+                                           round(row["v_tail_v"], 4)])
+            bias = bias_z(results["bias_z", corner].folder)
+            rows["bias"].append([corner, *(round(bias[name], 4) for name in BIAS_COLUMNS)])
             mim = results["mim", corner]
             area, perimeter = mim_values(*(mim.value(f"c{index}_ff") for index in range(len(MIM_SIDES))))
             rows["mim"].append([corner, round(area, 6), round(perimeter, 6)])
