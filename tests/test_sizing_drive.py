@@ -142,7 +142,7 @@ def test_startup_margin_just_past_three(margin, kept):
     # band 10 at 1.0 mA: -G = 4 mS, so Rp = margin / 4 mS; six fingers at 1 mA give 1.5 x 4 sqrt(2 / 3) mS
     points = [point(0, 2000.0), point(10, margin / 4e-3)]
     currents = (0.5,) + (1.0,) * 10
-    found = drive.startup(points, {"ss_hot": loss()}, currents, 4, 3.0)
+    found = drive.startup(points, {"ss_hot": loss()}, currents, 4, 3.0, step=2)
     assert found.fingers == (4 if kept else 6)
     assert found.k == 10 and found.margin >= 3.0
     assert found.margin == pytest.approx(margin if kept else margin * 1.5 * math.sqrt(2 / 3))
@@ -151,6 +151,13 @@ def test_startup_margin_just_past_three(margin, kept):
 def test_no_pair_starts():
     with pytest.raises(SizeError, match="no pair"):
         drive.startup([point(10, 10.0)], {"ss_hot": loss()}, (1.0,) * 11, 4, 3.0)
+
+
+def test_the_pair_grows_in_the_primitives_steps():
+    found = drive.startup([point(0, 2000.0), point(10, 2.99 / 4e-3)], {"ss_hot": loss()}, (0.5,) + (1.0,) * 10, 4, 3.0)
+    assert found.fingers == 8
+    with pytest.raises(SizeError, match="multiple of 4"):
+        drive.startup([point(10, 1000.0)], {"ss_hot": loss()}, (1.0,) * 11, 6, 3.0)
 
 
 def test_off_node_trough_scales_with_the_swing():

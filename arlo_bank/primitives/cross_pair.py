@@ -19,6 +19,7 @@ STACK = 1.0
 STACK_GAP = 1.5  # bottom plate to the gate's via stack (capm.2b asks 1.2)
 TAB = 1.0  # tab on each bottom plate where its drain strap climbs to the plate's metal
 RES_GAP = 0.5
+FINGER_STEP = 4  # each device's fingers: two-finger units in ABBA order
 VG_BUS = 0.6
 
 
@@ -52,8 +53,8 @@ def cross_pair(kit, sizes: dict, name: str = "cross_pair") -> Primitive:
     bottom_metal, top_metal = draw["bottom"], draw["top"]
     wf, l = positive("finger_w", sizes["finger_w"], kit), positive("finger_l", sizes["finger_l"], kit)
     fingers = count("fingers", sizes["fingers"])
-    if fingers % 4:
-        raise SizeError("fingers must be a multiple of 4: each device is drawn as two-finger units in ABBA order")
+    if fingers % FINGER_STEP:
+        raise SizeError(f"fingers must be a multiple of {FINGER_STEP}: each device is drawn as two-finger units in ABBA order")
     if wf < kit.NFET_MIN["w"] or l < kit.NFET_MIN["l"]:
         raise SizeError(f"{name}: {kit.NFET} needs w >= {kit.NFET_MIN['w']} and l >= {kit.NFET_MIN['l']} um, not w={wf:g} l={l:g}")
     if wf < 3 * STRAP_H + 4 * 0.3:

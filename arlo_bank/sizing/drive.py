@@ -7,6 +7,7 @@ import dataclasses
 import math
 
 from ..primitives import SizeError
+from ..primitives.cross_pair import FINGER_STEP
 
 SWING_ROUNDS = 30  # of the swing against the band plan, to a fixed point
 SWING_TOLERANCE = 1e-4  # V per side: amplitudes that move less than this are fixed
@@ -160,11 +161,12 @@ class Startup:
     lossiest: dict  # corner: k of least Rp
 
 
-def startup(points, losses: dict, currents, built: int, needed: float) -> Startup:
+def startup(points, losses: dict, currents, built: int, needed: float, step: int = FINGER_STEP) -> Startup:
     """The pair keeps its built fingers while -G_pair at each band's tail current is at least needed times the
-    tank's G in the lossiest band of every corner; otherwise it takes the least even count that is."""
-    if built < 2 or built % 2:
-        raise SizeError(f"the pair's fingers must be even and at least 2, not {built}")
+    tank's G in the lossiest band of every corner; otherwise it takes the least count, in steps of the
+    primitive's, that is."""
+    if built < step or built % step:
+        raise SizeError(f"the pair's fingers must be a multiple of {step}, not {built}")
     corners = sorted({point.corner for point in points})
     worst = {corner: lossiest(points, corner) for corner in corners}
 
@@ -181,7 +183,7 @@ def startup(points, losses: dict, currents, built: int, needed: float) -> Startu
         except SizeError:
             return False
 
-    least = next((fingers for fingers in range(2, MOST_PAIR_FINGERS + 1, 2) if holds(fingers)), None)
+    least = next((fingers for fingers in range(step, MOST_PAIR_FINGERS + 1, step) if holds(fingers)), None)
     if least is None:
         raise SizeError(f"no pair up to {MOST_PAIR_FINGERS} fingers starts with a margin of {needed:g}; at {built} "
                         f"fingers it is {margin(built)[0]:.2f}")
