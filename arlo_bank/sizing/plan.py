@@ -554,13 +554,14 @@ def write_plan(kit_name: str, root: Path) -> tuple:
 
 
 def size(kit_name: str, root: Path, workers: int = 1, build=None, characterise=None) -> list:
-    """Views, tables and plan again until the plan's sizes are those its cells were built at. The plan and the
+    """Views, tables and plan again until the plan is the one its cells were built at. Each round installs its
+    views, since signoff extracts the band unit and the pair against the committed ones. The plan and the
     tables it came from are then copied under designs/."""
-    from ..flow import build_views, merge_extracted
+    from ..flow import build_views, install_views, merge_extracted
     from .tables import COLUMNS, MOVING, write_tables
 
     root = Path(root)
-    build = build or (lambda: (build_views(kit_name, root), merge_extracted(kit_name, root)))
+    build = build or (lambda: (build_views(kit_name, root), install_views(kit_name, root), merge_extracted(kit_name, root)))
     characterise = characterise or (lambda: write_tables(kit_name, root, workers))
     rounds = choices(load_design(kit_name, root))["rounds"]
     history = []
