@@ -1,3 +1,4 @@
+import re
 import subprocess
 import tomllib
 
@@ -23,6 +24,8 @@ def test_a_planted_fault_says_so_and_applies(patch):
     assert "deliberate test bug" in patch.read_text().split("\n")[0]
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    # a hunk that lands by offset or fuzz may edit another line than the one its fault names
+    assert not re.search(r"offset|fuzz", done.stdout), done.stdout
 
 
 def test_every_patch_is_a_configured_fault():

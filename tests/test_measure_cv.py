@@ -258,7 +258,7 @@ def test_run_figures_against_the_cell(tmp_path):
     # the swing flattens the C-V: the ratio falls with A
     ratios = [figures[f"cratio_{amplitude_name(a)}"] for a in AMPLITUDES]
     assert all(later < earlier for earlier, later in zip(ratios, ratios[1:]))
-    names = ["cmin_ff", "cmax_ff", "cratio", "c_vlo_ff", "c_vhi_ff", "q_min", "cc_vlo_ff", "cc_vhi_ff", "ceff_vlo_swing_ff",
+    names = ["cmin_ff", "cmax_ff", "cratio", "c_vlo_ff", "c_vhi_ff", "q_min", "q_vlo", "q_vhi", "cc_vlo_ff", "cc_vhi_ff", "ceff_vlo_swing_ff",
              "ceff_vhi_swing_ff", "crange_swing_ff"]
     for a in AMPLITUDES:
         names += [f"ceff_vlo_{amplitude_name(a)}_ff", f"ceff_vhi_{amplitude_name(a)}_ff", f"cratio_{amplitude_name(a)}"]

@@ -9,7 +9,7 @@ from arlo_bank.primitives import SizeError
 from arlo_bank.sim import SimError
 from arlo_bank.sizing import plan
 from arlo_bank.sizing.plan import Band, Rows
-from arlo_bank.sizing.tables import COLUMNS, read_tables
+from arlo_bank.sizing.tables import COLUMNS, MOVING, read_tables
 
 ROWS = Rows(f_low=165.0, f_high=230.0, overlap=1.0)
 
@@ -185,14 +185,14 @@ def test_a_plan_that_does_not_converge_fails(tmp_path, root, monkeypatch):
 def test_moving_tables_are_read_from_the_figures_folder(tmp_path, root):
     shutil.copytree(root / "tests/cases/sizing/sky130", tmp_path / "figures")
     (tmp_path / "tables").mkdir()
-    for name in ("varactor_cv", "mim"):
+    for name in sorted(set(COLUMNS) - set(MOVING)):
         (tmp_path / "figures" / f"{name}.csv").rename(tmp_path / "tables" / f"{name}.csv")
     assert set(read_tables("sky130", tmp_path / "tables", figures=tmp_path / "figures")) == set(COLUMNS)
     with pytest.raises(SimError, match="band_array.csv: no such table"):
         read_tables("sky130", tmp_path / "tables")
 
 
-@pytest.mark.parametrize("side, planned", [(19.6, 19.6), (15.0, 19.5), (24.0, 19.5)])
+@pytest.mark.parametrize("side, planned", [(19.6, 19.6), (15.0, 19.4), (24.0, 19.4)])
 def test_the_fixed_mim_keeps_its_size_while_its_margins_hold(tmp_path, root, side, planned):
     for name in ("designs", "signoff"):
         shutil.copytree(root / name, tmp_path / name)
@@ -248,3 +248,47 @@ def test_a_varactor_whose_coupling_plates_are_full_fails_with_the_remedy(root):
     corners, built, choices, rows = recorded_plan(root, "sky130")
     with pytest.raises(SizeError, match="coupling_side .* add \\[varactor\\] coupling_columns"):
         plan.solve(narrowed(corners, 0.4), built, 0.55, rows, choices, kits.get("sky130"))
+
+
+# the switch, the pair, the tail and the bias bounds on the recorded tables
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_switch_shrunk_cuts_the_plans_switch_to_sizings_fault_count(root, kit):
+    result = plan.make_plan(kit, root, root / "tests/cases/sizing" / kit)
+    patch = (root / "tests/faults" / kit / "switch_shrunk.patch").read_text()
+    assert f"-switch_nf = {result.sizes.switch_fingers}\n" in patch
+    assert f"+switch_nf = {result.switch.fault_fingers}\n" in patch
+    assert result.switch.fault_q <= 19.0 and result.switch.q_alone >= 20.0
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_every_band_holds_the_swing_target_and_the_pair_starts(root, kit):
+    result = plan.make_plan(kit, root, root / "tests/cases/sizing" / kit)
+    target = 2 * result.amplitude
+    assert min(one.least for one in result.swings) >= target * (1 - 1e-3)
+    assert result.startup.margin >= 3.0
+    assert result.currents == tuple(sorted(result.currents))
+    assert 1 <= result.rounds < plan.drive.SWING_ROUNDS
+
+
+def test_a_swing_that_reaches_no_fixed_point_fails_with_its_history(root, monkeypatch):
+    monkeypatch.setattr(plan.drive, "SWING_ROUNDS", 1)
+    with pytest.raises(SizeError, match=r"no fixed point in 1 rounds; the largest amplitude moved by [0-9.]+ mV"):
+        plan.make_plan("sky130", root, root / "tests/cases/sizing/sky130")
+
+
+@pytest.mark.parametrize("table, column", [("pair_sweep", "v_tail_v"), ("bias", "vg_c_pf"), ("switch", "ron_ohm"),
+                                           ("varactor_q", "q_vhi")])
+def test_a_garbled_drive_table_fails(tmp_path, root, table, column):
+    folder = tmp_path / "tables"
+    shutil.copytree(root / "tests/cases/sizing/sky130", folder)
+    path = folder / f"{table}.csv"
+    lines = path.read_text().split("\n")
+    lines[1] = lines[1].replace(column, "garbled")
+    path.write_text("\n".join(lines))
+    with pytest.raises(SimError, match="header"):
+        read_tables("sky130", folder)
+    path.unlink()
+    with pytest.raises(SimError, match="no such table"):
+        read_tables("sky130", folder)

@@ -429,10 +429,11 @@ def built_currents(design: dict):
 
 
 def drive_plan(corners, losses, built: Sizes, start: Sizes, target: float, rows: Rows, plan: dict, kit, design: dict,
-               swing_rounds: int = drive.SWING_ROUNDS) -> tuple:
+               swing_rounds: int | None = None) -> tuple:
     """The band plan with each band's swing, to a fixed point: (sizes, margins, points, currents, startup, amplitudes,
     rounds). The swing sets the varactor's cycle-averaged C and the pair's C, which set the bands and their loss."""
     amplitude, pair, old = target / 2, None, built_currents(design)
+    swing_rounds = swing_rounds or drive.SWING_ROUNDS
     history = []
     for number in range(1, swing_rounds + 1):
         sizes, found = solve(corners, built, amplitude, rows, plan, kit, pair, start)

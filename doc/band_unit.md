@@ -1,11 +1,13 @@
 # Band unit: design and sign-off record
 
 One differential band-switched capacitor unit (the architecture, section 2, band bank), drawn by
-`arlo_bank.primitives.band_unit` in klayout.db from the sizes in designs/lc_core/<kit>.toml. The same
-function draws it on both kits; what differs (layers, rules, contact stacks, the MIM's metals, the bias
-resistor) lives in the kit modules. Its sizes come from the notes "Band unit sizing on SKY130: the first
-calculation" and "Band unit sizing on SG13G2: the first calculation". The SKY130 unit is drawn below; the
-SG13G2 unit has the same topology, and its record follows the SKY130 one.
+`arlo_bank.primitives.band_unit` in klayout.db from the sizes in designs/lc_core/<kit>.toml and its plan. The
+same function draws it on both kits; what differs (layers, rules, contact stacks, the MIM's metals, the bias
+resistor) lives in the kit modules. Its first sizes came from a hand calculation on each kit, whose figures
+that this record cites are kept in "Sizing of the LC core on both kits", section "The band unit's first
+calculation"; sizing now computes the switch and the MIM. The runs below are of the 36 um switch; the plan
+of the sizing step's second part widens SKY130's to 43.2 um. The SKY130 unit is drawn below; the SG13G2 unit
+has the same topology, and its record follows the SKY130 one.
 
     P --| MIM 26x26 |-- SWA --[nfet_01v8 36/0.15, gate B]-- SWB --| MIM 26x26 |-- N
     SWA, SWB --[res_xhigh_po_0p35, 4 x 17 um]-- VOFF        SWA, SWB --[nfet_01v8 0.5/0.15, gate B]-- VSS
@@ -68,13 +70,15 @@ alone. At commit fd3171f (`.venv/bin/python -m pytest -s tests/test_switch_q_sec
 ## What the extraction adds
 
 The extracted unit's Q is well below the schematic's (23.0 against 34.6 at ss_hot): about 13 ohm more in
-series ("Band unit sizing on SKY130", section 2). A network reduction of the extracted netlist of run 1 puts
+series ("Sizing of the LC core on both kits", section "The band unit's first calculation"). A network reduction of the extracted netlist of run 1 puts
 7.5 ohm between each MIM's top-plate terminal and the switch's terminals on that side. Magic's extraction
 rules give each diffusion contact 185 ohm (the kit's Magic tech file, extract section, `contact ndc`), and
 each switch stripe has one column of contacts at the least pitch; that is where most of it lies. This is
 why the switch is 36 um wide, not the 25 um that the first calculation with the design review's 5 to
 20 % allowance (DR7) gives. Wider source and drain stripes with two contact columns would cut it, at the
-cost of junction capacitance on every off node; that trade is left to the sizing step.
+cost of junction capacitance on every off node. The sizing step reads the same split from the tables: the
+device holds about two thirds of the unit's series resistance ("Sizing of the LC core on both kits",
+section "The switch").
 
 ## Why the unit keeps Magic's netlist
 
@@ -169,7 +173,8 @@ KIT=sg13g2` measures the same rows at every corner on klayout-pex's netlist as t
 Magic's and klayout-pex's netlists give the same Q within 0.3 % at every corner, although their wiring
 capacitance differs by half, so the on-state loss lies in the resistance that both extract. The switch's
 series resistance at ss_hot is 2/(w Q C) = 32.2 ohm with the MIM's 1510 fF, of which the schematic has
-22.7 ohm (q_on 46.4, run F of the SG13G2 sizing note), so the layout adds about 9.5 ohm. A first drawing with
+22.7 ohm (q_on 46.4 on the schematic, "Sizing of the LC core on both kits", section "The band unit's first
+calculation"), so the layout adds about 9.5 ohm. A first drawing with
 the same sizes and one TopVia1 per spine gave 28.0 at ss_hot in a signoff run on that uncommitted drawing,
 which no commit reproduces. A network reduction of klayout-pex's netlist of an earlier uncommitted drawing
 put 2.25 ohm per side in that via. The two-by-two array raised Q to 32.7 (run 6).
@@ -225,8 +230,8 @@ On Magic's netlist:
 | ss_hot, voff_ratio = 1.0 (DR18) | `ss_hot, --at voff_ratio=1.0` | not run | not run | not run | 0.851 | 1.547 | 0.853 | 1.549 |
 
 No row is missed at any crossing on either netlist. The lowest q_on is at DR16's crossing (ss, 125 °C,
-1.08 V gate, passives wcs): 29.0 on both netlists, 45 % over the floor. The sizing note predicted 24.0
-there with 15 ohm of layout; the layout adds about 9.5 ohm. The lowest trough is 0.298 V and the highest
+1.08 V gate, passives wcs): 29.0 on both netlists, 45 % over the floor. The first calculation predicted
+24.0 there with 15 ohm of layout; the layout adds about 9.5 ohm. The lowest trough is 0.298 V and the highest
 peak at the target swing 1.070 V, 0.58 V under the bound.
 
 With voff_ratio = 1.0 at ss_hot the off node peaks at 1.551 V on klayout-pex's netlist and 1.549 V on
@@ -236,7 +241,7 @@ which bound a row holds. It stands as the listed miss miss:sg13g2:dr18_voff_at_v
 where the differential swing exceeds about 0.9 V.
 
 An off unit adds about twice the schematic's capacitance per side: 57.7 fF at tt on klayout-pex's netlist
-and 63.0 fF on Magic's, against 30.0 fF on the schematic (the sizing note, run F). Magic's extra 5 fF is the
+and 63.0 fF on Magic's, against 30.0 fF on the schematic (the first calculation). Magic's extra 5 fF is the
 rppd body capacitance that it counts twice. The band plan's step took about 30 fF, so the sizing step must
 take the extracted figure (design review G3).
 
