@@ -4,15 +4,15 @@
 KIT ?= sky130
 KITS_SIGNED := sky130 sg13g2
 # the layout checks of each kit (those of the parts it builds) and the band plan's second calculations
-CHECKS_sky130 := check-ring check-implants check-taps tank-check varactor-check
-CHECKS_sg13g2 := check-ring check-implants klayout-lvs kpex-rows tank-check varactor-check
+CHECKS_sky130 := check-ring check-implants check-taps tank-check varactor-check drive-check
+CHECKS_sg13g2 := check-ring check-implants klayout-lvs kpex-rows tank-check varactor-check drive-check
 CORES := $(shell nproc)
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup views install-views tables sizing signoff test kit-test unit pending check-ring check-implants check-taps tank-check varactor-check klayout-lvs kpex-rows budgets floorplan bench-array clean
+.PHONY: all setup views install-views tables sizing signoff test kit-test unit pending check-ring check-implants check-taps tank-check varactor-check drive-check klayout-lvs kpex-rows budgets floorplan bench-array clean
 
 all: setup sizing install-views signoff pending
 
@@ -88,6 +88,10 @@ tank-check: setup
 # The band plan's varactor C at the per-side amplitude against cv_tran on the extracted varactor at tt: within 2 %.
 varactor-check: setup
 	$(PY) -m arlo_bank.sizing.varactor_check --kit $(KIT)
+
+# The plan's critical gm against pair_gm at each corner's lossiest band (5 %), and band 10's swing against (4/pi) I Rp (10 %).
+drive-check: setup
+	$(PY) -m arlo_bank.sizing.drive_check --kit $(KIT)
 
 # The kit's KLayout LVS deck on every cell of the kit (SG13G2), beside signoff's own LVS.
 klayout-lvs: setup
