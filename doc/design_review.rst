@@ -9,7 +9,7 @@ the SKY130 cross-coupled pair (P1 to P3), the SG13G2 band unit (G1 to G5), the S
 the SG13G2 cross-coupled pair (G9 to G11) and the band array (A1 to A8) were built, the
 layout-fault draw on the signed-off cells at commit 08f6b85 (M2), and the fault draws on the pair and the
 arrays with the klayout-pex run on SG13G2's array at commit 62e504b (K1 to K4), and the review of the sizing
-step (DR19, DR20, DR23) with A9. Severity follows the design review. High means a row or fault could sign off wrongly,
+step (DR19 to DR21, DR23) with A9 and S1. Severity follows the design review. High means a row or fault could sign off wrongly,
 or CI could not land. Medium means a design would pass with less margin than it shows, or a test would fail a
 correct design. "Open" means the part concerned is not built yet, and its item stands in signoff/pending.
 
@@ -76,14 +76,15 @@ Design review, first round
      - high
      - Sizing from the small-signal C-V over-states the varactor's range under a 1 V swing.
      - The cv bench measures the cycle-averaged C at each swing, and the band plan reads it at the per-side
-       amplitude. Each band's own swing, iterated with the plan to a fixed point, comes with sizing's
-       second part.
+       amplitude. Each band at each corner and window end takes its own swing, (4 / pi) I(k) Rp, iterated
+       with the plan to a fixed point.
      - benches/cv.sp and designs/tables/<kit>/varactor_cv.csv (``make tables``); one point against a
        transient in tests/test_cv_second_simulation.py; ``make varactor-check`` on the extracted varactor;
-       the row varactor_range
-     - part: the plan reads one swing target for every band ("Band plan: sizing of the tank on both
-       kits"). The per-band swing and the 1 % test against the bands bench are not built (pending:
-       brief:sizing).
+       the row varactor_range; tests/test_sizing.py (every band at the target, the fixed point in a stated
+       count of rounds, a failure with each round's move)
+     - part: the plan takes each band's own swing ("Sizing of the LC core on both kits", section "The
+       swing per band"). The 1 % test of the band edges against the bands bench waits for the core
+       (pending: f_low, f_high, band_overlap).
    * - DR7
      - ordinary
      - high
@@ -156,9 +157,12 @@ Design review, second round
      - medium
      - A VOFF source above about 12 kohm forward-biases the last off unit in band 9.
      - Sizing bounds VOFF's source resistance; the stress bench runs bands 0, 1, 9 and 10.
-     - stress bench in band 9 at ff_cold with the real VOFF generator
-     - part: band_array labels the last unit's switch nodes SWA9 and SWB9 in its top cell. The core, its
-       VOFF generator and the stress bench are not built.
+     - stress bench in band 9 at ff_cold with the real VOFF generator; the plan's VOFF bound
+       (tests/test_sizing_drive.py by hand, tests/test_sizing.py on the recorded tables)
+     - part: the plan bounds VOFF's source at 740 ohm on SKY130 and 210 ohm on SG13G2, from band 9 at
+       ff_cold (45.4 and 116.5 uA against a tenth of the last off unit's trough margin), and writes it to
+       the plan ("Sizing of the LC core on both kits", section "The bias generators"). band_array labels
+       SWA9 and SWB9 in its top cell. The core, its VOFF generator and the stress bench are not built.
    * - DR14
      - ordinary
      - medium
@@ -207,10 +211,13 @@ Design review, third round (SG13G2)
      - sg13_lv_nmos's Ron rises 19.5 % at 1.08 V, so a unit signed at Q = 23 gives 20.2 there.
      - The SG13G2 switch is sized at ss 125 °C, passives wcs, 1.08 V gate.
      - switch_q at that crossing
-     - fixed: the switch (36 um) is sized at that crossing with 15 ohm of layout allowed ("Band unit
-       sizing on SG13G2", section 2). On the extracted unit switch_q there gives 29.0 on both klayout-pex's
-       and Magic's netlists (the band unit's record, SG13G2 crossings, run 11); 32.7 at ss_hot is signed
-       off. At 10 mV across the switch Ron rises 18.0 %, not 19.5 %, which is the 0.1 V figure.
+     - fixed: the switch (36 um) was first sized at that crossing with 15 ohm of layout allowed ("Sizing of
+       the LC core on both kits", section "The band unit's first calculation"). On the extracted unit
+       switch_q there gives 29.0 on both klayout-pex's and Magic's netlists (the band unit's record, SG13G2
+       crossings, run 11); 32.7 at ss_hot is signed off. At 10 mV across the switch Ron rises 18.0 %, not
+       19.5 %, which is the 0.1 V figure. Sizing now keeps the switch where Q in the array at the worst
+       configured corner holds 22 (31.7 at ss_hot); the 1.08 V crossing is not a configured corner, and its
+       29.0 stays 45 % over the floor.
    * - DR17
      - ordinary
      - high
@@ -267,10 +274,12 @@ Findings made while building the SG13G2 band unit
      - Ten off units' rppd strings lower band 0's tank resistance by 16 to 18 %, against 3.4 to 4.5 % on
        SKY130. Past about 240 um a 0.5 um rppd string adds capacitance and no parallel resistance at 230 MHz,
        and 0.5 um is the kit's least width.
-     - The sizing step takes the figure into band 0's tail current. The kit's rhigh would about halve the
-       loss; the architecture names rppd, so it is not adopted here.
-     - "Band unit sizing on SG13G2", section 3 (runs E, H and I)
-     - open: brief:sizing
+     - The sizing step takes the figure into each band's tail current: the array's Q(k), from array_q on
+       the extracted array, holds the off units' strings. The kit's rhigh would about halve the loss; the
+       architecture names rppd, so it is not adopted here.
+     - "Sizing of the LC core on both kits", sections "The pair and the tail" and "The band unit's first
+       calculation"; tests/test_sizing.py on the recorded tables
+     - fixed: band 0's Rp at ss_hot is 1260 ohm and its tail 0.449 mA, against 0.900 mA in band 10
    * - G3
      - ordinary
      - medium
@@ -386,8 +395,10 @@ Findings made while building the SG13G2 cross-coupled pair
      - At VG = 0.7 x VDD the pair's TAIL sits at 0.337 V at ss_hot and falls to 0.329 V in the running
        tank, on a 1.2 V supply. A tail mirror leg that needs more than that leaves saturation and cuts
        band 10's current, and with it the swing.
-     - None yet. A 160/0.5 um leg copies 0.837 mA at 0.33 V at ss 125 °C (the pair's record, SG13G2, run
-       D). A higher VG gives TAIL more room but costs the pair's saturation at the drain's trough.
+     - The plan prints TAIL's DC level at each band's current (0.330 V at ss_hot in band 10, 0.900 mA) and
+       leaves the legs' devices to the core. A 160/0.5 um leg copies 0.837 mA at 0.33 V at ss 125 °C (the
+       pair's record, SG13G2, run D), so band 10 needs about 172/0.5 um in all at that density. A higher VG
+       gives TAIL more room but costs the pair's saturation at the drain's trough.
      - the core's tail and its bands bench
      - open: the core's schematic (pending: swing, tail_current)
 
@@ -750,8 +761,8 @@ runs and K4's case were repeated (the band array's record, runs 15 to 17).
 Review of the sizing step
 -------------------------
 
-DR19, DR20 and DR23 are from the review of the sizing step. A9 was found while the SG13G2 array's tables
-were made.
+DR19, DR20, DR21 and DR23 are from the reviews of the sizing step's two parts. A9 was found while the SG13G2
+array's tables were made, and S1 while the drive was sized.
 
 .. list-table::
    :header-rows: 1
@@ -773,9 +784,12 @@ were made.
      - Both kits' switch_shrunk patches are cut again against designs/lc_core/<kit>.toml, which no longer holds
        mim_side, and apply without fuzz. The cut re-derived from the sized switch comes with the switch's
        sizing.
-     - ``signoff run ... --only faults`` in CI on both kits; ``git apply --check`` of each patch
-     - part: the patches are cut again. The cut from the sized switch waits for sizing's second part
-       (pending: brief:sizing).
+     - ``signoff run ... --only faults`` in CI on both kits; tests/test_faults.py (each patch applies
+       without offset or fuzz); tests/test_sizing.py (each patch's cut is sizing's fault count)
+     - fixed: switch_nf lives in the plan, and each switch_shrunk patch cuts the plan's switch to the largest
+       even count at which sizing's model puts Q alone at ss_hot 1.0 under 20: SKY130 12 to 6 fingers
+       (model 16.0; signoff's switch_q 14.71 at ss_hot in a faults run at commit 3613488), SG13G2 10 to 4
+       (model 15.9).
    * - DR20
      - ordinary
      - high
@@ -791,6 +805,20 @@ were made.
        tests/test_sizing.py (the fixed MIM kept while its margins hold); five runs on SG13G2 recorded in the
        band plan's record; signoff's [[rebuilt]] in CI on both kits
      - fixed
+   * - DR21
+     - ordinary
+     - high
+     - A bias generator's source resistance lengthens its node's settling: a 43 kohm divider feeding both
+       varactor gates on SKY130 settles in about 1.7 us against the node's 0.25 us, and a bands bench that
+       extrapolates with the architecture's 145 ns and 220 ns would judge a drifting segment settled. The
+       extracted cells' own time constants are already longer: 250 ns at the varactor's gate and 893 ns at
+       an off switch node on SKY130 at ss_hot, 615 ns at SG13G2's varactor gate.
+     - bias_z reads each bias port's R and C on the extracted cells; the plan bounds each generator to
+       lengthen its node's time constant by at most 10 % (VBIAS 490 and 1300 ohm, VG 2100 and 2300 ohm on
+       SKY130 and SG13G2; VOFF by its DC load, 740 and 210 ohm) and writes the time constants it found.
+     - tests/test_sizing_drive.py (the bound by hand, 145 ns from 10 kohm and 14.5 pF);
+       tests/test_pair_sweep_bias_z.py (bias_z against the kit's resistor values)
+     - open: the generators and the bands bench come with the core (pending: f_low, f_high, swing)
    * - DR23
      - ordinary
      - medium
@@ -813,4 +841,17 @@ were made.
        (brief:sg13g2:kpex_band_unit).
      - the array_q bench in signoff/lc_core_sg13g2.toml, printed in every CI run; the band_array table of
        ``make tables KIT=sg13g2``
-     - open: pending brief:sizing
+     - part: sizing's tail carries the strings' loss (G2). The strings stay 240 um, since no rppd length
+       or width does better, so Q with one unit on stays under 20 and the row a stretch row on SG13G2.
+   * - S1
+     - limits
+     - medium
+     - With one tail current per band at every corner, SKY130's ff_cold swings up to 1.52 V where ss_hot
+       swings 1.10 V, and the pair's drain-to-tail peak reaches 2.10 V (VDD plus half the swing less TAIL's
+       DC level), over the 1.95 V that the off_node_high rows print as a stretch bound not yet cited from
+       the kit. SG13G2 stays at 1.35 V against its cited 1.65 V.
+     - None in the plan, which prints the peak per band. A tail that tracks the corner (a PTAT or
+       swing-regulated reference) would close it; it is not built.
+     - "Sizing of the LC core on both kits", section "The swing per band" (build/<kit>/plan_margins.txt of
+       every make sizing)
+     - open: SKY130's device bound is not cited, and the core's stress bench is not built

@@ -11,7 +11,7 @@ REVIEW = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["finding", "kind", "severity", "failing case", "fix", "covered by", "state"]
 SEVERITIES = {"high", "medium", "low"}
 STATES = re.compile(r"^(fixed|met|part|open)\b")
-FINDINGS = [f"DR{n}" for n in (*range(1, 20), 20, 23)] + ["M1", "M2"] + [f"SR{n}" for n in range(1, 5)] + [f"G{n}" for n in range(1, 9)] + [f"K{n}" for n in range(1, 5)] + ["A9"]
+FINDINGS = [f"DR{n}" for n in (*range(1, 22), 23)] + ["M1", "M2"] + [f"SR{n}" for n in range(1, 5)] + [f"G{n}" for n in range(1, 9)] + [f"K{n}" for n in range(1, 5)] + ["A9", "S1"]
 
 
 def rows(source: str):

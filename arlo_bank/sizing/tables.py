@@ -136,9 +136,10 @@ def write_tables(kit_name: str, root: Path, workers: int = 1) -> list:
         raise SimError(str(error)) from None
 
     command = COMMAND.format(kit=kit_name)
-    # an older build kept every table under tables/, where [[rebuilt]] would find them
-    for name in MOVING:
-        (root / "build" / kit_name / "tables" / f"{name}.csv").unlink(missing_ok=True)
+    # an older build kept other tables under tables/, where [[rebuilt]] would find them
+    for path in (root / "build" / kit_name / "tables").glob("*.csv"):
+        if path.stem not in set(COLUMNS) - set(MOVING):
+            path.unlink()
     return [write_table(table_path(root, kit_name, name), COLUMNS[name], rows[name], command, commit) for name in COLUMNS]
 
 

@@ -42,13 +42,16 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
                                    names the last commit to change the table's inputs (the list is
                                    TABLE_INPUTS in arlo_bank/sim/tables.py), so a change to those is
                                    committed first and the table after it, built from a clean tree
-    make sizing KIT=sky130         the band plan (doc/sizing.md): views, tables and plan again until the
-                                   plan's sizes are those its cells were built at, then the plan written to
+    make sizing KIT=sky130         the plan (doc/sizing.md): the band plan, the switch, the pair, the tail
+                                   per band and the bias bounds; views, tables and plan again until the
+                                   plan is the one its cells were built at, then the plan written to
                                    designs/lc_core/sky130.plan.toml and its committed tables to
                                    designs/tables/sky130/ (both held by [[rebuilt]]); it fails after [plan]
                                    rounds without a fixed point
     make varactor-check KIT=sky130 the plan's varactor C at the per-side amplitude against cv_tran on the
                                    extracted varactor at tt, within 2 %
+    make drive-check KIT=sky130    the plan's critical gm against the pair's operating point within 5 %, and
+                                   band 10's swing on pair_tank against (4/pi) I Rp within 10 %
     make check-ring KIT=sky130     every cell that holds the cross-coupled pair (build/<kit>/gds/, on both kits): a
                                    closed, contacted p+ tap ring with a closed metal-1 strap encloses its diffusion;
                                    prints "guard ring does not enclose" and exits non-zero where it does not
@@ -102,7 +105,7 @@ and `--netlist CELL=PATH` takes that extracted netlist, such as klayout-pex's bu
     arlo_bank/compiler/    the array compiler (common-centroid order, tiling with a ring of dummies, routed
                            buses and lines; band_array, the band bank) and the view writers (GDS, SPICE, LEF)
     arlo_bank/views/       pictures drawn from the built views (the band array's floorplan)
-    arlo_bank/measure/     figures from simulation data (switch_q, cv, array_q)
+    arlo_bank/measure/     figures from simulation data (switch_q, cv, array_q, pair_sweep, bias_z)
     arlo_bank/sim/         ngspice runs through spicelib at the locked corners, and CSV tables
     arlo_bank/flow.py      a kit's views: drawing, extraction (Magic under setarch -R) and installation
     arlo_bank/sizing/      the design files, the characterisation tables, the band plan, the paper's

@@ -231,8 +231,8 @@ that the two Metal5 bottom plates lie 0.1 um apart, under M5.b's 0.21 um. `make 
 matches it too (run 9). The kit's deck purges devices whose terminals share one net from the layout only
 and reads the top cell's probe names as pins of band_unit, so the check hands it a schematic without the 52
 shorted dummy MIMs and a GDS without SWA9 and SWB9 (design review A7); an opened P riser is still caught.
-Its array_q bench runs in signoff on that netlist, and the band plan takes its C(k) from it ("Band plan:
-sizing of the tank on both kits"). With one unit on it reads Q 19.52 at tt, 19.07 at ss_hot and 18.75 at
+Its array_q bench runs in signoff on that netlist, and the band plan takes its C(k) from it ("Sizing of the LC
+core on both kits"). With one unit on it reads Q 19.52 at tt, 19.07 at ss_hot and 18.75 at
 ff_cold (`make tables KIT=sg13g2` at commit c9d036c, and signoff's array_q row in `.ci/run` at a963ab5), under the row of 20, because the nine off units' rppd bias strings load the tank. The row is
 therefore a stretch row on SG13G2 until the bias strings are sized with the switch (design review A9). With
 two units or more on, Q is 23.7 or more. The core's own rows come with the SG13G2 core. `make views` does not run klayout-pex on it yet, because the run takes

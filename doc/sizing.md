@@ -1,16 +1,23 @@
-# Band plan: sizing of the tank on both kits
+# Sizing of the LC core on both kits
 
 The tank has one off-chip inductor of l_tank (40 nH) on each side, and on each node the pad's c_pad, the
 fixed MIM, the cross-coupled pair, one varactor cell and the band array. The band plan places the eleven
 bands of the ten-unit array so that together they cover 165 to 230 MHz at every corner with the bands
-overlapping. `arlo_bank.sizing.plan` computes it from tables of the extracted cells, and
-`make sizing KIT=<kit>` writes the sizes to designs/lc_core/<kit>.plan.toml. That file is generated, while
-designs/lc_core/<kit>.toml holds the design's choices, such as the grid, the finger lengths, the swing
-target, the fixed MIM's plate count and the plan's margins. A key that is in both files is refused.
+overlapping. The drive sizes the switch from its on-resistance against Q, the pair and the tail per band from
+the tank's loss, and bounds the bias generators. `arlo_bank.sizing` computes all of it from tables of the
+extracted cells, and `make sizing KIT=<kit>` writes every size to designs/lc_core/<kit>.plan.toml. That file is
+generated, while designs/lc_core/<kit>.toml holds the design's choices: the grid, the finger lengths, the swing
+target, the bias ratios, the fixed MIM's plate count and the plan's margins. A key that is in both files is
+refused.
 
-In this first part the plan sizes the band unit's MIM, the varactor's gate rows and coupling MIM, and the
-fixed MIM of each tank node. The fixed MIM is drawn with the core. The switch, the pair, the tail and the
-bias levels are sized in the second part (pending: brief:sizing).
+| size | where it is written | from |
+|---|---|---|
+| band unit's MIM, varactor rows and coupling MIM, fixed MIM | [band_unit] mim_side, [varactor], [core] | the band plan |
+| switch fingers | [band_unit] switch_nf | Ron against Q at the worst corner |
+| pair fingers | [cross_pair] fingers | start-up margin in the lossiest band |
+| tail current per band, as a base and a leg per bit | [tail] base_ma, leg_ma; [bias] pair_itail (band 10) | the swing target on each band's least Rp |
+| band 10 lumped for pair_tank | [bias] band10_c, band10_r | the tank at band 10's lossiest point |
+| most source resistance of VOFF, VBIAS and VG | [bias] voff_source_max_ohm, vbias_source_max_ohm, vg_source_max_ohm | the bias nodes' load and settling |
 
 ## The tank per side
 
@@ -25,23 +32,26 @@ least C_var and fmin(k) the end with the most.
 | term | table | bench |
 |---|---|---|
 | C_array(k), Q(k) | build/<kit>/figures/band_array.csv, k = 0 to 10 | array_q on the extracted array |
-| C_on, C_off, Q of one unit | build/<kit>/figures/band_unit.csv | switch_q on the extracted unit |
-| C_pair, G_pair per side | build/<kit>/figures/cross_pair.csv, at band 10's tail and VG | pair_y on the extracted pair |
+| C_on, C_off, Q of one unit; the buses' R; the off node's trough and peak | build/<kit>/figures/band_unit.csv | switch_q and unit_stress on the extracted unit, array_q |
+| C_pair, G_pair per side and the tail's DC level, 0.1 to 3.0 mA | build/<kit>/figures/pair_sweep.csv | pair_sweep on the extracted pair |
+| R and C seen from VOFF, VBIAS and VG; VOFF's load per on unit | build/<kit>/figures/bias.csv | bias_z on the three extracted cells |
 | C_var at each end and amplitude A | designs/tables/<kit>/varactor_cv.csv | cv on the extracted varactor |
+| Q_var at each end, small-signal | designs/tables/<kit>/varactor_q.csv | cv on the extracted varactor |
+| the switch device's Ron and off C | designs/tables/<kit>/switch.csv | the band unit's switch line alone, from the kit's model |
 | MIM per um2 and per um of edge | designs/tables/<kit>/mim.csv | two plates of the kit's MIM, 10 and 25 um |
 
 `make tables` writes every table, and each first line names the command and the last commit to change
-its inputs. The two tables under designs/tables/ are committed and held to a fresh build by signoff's
-[[rebuilt]]. The three under build/<kit>/figures/ come from Magic's rc extractions, whose last digits move
+its inputs. The four tables under designs/tables/ are committed and held to a fresh build by signoff's
+[[rebuilt]]. The four under build/<kit>/figures/ come from Magic's rc extractions, whose last digits move
 between environments (see "Repeatable tables" below), so they are not committed. tests/cases/sizing/ holds
-all five tables of the run at commit c9d036c as test inputs.
+all eight tables of the runs at commits 1469d05 (SKY130) and 329dde4 (SG13G2) as test inputs.
 
 C_array(k) comes from the array, not from the unit. In the array each unit's switch node couples about
 110 fF to the P bus, so the SKY130 step is 1437.0 fF at tt where C_on - C_off of the unit alone gives
 1384.2 fF (design review A4). A is the amplitude per side, half of the differential swing target
 swing_target_v, because the cv bench drives one node (design review DR23). The plan reads C_var at A
-between the table's rows of 0.1 V. It also prints the small-signal plan, with C_var at amplitude 0, which
-the tank bench checks.
+between the table's rows of 0.1 V, each band at each window end at its own swing (see "The swing per band").
+It also prints the small-signal plan, with C_var at amplitude 0, which the tank bench checks.
 
 On SG13G2 the array's C(k) comes from Magic's rc extraction, the netlist that signoff signs the array off
 on. klayout-pex does not extract the array in `make views` (pending: brief:sg13g2:kpex). On the whole
@@ -85,9 +95,9 @@ described below, the steps are as follows.
    names the key of the choices file to change. SKY130's coupling plates are already 30 um, the largest
    cap_mim_m3_1 plate, so its varactor can only grow by more plates.
 
-A changed cell is built and measured again. `make sizing` repeats views, tables and plan until the plan's
-sizes are the ones its cells were built at, and fails with the sizes of each round after [plan] rounds (4)
-without a fixed point. The committed plans are fixed points: their sizes come back unchanged from the
+A changed cell is built and measured again. `make sizing` repeats views, tables and plan (installing each
+round's views, which signoff extracts the unit and the pair against) until the plan is the one its cells
+were built at, and fails with the sizes of each round after [plan] rounds (4) without a fixed point. The committed plans are fixed points: their sizes come back unchanged from the
 tables of cells built at them (signoff's [[rebuilt]] in every CI run, and tests/test_sizing.py on the
 recorded tables).
 
@@ -96,45 +106,185 @@ C(0) moves by the unit's C_off for each unit taken out or added. The fixed MIM i
 
 ## The plan
 
-Both kits keep the unit, the varactor and their MIMs at the sizes that they were built at. The plan
-computed the fixed MIM, which it balanced between f_low and f_high.
+| kit | unit MIM | switch | varactor | pair | fixed MIM per side | least N |
+|---|---|---|---|---|---|---|
+| SKY130 | 26 um | 12 fingers of 3.6 um (43.2 um) | 8 rows of 60 gates, six 30 um coupling plates | 8 fingers of 5 um | 9 plates of 19.5 um | 9 |
+| SG13G2 | 30.2 um | 10 fingers of 3.6 um (36 um) | 5 rows of 40 gates, four 42.6 um coupling plates | 12 fingers of 5 um | 1 plate of 70.45 um | 9 |
 
-| kit | unit MIM | varactor | fixed MIM per side | C_fixed at tt | least N |
-|---|---|---|---|---|---|
-| SKY130 | 26 um | 8 rows of 60 gates, six 30 um coupling plates | 9 plates of 19.5 um | 6950 fF | 9 |
-| SG13G2 | 30.2 um | 5 rows of 40 gates, four 42.6 um coupling plates | 1 plate of 70.45 um | 7456 fF | 9 |
+Every figure in this section and the next four is from `make sizing KIT=sky130` at commit 1469d05, which
+took three rounds (it widened SKY130's switch from 10 to 12 fingers and its pair from 4 to 8, and kept both
+in the third round), and `make sizing KIT=sg13g2` at commit 329dde4, which took two (it kept every cell and
+wrote the drive's figures), each in a clean clone (build/<kit>/plan_margins.txt). The recorded tables in
+tests/cases/sizing/ are those runs' last.
 
-Predicted band edges, with the varactor cycle-averaged at A (0.55 V per side on SKY130, 0.36 V on SG13G2)
-and small-signal. The margin is to the row's limit (f_low at most 165 MHz, f_high at least 230 MHz, an
-overlap of at least 1 MHz). Every figure is from `make sizing KIT=<kit>` at commit c9d036c
-(build/<kit>/plan_margins.txt):
+Predicted band edges, each band at each window end with the varactor cycle-averaged at its own swing, and
+small-signal. The margin is to the row's limit (f_low at most 165 MHz, f_high at least 230 MHz, an overlap of
+at least 1 MHz):
 
 | kit | corner | f_low, MHz | f_high, MHz | least overlap, MHz (bands) | small-signal f_low, f_high, overlap |
 |---|---|---|---|---|---|
-| SKY130 | tt | 152.26 (+12.74) | 247.23 (+17.23) | 3.60 (+2.60, 9 and 10) | 152.18, 247.38, 3.73 |
-| SKY130 | ss_hot | 146.11 (+18.89) | 237.92 (+7.92) | 2.31 (+1.31, 9 and 10) | 145.88, 237.97, 2.56 |
-| SKY130 | ff_cold | 159.39 (+5.61) | 257.41 (+27.41) | 4.25 (+3.25, 9 and 10) | 159.36, 257.92, 4.25 |
-| SG13G2 | tt | 154.19 (+10.81) | 244.13 (+14.13) | 4.02 (+3.02, 9 and 10) | 154.15, 244.19, 4.02 |
-| SG13G2 | ss_hot | 148.47 (+16.53) | 235.99 (+5.99) | 3.28 (+2.28, 9 and 10) | 148.43, 236.18, 3.38 |
-| SG13G2 | ff_cold | 160.73 (+4.27) | 253.02 (+23.02) | 4.09 (+3.09, 9 and 10) | 160.70, 253.05, 4.09 |
+| SKY130 | tt | 152.21 (+12.79) | 245.51 (+15.51) | 3.52 (+2.52, 9 and 10) | 152.09, 245.86, 3.75 |
+| SKY130 | ss_hot | 146.00 (+19.00) | 236.55 (+6.55) | 2.32 (+1.32, 9 and 10) | 145.78, 236.64, 2.57 |
+| SKY130 | ff_cold | 159.39 (+5.61) | 254.90 (+24.90) | 4.21 (+3.21, 9 and 10) | 159.33, 255.99, 4.21 |
+| SG13G2 | tt | 154.20 (+10.80) | 243.91 (+13.91) | 4.02 (+3.02, 9 and 10) | 154.15, 244.24, 4.02 |
+| SG13G2 | ss_hot | 148.47 (+16.53) | 235.66 (+5.66) | 3.26 (+2.26, 9 and 10) | 148.43, 236.23, 3.38 |
+| SG13G2 | ff_cold | 160.75 (+4.25) | 252.78 (+22.78) | 4.09 (+3.09, 9 and 10) | 160.70, 253.09, 4.09 |
 
 The window's ends bind at opposite corners, f_high at ss_hot (MIM high) and f_low at ff_cold (MIM low). The
 least overlap is always between bands 9 and 10, where the step is largest in frequency against the
 varactor's range. N = 9 would still meet every row with its margin on both kits, so N = 10 holds one unit
-in hand.
+in hand. SKY130's wider switch adds 6.7 fF of off capacitance per unit and side at ss_hot (63.0 against
+56.3 fF); f_high at ss_hot is 236.55 MHz against 237.92 MHz in the first part's plan (commit c9d036c), and
+the fixed MIM still holds its margins and keeps its size.
 
 The prototypes run outside the project are near this plan. SKY130's held both ends with a fixed MIM of
 60.5 um a side (about 7.3 pF), against 6950 fF here. Its least overlap, 2.3 MHz at ss_hot between bands 9
-and 10, matches the plan's 2.31 MHz. Its f_high at ss_hot was 230.5 MHz against the plan's 237.9 MHz. The
+and 10, matches the plan's 2.32 MHz. Its f_high at ss_hot was 230.5 MHz against the plan's 236.6 MHz. The
 prototype's fixed tail swung band 0 by 2.4 to 2.8 V differential, which raises the varactor's low-end C
-above the table's value at 0.55 V per side (design review DR6), and the extracted cells with the pair run
-2.8 to 2.9 % below the schematic's frequency. The per-band swing comes with part two. SG13G2's prototype
+above the table's value (design review DR6); the per-band tail swings band 0 by 1.10 to 1.35 V. The
+extracted cells with the pair ran 2.8 to 2.9 % below the schematic's frequency there. SG13G2's prototype
 held both ends with 69.3 um (7.21 pF at tt), against 70.45 um here, and its least overlap was 3.22 MHz at
-ss_hot between bands 9 and 10, against the plan's 3.28 MHz.
+ss_hot between bands 9 and 10, against the plan's 3.26 MHz.
 
-C_pair on SKY130 is 11.1 fF at tt, 38.2 fF at ss_hot and -54.7 fF at ff_cold. At f_q the pair's
-admittance lags its gm through the gate coupling, so its imaginary part is small and at ff_cold
-inductive. SG13G2's pair gives 203 to 207 fF.
+C_pair is read from the pair table at each band's tail current. On SKY130 it is small, and at some currents
+and corners negative: at f_q the pair's admittance lags its gm through the gate coupling, so its imaginary
+part is small. SG13G2's pair gives about 200 to 210 fF.
+
+## The switch
+
+The switch is sized at its worst corner from the unit's series resistance. At f_q the on unit is a series R
+and C between P and N, R = 1 / (w Cs Q) with Cs half the per-side C_on, from switch_q on the extracted unit.
+The switch device's own Ron comes from the kit's model: the band unit's switch line alone, at VG = VDD with both
+ends at VSS (table switch). The rest of R is the unit's wiring (contacts, straps, spines, plates and vias).
+In the array every on unit also sees the buses, 2 N bus_r_ohm in its share of the series R. With f fingers
+against the built f0:
+
+    Q(f) = 1 / (w Cs (Ron f0 / f + R_wiring + 2 N bus_r))
+
+The switch keeps its built fingers while Q in the array at the worst corner holds the switch Q row's floor of
+20 with [plan] switch_q_margin (10 %), so at least 22. Otherwise it takes the least even count that does, and
+the plan never narrows it. The least count is printed either way.
+
+| kit | fingers (least) | worst corner | Ron | wiring | device's share | Q alone | Q in the array | switch_shrunk |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | 12 (10) | ss_hot | 24.98 ohm | 11.91 ohm | 68 % | 26.85 | 25.60 | 6 fingers, Q 16.0 |
+| SG13G2 | 10 (8) | ss_hot | 22.42 ohm | 9.53 ohm | 70 % | 32.71 | 31.69 | 4 fingers, Q 15.9 |
+
+The worst corner is ss_hot on both kits (SKY130: ss at 125 °C, passives high; SG13G2: ss at 125 °C, wcs).
+SG13G2's DR16 crossing, a 1.08 V gate at that corner, is not one of the configuration's corners; at 10 fingers
+its Q was 29.0 on the extracted unit (the band unit's record, run 11), 32 % over the floor.
+
+At the 10 fingers it was built with, SKY130's unit gave Q 23.0 alone and 22.0 in the array at ss_hot (tables
+of commit c9d036c), under 22, so the plan widened it to 12. The model holds the wiring fixed, but part of it
+scales with the finger count: from 12 fingers it predicts 23.65 alone at 10, against the 23.0 measured there
+(+2.8 %). The two extractions split SKY130's wiring into about 6.1 ohm that does not move with the switch
+(plates, spines, vias) and 69.6 ohm x finger that does (at 12 fingers 5.8 ohm; by the band unit's record,
+mostly the one column of diffusion contacts on each stripe). The device sets Q: it holds about two thirds of
+the series R on both kits. The model errs the safe way on both uses: a switch that it grows gains a little
+more Q than predicted, and a cut loses more.
+
+What else would buy Q, on SKY130 at ss_hot:
+
+- The gate length is the kit's least (0.15 um on SKY130, 0.13 um on SG13G2), so Ron x W is fixed and Ron
+  falls only with W. More fingers of the same 3.6 um, or longer fingers, cost the same off capacitance for
+  the same W: about 2.2 fF per finger and node at ss_hot (26.9 fF at 12 fingers).
+- A second contact column on every stripe would halve the part of the wiring that scales with fingers, about
+  2.9 ohm at 12 fingers: Q alone from 26.85 to about 29.1. Each stripe's junction widens with it.
+- The fixed 6.1 ohm caps the unit's Q at about 1 / (w Cs 6.1 ohm) = 101 at ss_hot, well clear.
+
+The switch's off capacitance is fed back into the band plan through the tables: the unit is built and
+measured again at the new width. Between rounds the plan adds the device's own change, f / f0 - 1 times its
+off C, to each off unit.
+
+## The pair and the tail
+
+The tank's loss per side, per band k, corner and window end, is a parallel conductance at the band's own
+frequency f:
+
+    G_tank = r_tank / (r_tank^2 + (w l_tank)^2) + w^2 C_array(k) / (w_q Q_array(k)) + w^2 C_var / (w_q Q_var)
+
+The array's and the varactor's terms read each as a series RC whose Q is the table's at f_q. The array's Q
+holds the off units' bias resistors (on SG13G2 the rppd strings, design review G2) and the buses. The pair's
+own loading, its output conductance and its gate bias resistors, is inside its table: pair_sweep gives the
+pair's per-side conductance G_pair(I) at f_q, negative where it gains. The fixed MIM's and the pad's loss
+are left out. Rp = 1 / G_tank.
+
+Tail. The tail is a base leg and one leg per band bit, B0 to B9, so band k carries I(k) = base + the legs of
+B0 to B(k-1). I(k) is set for the swing target on the band's least Rp over corners and ends, from the
+current-limited swing (4 / pi) I Rp = swing_target_v, and never falls from band to band. A current is
+written in uA; a current of the last plan stays while it is at least the need and at most 3 % above it.
+
+Pair. The start-up margin is -G_pair(I(k)) x Rp at the lossiest band of every corner, and the pair keeps
+its fingers while the least of them is at least [plan] startup_margin (3). Otherwise it grows in its
+primitive's steps of four fingers, its table scaled at the same current density:
+G(f, I) = f / f0 x G(f0, I f0 / f). The lossiest band is band 10 at every corner on both kits.
+
+| kit | pair | start-up margin | tail: base, band 10 | legs B0 to B9, mA | band 10 for pair_tank |
+|---|---|---|---|---|---|
+| SKY130 | 8 fingers (4 before) | 3.84 at ss_hot, band 10 | 0.601, 1.489 mA | 0.130, 0.115, 0.075, 0.091, 0.087, 0.083, 0.080, 0.077, 0.076, 0.074 | 28.63 pF, 2081 ohm |
+| SG13G2 | 12 fingers | 3.18 at ss_hot, band 10 | 0.449, 0.900 mA | 0.053, 0.050, 0.048, 0.046, 0.045, 0.043, 0.042, 0.042, 0.041, 0.041 | 27.52 pF, 2571 ohm |
+
+At 4 fingers and band 10's 1.49 mA, SKY130's pair started with a margin under 3. The SKY130 legs of B2 and B3
+are uneven because I(1) and I(2) were kept from the first round within their 3 %. Both tails stay far under
+the tail_current row's 2.5 mA.
+
+Band 10 for pair_tank is the fixed MIM, the array and the varactor at band 10's lossiest point (ss_hot,
+vtune_lo), and band10_r their loss alone: the bench adds the inductor with r_tank and the pair itself.
+
+On SG13G2 the pair's TAIL sits at 0.330 V at ss_hot and 0.9 mA, its DC level in pair_sweep (design review
+G11). The legs are drawn with the core, and each must hold its current at that level. A 160/0.5 um leg
+copied 0.837 mA at 0.33 V at ss 125 °C (the pair's record, SG13G2, run D); at that density band 10's
+0.900 mA needs about 172/0.5 um in all. The plan does not size the legs' devices: the core's schematic
+draws them and its bands bench measures the current they hold.
+
+## The swing per band
+
+The swing sets the varactor's cycle-averaged C, and the C sets each band's frequency and loss. The plan
+therefore runs the band plan, the tail and the pair to a fixed point: each band at each corner and end takes
+the amplitude (2 / pi) I(k) Rp per side, until no amplitude moves by more than 0.1 mV. It took 4 rounds on
+SKY130 and 3 on SG13G2, and fails with the largest move of every round after 30.
+
+| kit | band | tail, mA | Rp at ss_hot, ohm | swing, V, least to most | off node's trough, V | its peak, V | pair's drain-source peak, V |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 0 | 0.601 | 1442 | 1.103 to 1.346 | 0.431 | 1.730 | 1.992 |
+| SKY130 | 9 | 1.415 | 611 | 1.100 to 1.518 | 0.348 | 1.813 | 2.091 |
+| SKY130 | 10 | 1.489 | 581 | 1.100 to 1.520 | no off unit | | 2.095 |
+| SG13G2 | 0 | 0.449 | 1260 | 0.720 to 0.899 | 0.287 | 1.153 | 1.281 |
+| SG13G2 | 9 | 0.859 | 659 | 0.720 to 0.971 | 0.253 | 1.188 | 1.345 |
+| SG13G2 | 10 | 0.900 | 629 | 0.721 to 0.971 | no off unit | | 1.348 |
+
+The least swing is at ss_hot and the most at ff_cold, where Rp is highest. Every band holds the swing row's
+floor (0.99 V and 0.66 V) with the target's margin. The off node's trough and peak scale from unit_stress on
+the extracted unit at the swing target, by the band's largest swing; the trough stays above VSS (the
+off_node_low rows) and the peak under the off_node_high rows' bound (1.95 V on SKY130, 1.65 V on SG13G2). The
+pair's drain-source peak is VDD plus half the swing less TAIL's DC level. On SG13G2 it stays 0.30 V under the
+kit's 1.65 V. On SKY130 it reaches 2.10 V, over the 1.95 V that the off_node_high rows print as a stretch
+bound not yet cited from the kit: the fixed tail per band gives ff_cold up to 38 % more swing than ss_hot.
+Nothing in the plan closes that; a tail that tracks the corner would, and it is not built.
+
+## The bias generators
+
+Each bias node settles through its bias resistor r against its capacitance c; bias_z reads both at 1 MHz as a
+series RC from the generator's port, on the extracted cells. A generator of source resistance R shared by n
+such nodes lengthens the time constant from r c to (r + n R) c. The bound lets it lengthen by at most [plan]
+bias_tau_growth (10 %): R <= 0.1 r / n, with n = 10 band units on VOFF, the two varactor cells on VBIAS and
+the one pair on VG. VOFF also carries the on units' bias resistors: in band k, k units draw VOFF / (r / 2)
+each, and VOFF may move by at most [plan] voff_share (a tenth) of the last off unit's trough margin (design
+review DR13). The bound is the least over bands and corners, written down to two figures.
+
+| kit | VOFF, ohm | binding | VBIAS, ohm | VG, ohm | node time constants (VOFF, VBIAS, VG), ns |
+|---|---|---|---|---|---|
+| SKY130 | 740 | band 9 at ff_cold: 45.4 uA against a 0.348 V trough margin | 490 | 2100 | 893, 250, 46 |
+| SG13G2 | 210 | band 9 at ff_cold: 116.5 uA against a 0.253 V trough margin | 1300 | 2300 | 211, 615, 163 |
+
+The time constants are the longest over corners. Each is one node's own: seen from the port, n nodes in
+parallel give r / n against n c. SKY130's off switch node settles in 893 ns at ss_hot, its 0.57 Mohm bias
+resistor against 1.56 pF, since for a slow shift the unit's MIM counts in full (its far plate is at AC
+ground). The architecture's bands bench assumes about 145 ns for the varactor's gate and 220 ns for the off
+nodes on SKY130 (section 6); the extracted cells give 250 ns and 893 ns at ss_hot (203 ns and 686 ns at tt),
+and SG13G2's varactor gate 615 ns. A divider of 43 kohm feeding both varactor gates on SKY130 would give
+(9.8 + 2 x 43) kohm x 17.9 pF = 1.7 us. The bands bench must extrapolate each segment's drift with the
+time constants of this table, and the generators must hold their bounds (design review DR21).
 
 ## Second calculations
 
@@ -145,6 +295,38 @@ inductive. SG13G2's pair gives 203 to 207 fF.
 | resonance | 1 / (2 pi sqrt(L C)) of 40 nH and 11.97 pF per side, 230.009 MHz, against the differential 80 nH and 5.985 pF | hand calculation | tests/test_sizing.py |
 | pair per side | pair_y on a stand-in of 100 fF from each node to VSS, and of 100 fF from P to N | hand calculation | tests/test_sizing_tables.py |
 | MIM values | 2 fF/um2 and 0.15 fF/um from plates of 10 and 25 um | hand calculation | tests/test_sizing_tables.py |
+| critical gm | at the current where the pair table's -G meets the lossiest band's G_tank, the op's gm against (G_tank + gds + k^2 / Rbias) / k, every corner | 5 % | `make drive-check KIT=<kit>` (pair_gm on the schematic, pair_y on the extracted pair) |
+| tail current | band 10's swing on pair_tank with the plan's band10_c, band10_r and pair_itail against (4 / pi) I Rp, at ss_hot | 10 % | `make drive-check KIT=<kit>` |
+| switch Q | the unit's series R from Q and C_on, 1 / (2 pi 200 MHz x 803.45 fF x 23) = 43.07 ohm | hand calculation | tests/test_sizing_drive.py |
+| inductor loss | l_tank with r_tank as a parallel Rp, Q wL = 1508 ohm at 200 MHz | hand calculation | tests/test_sizing_drive.py |
+
+`make drive-check` on the build of commit 3613488 in /work/main, as the tables of the plan above:
+
+| kit | corner | G_tank, mS | critical current, mA | gm_crit, mS | op's gm, mS |
+|---|---|---|---|---|---|
+| SKY130 | tt | 1.4879 | 0.176 | 1.6878 | 1.7415 (+3.2 %) |
+| SKY130 | ss_hot | 1.7227 | 0.273 | 1.9300 | 1.9786 (+2.5 %) |
+| SKY130 | ff_cold | 1.3029 | 0.112 | 1.4803 | 1.5362 (+3.8 %) |
+| SG13G2 | tt | 1.4273 | 0.133 | 1.5874 | 1.6143 (+1.7 %) |
+| SG13G2 | ss_hot | 1.5901 | 0.176 | 1.7662 | 1.7841 (+1.0 %) |
+| SG13G2 | ff_cold | 1.2978 | 0.103 | 1.4493 | 1.4537 (+0.3 %) |
+
+The op's gm is the schematic pair's and the table is the extracted pair's, which is 1 to 2 % weaker, so gm
+comes out a little above gm_crit. Half or twice the tank's G misses the 5 % band at every corner.
+
+| kit | run at ss_hot | tail, mA | swing, V | (4 / pi) I Rp, V | Rp, ohm |
+|---|---|---|---|---|---|
+| SKY130 | schematic | 1.489 | 1.0761 | 1.1001 (-2.2 %) | 580.3 |
+| SKY130 | schematic | 2.978 | 2.1677 | 2.1991 (-1.4 %) | 580.3 |
+| SKY130 | extracted pair | 1.489 | 1.0747 | 1.0991 (-2.2 %) | |
+| SG13G2 | schematic | 0.900 | 0.7018 | 0.7212 (-2.7 %) | 629.4 |
+| SG13G2 | schematic | 1.800 | 1.4175 | 1.4415 (-1.7 %) | 629.4 |
+
+The swing falls short of the formula because the pair does not switch its current fully: a Fourier
+transform of the two drain currents on SKY130 at ss_hot gave a fundamental 2.0 % short of (4 / pi) I at band
+10's current, 5.8 % at half of it and 1.0 % at twice it. The gate bias resistors' loading, k^2 Rp / Rbias,
+takes about 0.9 % more; harmonics and the tail node's ripple are under 1 %. SG13G2's extracted pair_tank costs
+about a minute a run and is left out of the check.
 
 The tank bench at every corner, from `signoff run` in `.ci/run` on a clean clone of commit a963ab5
 (build/signoff/lc_core_<kit>/spec/values.csv), beside the small-signal plan of the same tank, without
@@ -217,3 +399,57 @@ reading that rounds to both printed ends. With the paper's N = 10, Cminband = 37
 its p-n varactor ratio of 1.7, equation (3) at alpha = 0.1 asks for a varactor range of 1.28 pF, and
 equation (2) then gives a ratio of 3.28, well above 1.943, because the paper's equation (2) has no fixed
 capacitance.
+
+## The band unit's first calculation
+
+The band unit was first sized by hand on each kit, before sizing was code. Those two calculations are
+replaced by the plan above. The figures of theirs that the records still cite are kept here, each with its
+run: on SKY130 runs A to H, on the models of the kit and the layout of commit fd3171f; on SG13G2 runs A to
+I, on the kit's models and the schematic (their decks are in the history at commits c7e2704 and cf5acde).
+All runs used ngspice 45 with one thread.
+
+| SKY130, switch | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Ron x W at Vds = 10 mV, 36 um in 10 fingers (run C), ohm um | 769 | 1087 | 570 |
+| Q at 36 um: formula 2 / (w Ron Cmim) (runs B, C) | 54.5 | 34.3 | 83.1 |
+| Q at 36 um: schematic unit (run F) | 55.0 | 34.6 | 84.1 |
+| Q at 36 um: rc-extracted unit (run H) | 32.3 | 23.0 | 43.3 |
+| Q at 28 um: rc-extracted unit (run H) | 26.3 | 18.5 | 35.4 |
+| one switch node off, other at AC ground, 36 um (run D), fF | 21.0 | 22.7 | 19.2 |
+| bias resistor, four 0.35 x 17 um segments (run E), kohm | 500.4 | 575.3 | 425.4 |
+| band 0's tank Rp lost to ten off units' bias resistors | 3.8 % | 3.4 % | 4.5 % |
+
+- The floor of 20 at ss_hot and 200 MHz allows 49.5 ohm in series with the rc-extracted unit's C_on of
+  1607 fF. Keeping the top of design review DR7's allowance, 20 %, for the layout, the first size was
+  W >= 1091 / 43.2 = 25.3 um, drawn at 28 um. Extracted, the layout added 14.9 ohm at 28 um and 13.1 ohm
+  at 36 um, so the switch was drawn at 36 um.
+- An off unit adds 22.2 fF per side at tt on the schematic and 54.4 fF on the rc-extracted unit (run H).
+- At VOFF = 1.08 V an off node swings between 0.54 V and 1.62 V under 1.1 V differential at 230 MHz (run G).
+
+| SG13G2, switch | tt | ss_hot | ss_hot, 1.08 V gate | ff_cold |
+|---|---|---|---|---|
+| Ron x W at Vds = 10 mV (run C), ohm um | 639 | 813 | 959 | 571 |
+| Q at 36 um: formula (runs B, C) | 65.3 | 46.7 | 39.6 | 81.2 |
+| Q at 36 um: schematic unit (run F) | 65.0 | 46.4 | 39.2 | 80.8 |
+| Q at 36 um: predicted with 15 ohm of layout and 5 % more C_on | 33.6 | 26.6 | 24.0 | 39.6 |
+
+- The unit's MIM of 30.2 um gives 1372.9 fF at tt (run B); C_on at ss_hot is 1510.2 fF (run F).
+- At ss_hot a 1.08 V gate raises Ron by 18.0 % at 10 mV across the switch. Design review DR16's 19.5 % is
+  the 0.1 V chord (902 and 1090 ohm um, run C).
+- The layout was assumed to add 15 ohm, the top of SKY130's 13 to 15 ohm. With it the channel could have
+  35.0 ohm at the crossing, so W >= 27.4 um; the switch was drawn at 36 um. The extracted unit later showed
+  9.5 ohm of layout (the band unit's record).
+- One switch node off with the other at AC ground gives 20.0 fF from the drain side and 21.0 fF from the
+  source side at tt (run D). An off unit adds 30.0 fF per side at tt on the schematic (run F).
+- Each bias resistor is an rppd string of 0.5 um, the kit's least width (Rppd.a). At 230 MHz a string's
+  parallel resistance peaks between 240 and 280 um and falls past it (run H), so it is 240 um in eight
+  segments: 123.0, 137.8 and 109.8 kohm at tt, ss_hot and ff_cold (run E), 170 ppm/K.
+- Ten off units' strings lower band 0's tank Rp by 17.1, 16.3 and 18.1 % (run F), against SKY130's 3.4 to
+  4.5 %; no length or width of rppd does better. The kit's rhigh, 120 um in sixteen segments, gives 217 kohm
+  and 3.4 fF at 230 MHz (run I) and would about halve the loss; the architecture names rppd, so it was not
+  adopted.
+- The off node's bound is 1.65 V, "VGS ≤ 1,65 V @ 125°C" for the thin-oxide NMOS in the SG13G2 Process
+  Specification, Rev. 1.2, section 2.1 (design review DR18). Under 0.72 V differential at 230 MHz an off node
+  runs from 0.366 V to 1.074 V at VOFF = 0.72 V (run G).
+- In band 9 at ff_cold eighteen strings draw 118 uA from VOFF; at a tenth of the trough margin then taken
+  (0.37 V) VOFF's source needed 310 ohm or less. The plan's bound, from every band's own swing, is 210 ohm.
