@@ -53,7 +53,8 @@ def test_pair_refuses_missing_and_bad_sizes(root):
 
 
 def test_pair_netlist_is_the_intended_circuit(root):
-    pair = cross_pair(KIT, sizes(root))
+    table = sizes(root)
+    pair = cross_pair(KIT, table)
     text = pair.circuit.spice()
     assert ".subckt cross_pair P N TAIL VG VSS" in text
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
@@ -61,7 +62,7 @@ def test_pair_netlist_is_the_intended_circuit(root):
     assert lines["XCA"][1:3] == ["GA", "N"] and lines["XCB"][1:3] == ["GB", "P"]
     assert lines["XRA"][1:3] == ["GA", "VG"] and lines["XRB"][1:3] == ["GB", "VG"]
     assert lines["XMD"][1:5] == ["TAIL", "TAIL", "TAIL", "VSS"]
-    assert "w=20" in lines["XMA"] and "nf=4" in lines["XMA"]
+    assert f"w={table['finger_w'] * table['fingers']:g}" in lines["XMA"] and f"nf={table['fingers']}" in lines["XMA"]
 
 
 def test_sg13g2_pair_netlist_has_fingers_as_ng_and_bias_strings_in_series(root):

@@ -375,6 +375,12 @@ unchanged. Six runs of `signoff extract` on SKY130's band_array without `setarch
 same netlist, so this machine did not show the run-to-run difference that the band array's record (run 8)
 found.
 
+The drive's figures come from those moving tables too, so each keeps the value of the last plan while it
+holds: a tail current while it is at least the need and at most 3 % above it, band10_c and band10_r within
+2 %, and a source bound written down to two figures while it is at most the need and within 10 % of it. The
+plans made in two environments (a clean clone and the working tree at another path) agreed on SKY130 to
+the digit; on SG13G2 band10_r read 2571 ohm in one and 2572 ohm in the other, which the 2 % rule absorbs.
+
 klayout-pex's netlist of SG13G2's band_unit, which runs with two threads, differed in 22 lines in one of the
 five runs on SG13G2 (coupling capacitances near 0.01 fF). It feeds `make kpex-rows` only, and no table or
 plan.
