@@ -487,9 +487,11 @@ Findings made while building the SKY130 varactor
        merges fingers into one device of their total width and nf. Neither is possible for cap_var_lvt, which
        divides by vm, and vm also multiplies its capacitance. The signed-off band unit and band array merge
        no device.
-     - tests/test_mismatch_merge.py: one band unit's C_on and Q_on spread over 30 samples, merged both ways,
-       within a factor of 1.3 of the unmerged netlist; ten fingers as one instance with m alone give 3.28
-       and are refused (the band array's record, Mismatch). tests/test_extraction.py for mult.
+     - tests/test_mismatch_merge.py: one band unit's C_on and Q_on spread over 120 samples (30 until the
+       switch grew to 12 fingers, where one draw read a sound merge at 1.44), merged both ways, within a
+       factor of 1.3 of the unmerged netlist; all fingers as one instance with m alone give 3.28 at ten
+       and 3.53 at twelve and are refused (the band array's record, Mismatch). tests/test_extraction.py
+       for mult.
      - part: fixed for the switch, the MIMs and the bias resistors. Open for the varactor, whose 480 gates
        still draw one sample: the core's mismatch runs (band_overlap_mc) need its gates unmerged
    * - V4

@@ -1,19 +1,21 @@
-"""Mismatch spread of one band unit, its switch fingers merged and not, over 30 samples at tt."""
+"""Mismatch spread of one band unit, its switch fingers merged and not, over 120 samples at tt."""
 
 import math
 import subprocess
 
 import pytest
 
+from arlo_bank import sizing
 from arlo_bank.extraction import merge_parallel
 from arlo_bank.kits import sky130
 from arlo_bank.measure.mismatch import spread, spread_ratio, within_factor
 from arlo_bank.measure.q import switch_q
 from arlo_bank.reduction import net_of, reduce
 from arlo_bank.sim import Job, Runner
-from conftest import built_copy
+from conftest import ROOT, built_copy
 
-SAMPLES, FACTOR = 30, 1.3
+SAMPLES, FACTOR = 120, 1.3  # at 30, one draw read a sound merge 1.44 of the unmerged spread
+FINGERS = sizing.load_design("sky130", ROOT)["band_unit"]["switch_nf"]
 
 
 def lone_switch(joined: str) -> str:
@@ -26,8 +28,8 @@ def lone_switch(joined: str) -> str:
             fingers.append(words)
         else:
             lines.append(line)
-    assert len(fingers) == 10, f"{len(fingers)} switch fingers"
-    lines.insert(-1, " ".join([*fingers[0], "m=10"]))
+    assert len(fingers) == FINGERS, f"{len(fingers)} switch fingers"
+    lines.insert(-1, " ".join([*fingers[0], f"m={FINGERS}"]))
     return "\n".join(lines) + "\n"
 
 
@@ -65,7 +67,7 @@ def spreads(tmp_path_factory):
 
 def test_the_merges_are_what_they_claim(spreads):
     _, netlists = spreads
-    assert "nf=10" in netlists["fingers"] or netlists["fingers"].count("nf=5") == 2
+    assert f"nf={FINGERS}" in netlists["fingers"] or netlists["fingers"].count(f"nf={FINGERS // 2}") == 2
     assert "mult=" in netlists["m_mult"] and "mult=" not in netlists["m_only"]
 
 
@@ -78,7 +80,7 @@ def test_merged_spread_within_the_factor(spreads, label, figure):
     assert within_factor(ratio, FACTOR), f"{label} {figure}: {ratio:.3f} of the unmerged spread"
 
 
-def test_one_sample_for_ten_fingers_is_refused(spreads):
+def test_one_sample_for_all_fingers_is_refused(spreads):
     figures, _ = spreads
     ratio = spread_ratio(figures["unmerged"]["q_on"], figures["m_only"]["q_on"])
     print(f"m_only q_on: {ratio:.3f} of the unmerged spread")

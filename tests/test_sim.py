@@ -78,7 +78,7 @@ def test_deck_as_signoff_composes_it(project, signoff_runs):
     result = runner.run(Job("benches/unit_stress.sp", "ss_hot", ("band_unit",)))
     figures = values((theirs["ss_hot"] / "run.log").read_text())
     assert len(figures) == 4 and result.values == figures
-    assert result.folder == project / "build/sim/unit_stress/schematic/ss_hot"
+    assert result.folder == project / "build/sim/sky130/unit_stress/schematic/ss_hot"
 
 
 def test_extracted_deck_as_signoff_composes_it(project):
@@ -111,7 +111,7 @@ def test_failed_run_names_its_log(project, deck, timeout, message):
     runner = Runner("sky130", project, timeout=timeout)
     with pytest.raises(SimError, match=message) as error:
         runner.run(Job("benches/bad.sp", "tt"))
-    assert str(project / "build/sim/bad/schematic/tt/run.log") in str(error.value)
+    assert str(project / "build/sim/sky130/bad/schematic/tt/run.log") in str(error.value)
 
 
 def test_missing_deck(project):
@@ -137,7 +137,7 @@ def test_runs_side_by_side(project):
 def test_command_line(project, capsys):
     assert main(["run", "--kit", "sky130", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project)]) == 0
     lines = capsys.readouterr().out.strip().split("\n")
-    assert lines[0] == str(project / "build/sim/divider/schematic/tt")
+    assert lines[0] == str(project / "build/sim/sky130/divider/schematic/tt")
     assert lines[1:] == ["  vout = 0.9"]
     assert main(["run", "--kit", "sky130", "--corner", "tt", "--bench", "benches/divider.sp", "--root", str(project),
                  "--at", "vdd=2.0"]) == 0

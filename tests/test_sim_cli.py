@@ -39,7 +39,7 @@ def test_varied_run_has_its_own_folder(project, capsys):
     assert main(command(project, "--vary", "temp=-40", "--vary", "vdd=2")) == 0
     lines = capsys.readouterr().out.strip().split("\n")
     # R1 = 1k (1 + 2e-3 (T - 27)) against 1k, from 2 V
-    assert lines == [str(project / "build/sim/divider/schematic/tt+temp=-40+vdd=2"), f"  vout = {2 / (2 - 0.134):.6g}"]
+    assert lines == [str(project / "build/sim/sky130/divider/schematic/tt+temp=-40+vdd=2"), f"  vout = {2 / (2 - 0.134):.6g}"]
 
 
 def test_varied_corner_model_lines(root):
@@ -62,6 +62,6 @@ def test_netlist_must_exist(project, tmp_path, capsys):
     capsys.readouterr()
     assert main(command(project, "--cell", "band_unit", "--extracted", "--netlist", f"band_unit={missing}")) == 0
     folder = Path(capsys.readouterr().out.split("\n")[0])
-    assert folder.parent == project / "build/sim/divider/extracted" and folder.name.startswith("tt+netlist_band_unit=band_unit.")
+    assert folder.parent == project / "build/sim/sky130/divider/extracted" and folder.name.startswith("tt+netlist_band_unit=band_unit.")
     cells = folder / "cells.spice"
     assert "* band_unit, named on the command line" in cells.read_text().split("\n")

@@ -55,7 +55,7 @@ def test_committed_views_equal_the_built_ones(tmp_path, root):
 @pytest.mark.parametrize("change, words", [
     (("mim_side = 26", "mim_side = 0.0"), "positive"),
     (("mim_side = 26", "mim_side = 26.002"), "grid"),
-    (("switch_nf = 10", "switch_nf = 7"), "even"),
+    (("switch_nf = 12", "switch_nf = 7"), "even"),
     (("voff_ratio = 0.6", "voff_ratio = -0.6"), "voff_ratio"),
     (("[band_unit]", "[band_unit"), "can't be read"),
 ])
@@ -86,7 +86,8 @@ def test_sizing_spice_equals_the_designs_bias_values(tmp_path, root):
     import tomllib
 
     flow.build_views("sky130", project(tmp_path, root))
-    bias = tomllib.loads((root / "designs/lc_core/sky130.toml").read_text())["bias"]
+    bias = {**tomllib.loads((root / "designs/lc_core/sky130.toml").read_text())["bias"],
+            **tomllib.loads((root / "designs/lc_core/sky130.plan.toml").read_text())["bias"]}
     found = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", (tmp_path / "build/sky130/sizing.spice").read_text()))
     assert set(found) == set(sizing.SIZING_PARAMS) <= set(bias)
     for name in sizing.SIZING_PARAMS:

@@ -201,6 +201,12 @@ the two MIMs', so a merge of the switch does not move it. The ratios of about 1.
 error of 30 samples, since the draws land on different devices in each netlist. No MIM of the unit is merged
 anywhere, so the check on C_on holds by construction.
 
+With the switch at 12 fingers (sizing's second part), the same 30 samples read the fingers merge at 1.44 of
+the unmerged C_on spread, past the factor of 1.3. With 120 samples (seeds 1 to 120) the four ratios are 1.007
+and 0.846 (fingers merged, C_on and Q_on), 0.978 and 1.028 (m and mult), and 3.53 for twelve fingers as one
+instance with m alone (`.venv/bin/python -m pytest -s tests/test_mismatch_merge.py` with SAMPLES = 120, at
+commit a3bde01 with the tests' edits). The test now draws 120 samples.
+
 The varactor's 480 cap_var_lvt gates stay merged with m alone, so their mismatch is still about 22 times too
 wide. That model divides its mismatch by vm, which also multiplies its capacitance, and signoff's lvs reads
 only m as a multiplier (design review V3).
