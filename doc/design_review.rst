@@ -790,8 +790,8 @@ array's tables were made, and S1 while the drive was sized.
        without offset or fuzz); tests/test_sizing.py (each patch's cut is sizing's fault count)
      - fixed: switch_nf lives in the plan, and each switch_shrunk patch cuts the plan's switch to the largest
        even count at which sizing's model puts Q alone at ss_hot 1.0 under 20: SKY130 12 to 6 fingers
-       (model 16.0; signoff's switch_q 14.71 at ss_hot in a faults run at commit 3613488), SG13G2 10 to 4
-       (model 15.9).
+       (model 16.0; signoff's switch_q 14.71 at ss_hot in ``signoff run ... --only faults`` at commit
+       3613488), SG13G2 10 to 4 (model 15.9; 15.52 in the same run at commit 3f97e9b).
    * - DR20
      - ordinary
      - high
