@@ -292,3 +292,15 @@ def test_a_garbled_drive_table_fails(tmp_path, root, table, column):
     path.unlink()
     with pytest.raises(SimError, match="no such table"):
         read_tables("sky130", folder)
+
+
+def test_switch_table_against_the_first_calculation(root):
+    # Ron x W of nfet_01v8 at L = 0.15 um, Vds = 10 mV: 769, 1087 and 570 ohm um at tt, ss_hot and ff_cold
+    # ("Sizing of the LC core on both kits", the band unit's first calculation, run C); the table is the
+    # small-signal Ron of the plan's switch, 3.6 um a finger
+    design = sizing.load_design("sky130", root)["band_unit"]
+    width = design["switch_w_finger"] * design["switch_nf"]
+    rows = {row["corner"]: row for row in read_tables("sky130", root / "tests/cases/sizing/sky130")["switch"]}
+    for corner, ron_w in (("tt", 769), ("ss_hot", 1087), ("ff_cold", 570)):
+        assert rows[corner]["fingers"] == design["switch_nf"]
+        assert rows[corner]["ron_ohm"] * width == pytest.approx(ron_w, rel=0.02), corner

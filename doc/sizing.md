@@ -47,9 +47,9 @@ between environments (see "Repeatable tables" below), so they are not committed.
 all eight tables of the runs at commits 1469d05 (SKY130) and 329dde4 (SG13G2) as test inputs.
 
 C_array(k) comes from the array, not from the unit. In the array each unit's switch node couples about
-110 fF to the P bus, so the SKY130 step is 1437.0 fF at tt where C_on - C_off of the unit alone gives
-1384.2 fF (design review A4). A is the amplitude per side, half of the differential swing target
-swing_target_v, because the cv bench drives one node (design review DR23). The plan reads C_var at A
+110 fF to the P bus, so the SKY130 step was 1437.0 fF at tt where C_on - C_off of the unit alone gave
+1384.2 fF (tables of commit c9d036c, design review A4). A is the amplitude per side, half of a band's
+differential swing, because the cv bench drives one node (design review DR23). The plan reads C_var at A
 between the table's rows of 0.1 V, each band at each window end at its own swing (see "The swing per band").
 It also prints the small-signal plan, with C_var at amplitude 0, which the tank bench checks.
 
@@ -97,12 +97,13 @@ described below, the steps are as follows.
 
 A changed cell is built and measured again. `make sizing` repeats views, tables and plan (installing each
 round's views, which signoff extracts the unit and the pair against) until the plan is the one its cells
-were built at, and fails with the sizes of each round after [plan] rounds (4) without a fixed point. The committed plans are fixed points: their sizes come back unchanged from the
-tables of cells built at them (signoff's [[rebuilt]] in every CI run, and tests/test_sizing.py on the
+were built at, and fails with the sizes of each round after [plan] rounds (4) without a fixed point.
+The committed plans are fixed points: their sizes come back unchanged from the tables of cells built at them (signoff's [[rebuilt]] in every CI run, and tests/test_sizing.py on the
 recorded tables).
 
 The least N is found with the same steps. An array of n units is the built one with its mean step, and its
-C(0) moves by the unit's C_off for each unit taken out or added. The fixed MIM is solved again for each n.
+C(0) moves by the unit's C_off for each unit taken out or added. The fixed MIM is solved again for each n,
+with every band at the target's amplitude.
 
 ## The plan
 
@@ -172,16 +173,18 @@ the plan never narrows it. The least count is printed either way.
 
 The worst corner is ss_hot on both kits (SKY130: ss at 125 °C, passives high; SG13G2: ss at 125 °C, wcs).
 SG13G2's DR16 crossing, a 1.08 V gate at that corner, is not one of the configuration's corners; at 10 fingers
-its Q was 29.0 on the extracted unit (the band unit's record, run 11), 32 % over the floor.
+its Q was 29.0 on the extracted unit (the band unit's record, run 11), 45 % over the floor.
 
 At the 10 fingers it was built with, SKY130's unit gave Q 23.0 alone and 22.0 in the array at ss_hot (tables
 of commit c9d036c), under 22, so the plan widened it to 12. The model holds the wiring fixed, but part of it
 scales with the finger count: from 12 fingers it predicts 23.65 alone at 10, against the 23.0 measured there
-(+2.8 %). The two extractions split SKY130's wiring into about 6.1 ohm that does not move with the switch
-(plates, spines, vias) and 69.6 ohm x finger that does (at 12 fingers 5.8 ohm; by the band unit's record,
-mostly the one column of diffusion contacts on each stripe). The device sets Q: it holds about two thirds of
-the series R on both kits. The model errs the safe way on both uses: a switch that it grows gains a little
-more Q than predicted, and a cut loses more.
+(+2.8 %). The two extractions (13.10 ohm of wiring at 10 fingers, 11.91 ohm at 12) split SKY130's wiring
+into about 6.0 ohm that does not move with the switch (plates, spines, vias) and 71 ohm x finger that does
+(5.9 ohm at 12 fingers; by the band unit's record, mostly the one column of diffusion contacts on each
+stripe). The device sets Q: it holds about two thirds of the series R on both kits. The model errs the safe
+way where it sizes: a switch that it grows gains a little more Q than predicted, and a cut loses more. The
+least count that it prints errs the other way: at 10 fingers it predicts 22.67 in the array, where 22.0 was
+measured.
 
 What else would buy Q, on SKY130 at ss_hot:
 
@@ -189,8 +192,8 @@ What else would buy Q, on SKY130 at ss_hot:
   falls only with W. More fingers of the same 3.6 um, or longer fingers, cost the same off capacitance for
   the same W: about 2.2 fF per finger and node at ss_hot (26.9 fF at 12 fingers).
 - A second contact column on every stripe would halve the part of the wiring that scales with fingers, about
-  2.9 ohm at 12 fingers: Q alone from 26.85 to about 29.1. Each stripe's junction widens with it.
-- The fixed 6.1 ohm caps the unit's Q at about 1 / (w Cs 6.1 ohm) = 101 at ss_hot, well clear.
+  3.0 ohm at 12 fingers: Q alone from 26.85 to about 29.2. Each stripe's junction widens with it.
+- The fixed 6.0 ohm alone would cap the unit's Q at 1 / (w Cs 6.0 ohm) = 166 at ss_hot, well clear.
 
 The switch's off capacitance is fed back into the band plan through the tables: the unit is built and
 measured again at the new width. Between rounds the plan adds the device's own change, f / f0 - 1 times its
@@ -299,6 +302,7 @@ time constants of this table, and the generators must hold their bounds (design 
 | tail current | band 10's swing on pair_tank with the plan's band10_c, band10_r and pair_itail against (4 / pi) I Rp, at ss_hot | 10 % | `make drive-check KIT=<kit>` |
 | switch Q | the unit's series R from Q and C_on, 1 / (2 pi 200 MHz x 803.45 fF x 23) = 43.07 ohm | hand calculation | tests/test_sizing_drive.py |
 | inductor loss | l_tank with r_tank as a parallel Rp, Q wL = 1508 ohm at 200 MHz | hand calculation | tests/test_sizing_drive.py |
+| switch table | Ron x W of the plan's switch against the first calculation's 769, 1087 and 570 ohm um (run C, 10 mV across): 764, 1079 and 566 at 12 fingers | 2 % | tests/test_sizing.py |
 
 `make drive-check` on the build of commit 3613488 in /work/main, as the tables of the plan above:
 
