@@ -9,7 +9,7 @@ RN N1 N {r_tank}
 CPADP P 0 {c_pad}
 CPADN N 0 {c_pad}
 
-* band 10's array and varactor, lumped
+* band 10's fixed MIM, array and varactor, lumped, and their loss
 CBP P 0 {band10_c}
 CBN N 0 {band10_c}
 RBP P VDD {band10_r}

@@ -158,7 +158,7 @@ Design review, second round
      - A VOFF source above about 12 kohm forward-biases the last off unit in band 9.
      - Sizing bounds VOFF's source resistance; the stress bench runs bands 0, 1, 9 and 10.
      - stress bench in band 9 at ff_cold with the real VOFF generator; the plan's VOFF bound
-       (tests/test_sizing_drive.py by hand, tests/test_sizing.py on the recorded tables)
+       (a hand calculation in tests/test_sizing_drive.py, tests/test_sizing.py on the recorded tables)
      - part: the plan bounds VOFF's source at 740 ohm on SKY130 and 210 ohm on SG13G2, from band 9 at
        ff_cold (45.4 and 116.5 uA against a tenth of the last off unit's trough margin), and writes it to
        the plan ("Sizing of the LC core on both kits", section "The bias generators"). band_array labels
@@ -818,7 +818,7 @@ array's tables were made, and S1 while the drive was sized.
      - bias_z reads each bias port's R and C on the extracted cells; the plan bounds each generator to
        lengthen its node's time constant by at most 10 % (VBIAS 490 and 1300 ohm, VG 2100 and 2300 ohm on
        SKY130 and SG13G2; VOFF by its DC load, 740 and 210 ohm) and writes the time constants it found.
-     - tests/test_sizing_drive.py (the bound by hand, 145 ns from 10 kohm and 14.5 pF);
+     - tests/test_sizing_drive.py (a hand calculation of the bound, 145 ns from 10 kohm and 14.5 pF);
        tests/test_pair_sweep_bias_z.py (bias_z against the kit's resistor values)
      - open: the generators and the bands bench come with the core (pending: f_low, f_high, swing)
    * - DR23

@@ -114,3 +114,10 @@ def test_check_fails_on_bad_rows():
         check_cv_table(good_rows()[:-1], ["tt"], (0.5, 1.0))
     with pytest.raises(SimError, match="corner ss_hot: amplitudes"):
         check_cv_table(good_rows(), ["tt", "ss_hot"], (0.5, 1.0))
+
+
+def test_every_table_bench_is_an_input_of_the_tables():
+    from arlo_bank.sim.tables import TABLE_INPUTS
+    from arlo_bank.sizing.tables import CELLS
+
+    assert {f"benches/{bench}.sp" for bench in CELLS} <= set(TABLE_INPUTS)

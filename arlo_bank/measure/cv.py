@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .fourier import fundamental
-from .q import MeasureError, read_wrdata
+from .q import MeasureError, mixed_columns, read_wrdata
 
 WINDOW_FILE = "cv_window.dat"
 END_FILES = {"vlo": "cv_end_lo.dat", "vhi": "cv_end_hi.dat"}
@@ -68,23 +68,7 @@ class Result:
 
 
 def _columns(path, names, real=REAL_COLUMNS):
-    """{name: column} for real vectors and {name: (real column, imaginary column)} for complex ones."""
-    columns, index = {}, 1
-    while index < len(names):
-        name = names[index].replace("vtank#branch", "i(vtank)")
-        if index + 1 < len(names) and names[index + 1] == names[index]:
-            columns[name] = (index, index + 1)
-            index += 2
-        else:
-            columns[name] = index
-            index += 1
-    for name in real + COMPLEX_COLUMNS:
-        if name not in columns:
-            raise MeasureError(f"{path}: no column for {name}")
-        if isinstance(columns[name], tuple) != (name in COMPLEX_COLUMNS):
-            raise MeasureError(f"{path}: {name} is {'complex' if isinstance(columns[name], tuple) else 'real'}, "
-                               "not as the bench writes it")
-    return columns
+    return mixed_columns(path, names, real, COMPLEX_COLUMNS)
 
 
 def read_sweep(path, f_q=None, real=REAL_COLUMNS):

@@ -1,34 +1,13 @@
 """Cross-coupled pair over its tail current, from the pair_sweep bench."""
 
 import math
-import re
 from pathlib import Path
 
-from .q import F_TOLERANCE, MeasureError, read_wrdata
+from .q import F_TOLERANCE, MeasureError, mixed_columns, read_wrdata
 
 SWEEP_FILE = "pair_sweep.dat"
 REAL_COLUMNS = ("itail_a", "v_tail_v")
 COMPLEX_COLUMNS = ("v(p)", "v(n)", "i(vp)", "i(vn)")
-
-
-def columns(path, names, real, complex_):
-    """{name: column} of real vectors and {name: (real column, imaginary column)} of complex ones."""
-    found, index = {}, 1
-    while index < len(names):
-        name = re.sub(r"^(\w+)#branch$", r"i(\1)", names[index])
-        if index + 1 < len(names) and names[index + 1] == names[index]:
-            found[name] = (index, index + 1)
-            index += 2
-        else:
-            found[name] = index
-            index += 1
-    for name in (*real, *complex_):
-        if name not in found:
-            raise MeasureError(f"{path}: no column for {name}")
-        if isinstance(found[name], tuple) != (name in complex_):
-            raise MeasureError(f"{path}: {name} is {'complex' if isinstance(found[name], tuple) else 'real'}, "
-                               "not as the bench writes it")
-    return found
 
 
 def pair_sweep(folder, f_q=None):
@@ -36,7 +15,7 @@ def pair_sweep(folder, f_q=None):
     differential admittance (i(vn) - i(vp)) / 2 / (v(p) - v(n))."""
     path = Path(folder) / SWEEP_FILE
     names, rows = read_wrdata(path)
-    found = columns(path, names, REAL_COLUMNS, COMPLEX_COLUMNS)
+    found = mixed_columns(path, names, REAL_COLUMNS, COMPLEX_COLUMNS)
 
     frequency = rows[0][0] if f_q is None else f_q
     if not frequency > 0:

@@ -100,6 +100,26 @@ def _columns(path, names, vectors=VECTORS):
     return found
 
 
+def mixed_columns(path, names, real, complex_):
+    """{name: column} of real vectors and {name: (real column, imaginary column)} of complex ones."""
+    found, index = {}, 1
+    while index < len(names):
+        name = re.sub(r"^(\w+)#branch$", r"i(\1)", names[index])
+        if index + 1 < len(names) and names[index + 1] == names[index]:
+            found[name] = (index, index + 1)
+            index += 2
+        else:
+            found[name] = index
+            index += 1
+    for name in (*real, *complex_):
+        if name not in found:
+            raise MeasureError(f"{path}: no column for {name}")
+        if isinstance(found[name], tuple) != (name in complex_):
+            raise MeasureError(f"{path}: {name} is {'complex' if isinstance(found[name], tuple) else 'real'}, "
+                               "not as the bench writes it")
+    return found
+
+
 def impedance(path, f_q=None, vectors=VECTORS):
     """The differential impedance between P and N in one wrdata file, at f_q (or at its only row). vectors names
     the columns of v(p), v(n), i(vp) and i(vn), in that order."""

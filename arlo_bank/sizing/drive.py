@@ -65,14 +65,16 @@ class Loss:
     off_max: float  # V, its peak there
     bias: dict  # the bias ports' figures (table bias)
 
-    def g_tank(self, k: int, f_mhz: float, c_array_ff: float, c_var_ff: float, end: int) -> float:
-        """The tank's parallel conductance per side in S: the inductor with its series r_tank, and the array and
-        the varactor each as a series RC read from its Q at f_q."""
+    def g_cells(self, k: int, f_mhz: float, c_array_ff: float, c_var_ff: float, end: int) -> float:
+        """The array's and the varactor's parallel conductance per side in S, each a series RC read from its Q at
+        f_q."""
         w, wq = 2 * math.pi * f_mhz * 1e6, 2 * math.pi * self.f_q
-        inductor = self.r_tank / (self.r_tank ** 2 + (w * self.l_tank) ** 2)
-        array = w * w * c_array_ff * 1e-15 / (wq * self.array_q[k])
-        varactor = w * w * c_var_ff * 1e-15 / (wq * self.varactor_q[end])
-        return inductor + array + varactor
+        return w * w * (c_array_ff / self.array_q[k] + c_var_ff / self.varactor_q[end]) * 1e-15 / wq
+
+    def g_tank(self, k: int, f_mhz: float, c_array_ff: float, c_var_ff: float, end: int) -> float:
+        """The tank's parallel conductance per side in S: the inductor with its series r_tank, and the cells."""
+        w = 2 * math.pi * f_mhz * 1e6
+        return self.r_tank / (self.r_tank ** 2 + (w * self.l_tank) ** 2) + self.g_cells(k, f_mhz, c_array_ff, c_var_ff, end)
 
     def trough(self, amplitude: float) -> float:
         """The off node's trough at amplitude per side, its drop scaled from the unit's stress run."""

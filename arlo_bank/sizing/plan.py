@@ -445,7 +445,7 @@ def drive_plan(corners, losses, built: Sizes, start: Sizes, target: float, rows:
                     for point in points}
         new_amplitude = drive.amplitudes(points, currents)
         moved = max(abs(a - b) for key, pair_now in new_amplitude.items()
-                    for a, b in zip(pair_now, drive_amplitude(amplitude, key)))
+                    for a, b in zip(pair_now, amplitude_at(amplitude, *key)))
         history.append(moved)
         if moved < drive.SWING_TOLERANCE and pair is not None and \
                 max(abs(new_pair[key] - pair[key]) for key in new_pair) < 0.01:
@@ -453,10 +453,6 @@ def drive_plan(corners, losses, built: Sizes, start: Sizes, target: float, rows:
         amplitude, pair = new_amplitude, new_pair
     raise SizeError(f"the swing and the band plan reach no fixed point in {swing_rounds} rounds; the largest amplitude "
                     f"moved by " + ", ".join(f"{one * 1e3:.3f}" for one in history) + " mV")
-
-
-def drive_amplitude(amplitude, key) -> tuple:
-    return amplitude[key] if isinstance(amplitude, dict) else (amplitude, amplitude)
 
 
 def make_plan(kit_name: str, root: Path, tables_folder: Path | None = None, views: bool = False, amplitude=None) -> Result:
@@ -492,9 +488,7 @@ def make_plan(kit_name: str, root: Path, tables_folder: Path | None = None, view
                               plan["bias_tau_growth"])
     ten = [point for point in points if point.k == units]
     worst = min(ten, key=lambda point: point.rp)
-    loss = losses[worst.corner]
-    w, wq = 2 * math.pi * worst.f_mhz * 1e6, 2 * math.pi * loss.f_q
-    g_cells = w * w * (worst.c_array_ff / loss.array_q[units] + worst.c_var_ff / loss.varactor_q[worst.end]) * 1e-15 / wq
+    g_cells = losses[worst.corner].g_cells(units, worst.f_mhz, worst.c_array_ff, worst.c_var_ff, worst.end)
     corner_of = {corner.name: corner for corner in corners}
     band10 = ((corner_of[worst.corner].mim(sizes.fixed_mim_side, sizes.fixed_mim_plates) + worst.c_array_ff + worst.c_var_ff) * 1e-15,
               1 / g_cells, worst.corner, worst.end)

@@ -412,7 +412,7 @@ capacitance.
 
 ## The band unit's first calculation
 
-The band unit was first sized by hand on each kit, before sizing was code. Those two calculations are
+The band unit was first sized in a hand calculation on each kit, before sizing was code. Those two calculations are
 replaced by the plan above. The figures of theirs that the records still cite are kept here, each with its
 run: on SKY130 runs A to H, on the models of the kit and the layout of commit fd3171f; on SG13G2 runs A to
 I, on the kit's models and the schematic (their decks are in the history at commits c7e2704 and cf5acde).
