@@ -849,9 +849,9 @@ array's tables were made, and S1 while the drive was sized.
      - limits
      - medium
      - With one tail current per band at every corner, SKY130's ff_cold swings up to 1.52 V where ss_hot
-       swings 1.10 V, and the pair's drain-to-tail peak reaches 2.10 V (VDD plus half the swing less TAIL's
-       DC level), over the 1.95 V that the off_node_high rows print as a stretch bound not yet cited from
-       the kit. SG13G2 stays at 1.35 V against its cited 1.65 V.
+       swings 1.10 V, and a pair device's drain stands up to 2.06 V over its gate (VDD - VG plus the
+       whole swing), over the 1.95 V that the off_node_high rows print as a stretch bound not yet cited
+       from the kit. SG13G2 stays at 1.33 V against its cited 1.65 V.
      - None in the plan, which prints the peak per band. A tail that tracks the corner (a PTAT or
        swing-regulated reference) would close it; it is not built.
      - "Sizing of the LC core on both kits", section "The swing per band" (build/<kit>/plan_margins.txt of

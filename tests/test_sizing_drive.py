@@ -88,7 +88,7 @@ def test_switch_deck_takes_the_views_line():
 def loss(name="ss_hot", q_array=30.0, q_var=80.0):
     return drive.Loss(name, F_Q, 40e-9, 1.676, (q_array,) * 11, (q_var, q_var), SWEEP, 1.8, 1.08, 0.55, 0.64, 1.52,
                       {"i_voff_on_ua": 4.0, "voff_off_r_kohm": 250.0, "voff_off_c_pf": 0.9, "vbias_r_kohm": 10.0, "vbias_c_pf": 14.5,
-                       "vg_r_kohm": 25.0, "vg_c_pf": 1.4})
+                       "vg_r_kohm": 25.0, "vg_c_pf": 1.4}, 1.26)
 
 
 def test_tank_loss_by_hand():
@@ -186,3 +186,12 @@ def test_kept_figures():
     assert drive.kept_bound(1800, 1778.4) == 1700  # above the need
     assert drive.kept_value(2200.0, 2210.0, 1.0) == 2200.0
     assert drive.kept_value(2200.0, 2300.0, 1.0) == 2300.0
+
+
+def test_pair_drain_over_gate_by_hand():
+    # a 1.134 V swing on SKY130 at VG = 0.7 x 1.8 V: 1.8 - 1.26 + 1.134 = 1.674 V; pair_tank printed a peak
+    # drain-to-gate of 1.651 V there, the coupling's share being 0.96 and not 1 (the pair's record, run 3)
+    point = drive.Point("ss_hot", 10, 0, 165.7, 1000.0, 2000.0, 12000.0, 1.134 / (4 / math.pi * 1e-3))
+    found = drive.swings([point], {"ss_hot": loss()}, (1.0,) * 11, 10)
+    assert found[0].pair_vdg == pytest.approx(1.674)
+    assert found[0].pair_vdg == pytest.approx(1.651, rel=0.02)

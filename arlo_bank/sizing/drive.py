@@ -64,6 +64,7 @@ class Loss:
     off_min: float  # V, the off unit's switch node's trough there
     off_max: float  # V, its peak there
     bias: dict  # the bias ports' figures (table bias)
+    vg: float  # V, the pair's gate bias
 
     def g_cells(self, k: int, f_mhz: float, c_array_ff: float, c_var_ff: float, end: int) -> float:
         """The array's and the varactor's parallel conductance per side in S, each a series RC read from its Q at
@@ -202,10 +203,14 @@ class Swing:
     most: float
     trough: float | None  # V, the last off unit's switch node; None in band N
     peak: float | None
-    pair_vds: float  # V, vdd plus the peak per side less the tail's DC level
+    pair_vdg: float  # V, a pair device's drain over its gate at the drain's peak
 
 
-def swings(points, losses: dict, currents, fingers: int, built: int, units: int) -> list:
+def swings(points, losses: dict, currents, units: int) -> list:
+    """Each band's swing at each corner, least and most over the window's ends, with the stress that the most
+    puts on the last off unit's switch node and on the pair. A pair device's drain peaks A above VDD while its
+    gate, driven from the other drain through the coupling MIM, falls about A below VG: VDD - VG + 2 A, the
+    coupling's share taken as 1."""
     found = []
     for corner in sorted({point.corner for point in points}):
         loss = losses[corner]
@@ -214,8 +219,7 @@ def swings(points, losses: dict, currents, fingers: int, built: int, units: int)
             most = max(values)
             off = k < units
             found.append(Swing(corner, k, min(values), most, loss.trough(most / 2) if off else None,
-                               loss.peak(most / 2) if off else None,
-                               loss.vdd + most / 2 - loss.sweep.at("v_tail", currents[k], fingers, built)))
+                               loss.peak(most / 2) if off else None, loss.vdd - loss.vg + most))
     return found
 
 

@@ -224,7 +224,7 @@ def losses_of(setup: Setup, tables: dict, design: dict) -> dict:
         found[name] = drive.Loss(name, params["f_q"], params["l_tank"], params["r_tank"], tuple(row["q"] for row in array),
                                  (var["q_vlo"], var["q_vhi"]), drive.sweep_of(mine["pair_sweep"]), corner.vdd,
                                  bias["voff_ratio"] * corner.vdd, bias["swing_target_v"] / 2, unit["off_min_v"], unit["off_max_v"],
-                                 mine["bias"][0])
+                                 mine["bias"][0], bias["pair_vg_ratio"] * corner.vdd)
     return found
 
 
@@ -483,7 +483,7 @@ def make_plan(kit_name: str, root: Path, tables_folder: Path | None = None, view
         raise SizeError(f"[bias] swing_target_v {target:g} V is under the swing row's floor of {_row_limit(setup, 'swing', 'min'):g} V")
     sizes, found, points, currents, up, each, pair, number = drive_plan(corners, losses, built, start, target, rows, plan, kit, design)
     small = evaluate(corners, sizes, built, 0.0, rows, pair)
-    swing_list = drive.swings(points, losses, currents, up.fingers, built.pair_fingers, units)
+    swing_list = drive.swings(points, losses, currents, units)
     bound_list = drive.bounds(losses, swing_list, currents, units, _row_limit(setup, "off_node_low_a", "min"), plan["voff_share"],
                               plan["bias_tau_growth"])
     ten = [point for point in points if point.k == units]
@@ -601,7 +601,7 @@ def margins_text(result: Result) -> str:
     if result.currents:
         base, legs = drive.legs(result.currents)
         lines += ["", "band  tail mA  " + "  ".join(f"Rp {corner} ohm" for corner in sorted({p.corner for p in result.points}))
-                  + "  swing V least-most  off node's trough V  its peak V  pair Vds peak V"]
+                  + "  swing V least-most  off node's trough V  its peak V  pair's drain over gate V"]
         for k, current in enumerate(result.currents):
             rp = "  ".join(f"{min(p.rp for p in result.points if p.k == k and p.corner == corner):11.1f}"
                            for corner in sorted({p.corner for p in result.points}))
@@ -610,9 +610,9 @@ def margins_text(result: Result) -> str:
             peaks = [one.peak for one in mine if one.peak is not None]
             off = f"{min(troughs):.3f}  {max(peaks):.3f}" if troughs else "-  -"
             lines.append(f"{k:4}  {current:7.3f}  {rp}  {min(one.least for one in mine):.3f}-{max(one.most for one in mine):.3f}  "
-                         f"{off}  {max(one.pair_vds for one in mine):.3f}")
+                         f"{off}  {max(one.pair_vdg for one in mine):.3f}")
         lines.append(f"stress bound {result.stress_bound:g} V (row off_node_high_a): off node peak {max(one.peak for one in result.swings if one.peak is not None):.3f} V, "
-                     f"pair Vds peak {max(one.pair_vds for one in result.swings):.3f} V")
+                     f"pair's drain over gate {max(one.pair_vdg for one in result.swings):.3f} V")
         lines.append(f"tail legs: base {base:g} mA, " + ", ".join(f"B{i} {leg:g}" for i, leg in enumerate(legs)) + " mA")
         lines.append(f"band 10 lumped for pair_tank: {result.band10[0] * 1e12:.2f} pF and {result.band10[1]:.0f} ohm per side "
                      f"({result.band10[2]}, window end {'vtune_hi' if result.band10[3] else 'vtune_lo'})")

@@ -248,23 +248,29 @@ therefore runs the band plan, the tail and the pair to a fixed point: each band 
 the amplitude (2 / pi) I(k) Rp per side, until no amplitude moves by more than 0.1 mV. It took 4 rounds on
 SKY130 and 3 on SG13G2, and fails with the largest move of every round after 30.
 
-| kit | band | tail, mA | Rp at ss_hot, ohm | swing, V, least to most | off node's trough, V | its peak, V | pair's drain-source peak, V |
+| kit | band | tail, mA | Rp at ss_hot, ohm | swing, V, least to most | off node's trough, V | its peak, V | pair's drain over gate, V |
 |---|---|---|---|---|---|---|---|
-| SKY130 | 0 | 0.601 | 1442 | 1.103 to 1.346 | 0.431 | 1.730 | 1.992 |
-| SKY130 | 9 | 1.415 | 611 | 1.100 to 1.518 | 0.348 | 1.813 | 2.091 |
-| SKY130 | 10 | 1.489 | 581 | 1.100 to 1.520 | no off unit | | 2.095 |
-| SG13G2 | 0 | 0.449 | 1260 | 0.720 to 0.899 | 0.287 | 1.153 | 1.281 |
-| SG13G2 | 9 | 0.859 | 659 | 0.720 to 0.971 | 0.253 | 1.188 | 1.345 |
-| SG13G2 | 10 | 0.900 | 629 | 0.721 to 0.971 | no off unit | | 1.348 |
+| SKY130 | 0 | 0.601 | 1442 | 1.103 to 1.346 | 0.431 | 1.730 | 1.886 |
+| SKY130 | 9 | 1.415 | 611 | 1.100 to 1.518 | 0.348 | 1.813 | 2.058 |
+| SKY130 | 10 | 1.489 | 581 | 1.100 to 1.520 | no off unit | | 2.060 |
+| SG13G2 | 0 | 0.449 | 1260 | 0.720 to 0.899 | 0.287 | 1.153 | 1.259 |
+| SG13G2 | 9 | 0.859 | 659 | 0.720 to 0.971 | 0.253 | 1.188 | 1.331 |
+| SG13G2 | 10 | 0.900 | 629 | 0.721 to 0.971 | no off unit | | 1.331 |
 
 The least swing is at ss_hot and the most at ff_cold, where Rp is highest. Every band holds the swing row's
 floor (0.99 V and 0.66 V) with the target's margin. The off node's trough and peak scale from unit_stress on
 the extracted unit at the swing target, by the band's largest swing; the trough stays above VSS (the
-off_node_low rows) and the peak under the off_node_high rows' bound (1.95 V on SKY130, 1.65 V on SG13G2). The
-pair's drain-source peak is VDD plus half the swing less TAIL's DC level. On SG13G2 it stays 0.30 V under the
-kit's 1.65 V. On SKY130 it reaches 2.10 V, over the 1.95 V that the off_node_high rows print as a stretch
-bound not yet cited from the kit: the fixed tail per band gives ff_cold up to 38 % more swing than ss_hot.
-Nothing in the plan closes that; a tail that tracks the corner would, and it is not built.
+off_node_low rows) and the peak under the off_node_high rows' bound (1.95 V on SKY130, 1.65 V on SG13G2).
+
+A pair device's drain peaks half the swing above VDD while its gate, driven from the other drain, falls about
+as far below VG, so its drain stands VDD - VG plus the whole swing over its gate (the coupling's share of
+0.96 taken as 1). pair_tank printed 1.651 V there at a 1.134 V swing, where this gives 1.674 V (the pair's
+record, run 3). Its drain-to-source peak hardly moves with the swing (1.60 to 1.68 V there), because TAIL
+rises while the other device conducts. On SG13G2 the drain over the gate stays 0.32 V under the kit's
+1.65 V. On SKY130 it reaches 2.06 V at ff_cold, over the 1.95 V that the off_node_high rows print as a
+stretch bound not yet cited from the kit: the fixed tail per band gives ff_cold up to 38 % more swing than
+ss_hot. Nothing in the plan closes that; a tail that tracks the corner would, and it is not built
+(design review S1).
 
 ## The bias generators
 
