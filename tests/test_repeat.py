@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 
+from arlo_bank.sizing.tables import COLUMNS, MOVING
 from conftest import ROOT, need
 
 RUNS = 5
@@ -30,7 +31,7 @@ def test_five_clean_runs_are_byte_identical(tmp_path):
             assert done.returncode == 0, f"run {run + 1}, {step[0]}: {done.stderr[-2000:]}"
         files = sorted((project / "build" / KIT / "tables").glob("*.csv")) + [project / "build" / KIT / "plan.toml"]
         outputs.append({path.name: path.read_bytes() for path in files})
-    assert sorted(outputs[0]) == ["mim.csv", "plan.toml", "varactor_cv.csv"]
+    assert sorted(outputs[0]) == sorted([f"{name}.csv" for name in set(COLUMNS) - set(MOVING)] + ["plan.toml"])
     for run, found in enumerate(outputs[1:], 2):
         changed = [name for name in outputs[0] if found.get(name) != outputs[0][name]]
         assert not changed, f"run {run} differs from run 1 in {changed}"

@@ -92,6 +92,10 @@ Two of Magic's extractions of the same GDS attach some device terminals to diffe
 resistor network (run 8), so Q moves in its fourth digit while the capacitances repeat. The least Q at
 ss_hot was 21.971 and 21.983 in two signoff runs on this layout.
 
+With the band unit's switch at 12 fingers (sizing's second part), the array's least Q over k = 1 to 10 is
+35.42, 25.59 and 43.18 at tt, ss_hot and ff_cold, and its mean step 1430.6, 1596.7 and 1273.6 fF per side
+(the band_array table of `make sizing KIT=sky130` at commit 1469d05).
+
 ## Second calculation
 
 tests/test_array_second_calculation.py holds the array's capacitance per side at tt to ten units plus the

@@ -58,6 +58,15 @@ Runs:
 3. `signoff sim signoff/lc_core_sky130.toml unit_stress --corner ss_hot --at voff_ratio=1.0` at commit
    fd3171f: off_swa_max_v 2.335 V, off_swa_min_v 1.264 V.
 
+### The switch at 12 fingers
+
+Sizing's second part widened SKY130's switch to 12 fingers (43.2 um) from the 10 that the runs above
+signed off ("Sizing of the LC core on both kits", section "The switch"). On the extracted unit at 12 fingers
+switch_q gives 37.46, 26.85 and 49.89 at tt, ss_hot and ff_cold, and an off unit adds 60.9, 63.0 and 58.5 fF
+per side (the band_unit table of `make sizing KIT=sky130` at commit 1469d05). switch_shrunk now cuts the
+plan's 12 fingers to 6 and is caught by spec:switch_q at 14.71 at ss_hot (`signoff run
+signoff/lc_core_sky130.toml --only faults` at commit 3613488).
+
 ## Q, compared with a second calculation
 
 tests/test_switch_q_second_calculation.py runs the switch_q bench on the committed schematic at tt and

@@ -5,9 +5,10 @@ have their drains on the tank nodes P and N and their sources on the tail node T
 from the opposite drain through a coupling MIM and is biased from VG through a res_xhigh_po resistor. The
 gates therefore sit about VDD - VG below the drains, so the drains can swing above VDD while the devices
 stay out of triode. `arlo_bank.primitives.cross_pair` draws the cell in klayout.db from the [cross_pair]
-table of designs/lc_core/sky130.toml.
+tables of designs/lc_core/sky130.toml and its plan. The runs below are of the first pair, four fingers a
+device (20 um); sizing's second part widened it to eight (40 um), drawn below.
 
-    P --[MA 20/0.15, gate GA]-- TAIL --[MB 20/0.15, gate GB]-- N
+    P --[MA 40/0.15, gate GA]-- TAIL --[MB 40/0.15, gate GB]-- N
     N --| MIM 18x18 |-- GA --[res_xhigh_po_0p35, 6.8 um]-- VG
     P --| MIM 18x18 |-- GB --[res_xhigh_po_0p35, 6.8 um]-- VG
 
@@ -158,6 +159,12 @@ part of a core's step next to ten band units at 0.654 ms each.
 - **A lumped array in the pair's bench.** pair_tank.sp lumps band 10's array and varactor into band10_c
   and band10_r per side, from [bias]. These stand in for the array until the core's bands bench measures
   the real tank.
+
+Sizing's second part sets the pair at eight fingers a device for a start-up margin of at least 3 in band 10
+at ss_hot (3.84), band 10's tail at 1.489 mA, and its lumped tank at 28.63 pF and 2081 ohm per side ("Sizing
+of the LC core on both kits", section "The pair and the tail"). On that tank band 10's swing at ss_hot is
+1.0761 V on the schematic and 1.0747 V on the extracted pair (`make drive-check KIT=sky130` on the build of
+commit 3613488).
 
 ## Open points
 
