@@ -801,11 +801,12 @@ array's tables were made, and S1 while the drive was sized.
        environment (another path, an empty HOME) still moved the array's Q in its second decimal and its C by
        up to 1.5e-3 fF.
      - Every ``signoff extract`` of the project runs under ``setarch -R``. The tables of Magic's rc
-       extractions go to build/<kit>/figures/ and are not committed. Only varactor_cv, mim and the plan are
-       committed, and each size of the plan, the fixed MIM's too, stays as built while its margins hold.
+       extractions go to build/<kit>/figures/ and are not committed. Only varactor_cv, varactor_q, switch,
+       mim and the plan are committed. Each size of the plan, the fixed MIM's too, stays as built while its
+       margins hold, and each figure of the drive while it holds within a stated slack.
      - tests/test_repeat.py (five clean runs on SKY130, the committed tables and the plan compared);
-       tests/test_sizing.py (the fixed MIM kept while its margins hold); five runs on SG13G2 recorded in the
-       band plan's record; signoff's [[rebuilt]] in CI on both kits
+       tests/test_sizing.py (the fixed MIM kept while its margins hold); five runs on SG13G2 recorded in
+       sizing's record; signoff's [[rebuilt]] in CI on both kits
      - fixed
    * - DR21
      - ordinary

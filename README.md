@@ -35,8 +35,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
     make install-views KIT=sky130  copy the built SPICE and LEF views to cells/sky130/ and lef/sky130/
                                    (committed; signoff's [[rebuilt]] holds them to the built ones)
     make tables KIT=sky130         characterisation tables for sizing, from the extracted cells at every
-                                   corner: varactor_cv and mim copied to designs/tables/sky130/ (committed,
-                                   held by [[rebuilt]]), and band_array, band_unit and cross_pair under
+                                   corner: varactor_cv, varactor_q, switch and mim copied to designs/tables/sky130/
+                                   (committed, held by [[rebuilt]]), and band_array, band_unit, pair_sweep and bias under
                                    build/sky130/figures/ (Magic's rc extraction moves their last digits from
                                    one environment to another, so they are not committed); the first line
                                    names the last commit to change the table's inputs (the list is

@@ -379,8 +379,9 @@ extracted SKY130's band_array into a reduced netlist with 469 lines unlike that 
 the tables. Its Q moved in the second decimal (32.50 against 32.51 at tt with one unit on) and its C by up
 to 1.5e-3 fF. Two extractions of Magic in CI's environment agreed, and one in this shell's differed from
 them in 112 lines. With a fixed, minimal environment, clones at /work/main and /tmp/tab still differed from
-one at /tmp/ci/main in 296 lines. The band plan therefore keeps these figures out of committed files. Only varactor_cv (Magic's extraction
-without resistance on SKY130, klayout-pex's on SG13G2) and mim are committed. The plan file holds sizes, and
+one at /tmp/ci/main in 296 lines. The band plan therefore keeps these figures out of committed files. Only
+varactor_cv and varactor_q (Magic's extraction without resistance on SKY130, klayout-pex's on SG13G2), switch
+(the kit's model alone) and mim are committed. The plan file holds sizes, and
 each size stays as built while its margins hold, so a figure that moves in its last digits leaves the plan
 unchanged. Six runs of `signoff extract` on SKY130's band_array without `setarch -R`, in one shell, gave the
 same netlist, so this machine did not show the run-to-run difference that the band array's record (run 8)
