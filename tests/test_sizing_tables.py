@@ -4,7 +4,8 @@ from arlo_bank.primitives import SizeError
 from arlo_bank.sim import Setup, SimError
 from arlo_bank.sizing import varactor_check
 from arlo_bank.sizing.plan import corners_of
-from arlo_bank.sizing.tables import MIM_SIDES, mim_values, pair_per_side, read_tables
+from arlo_bank.measure.pair import pair_sweep
+from arlo_bank.sizing.tables import MIM_SIDES, mim_values, read_tables
 from conftest import run_bench
 
 
@@ -22,14 +23,14 @@ def test_mim_values_by_hand():
     # 100 fF from P to N: 200 fF per side, to the differential ground
     ("CPN P N 100f", 200.0),
 ])
-def test_pair_y_read_per_side(tmp_path, root, cell, per_side):
-    """The cross_pair table doubles pair_y's differential admittance: a factor of 2 wrong would show here."""
+def test_pair_sweep_read_per_side(tmp_path, root, cell, per_side):
+    """The pair table doubles pair_sweep's differential admittance: a factor of 2 wrong would show here."""
     stand_in = f".subckt cross_pair P N TAIL VG VSS\n{cell}\nRT TAIL VSS 1k\nRG VG VSS 1k\n.ends"
-    log = run_bench(tmp_path, "pair_y with capacitors", {"vdd": 1.8, "f_q": 200e6, "pair_itail": 1e-3, "pair_vg_ratio": 0.7},
-                    stand_in, root / "benches/pair_y.sp")
-    printed = {name: float(next(line.split("=")[1] for line in log.splitlines() if line.strip().startswith(name)))
-               for name in ("c_diff_ff", "g_diff_ms")}
-    assert pair_per_side(printed["c_diff_ff"], printed["g_diff_ms"])[0] == pytest.approx(per_side, rel=1e-3)
+    run_bench(tmp_path, "pair_sweep with capacitors", {"vdd": 1.8, "f_q": 200e6, "pair_vg_ratio": 0.7}, stand_in,
+              root / "benches/pair_sweep.sp")
+    rows = pair_sweep(tmp_path, 200e6)
+    assert len(rows) == 30 and rows[0]["itail_ma"] == pytest.approx(0.1) and rows[-1]["itail_ma"] == pytest.approx(3.0)
+    assert all(row["c_side_ff"] == pytest.approx(per_side, rel=1e-3) for row in rows)
 
 
 def test_the_varactor_hold_just_past_its_tolerance():

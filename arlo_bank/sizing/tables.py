@@ -64,12 +64,6 @@ def mim_values(c_small: float, c_large: float) -> tuple:
     return area, perimeter
 
 
-def pair_per_side(c_diff_ff: float, g_diff_ms: float) -> tuple:
-    """pair_y prints the admittance over the differential voltage; per side, to the differential ground, it is
-    twice that."""
-    return 2 * c_diff_ff, 2 * g_diff_ms
-
-
 def extract_cells(kit_name: str, root: Path, setup) -> None:
     """signoff's own extraction of each table cell that the configuration names no netlist for."""
     from ..flow import signoff_extract

@@ -303,7 +303,7 @@ time constants of this table, and the generators must hold their bounds (design 
 | tank bench | AC resonance of the tank alone (array, two varactors, fixed MIM, c_pad, l_tank with r_tank) against the small-signal plan, each band at both window ends, tt | 1 % | `make tank-check KIT=<kit>`, and rows tank_f_low, tank_f_high, tank_overlap (stretch) at every corner |
 | cv_tran | the plan's C_var at A at the window end that A moves most, against a transient of the extracted varactor driven at A, tt | 2 % | `make varactor-check KIT=<kit>` |
 | resonance | 1 / (2 pi sqrt(L C)) of 40 nH and 11.97 pF per side, 230.009 MHz, against the differential 80 nH and 5.985 pF | hand calculation | tests/test_sizing.py |
-| pair per side | pair_y on a stand-in of 100 fF from each node to VSS, and of 100 fF from P to N | hand calculation | tests/test_sizing_tables.py |
+| pair per side | pair_sweep on a stand-in of 100 fF from each node to VSS, and of 100 fF from P to N, at all 30 currents | hand calculation | tests/test_sizing_tables.py |
 | MIM values | 2 fF/um2 and 0.15 fF/um from plates of 10 and 25 um | hand calculation | tests/test_sizing_tables.py |
 | critical gm | at the current where the pair table's -G meets the lossiest band's G_tank, the op's gm against (G_tank + gds + k^2 / Rbias) / k, every corner | 5 % | `make drive-check KIT=<kit>` (pair_gm on the schematic, pair_y on the extracted pair) |
 | tail current | band 10's swing on pair_tank with the plan's band10_c, band10_r and pair_itail against (4 / pi) I Rp, at ss_hot | 10 % | `make drive-check KIT=<kit>` |
