@@ -116,8 +116,8 @@ Every figure in this section and the next four is from `make sizing KIT=sky130` 
 took three rounds (it widened SKY130's switch from 10 to 12 fingers and its pair from 4 to 8, and kept both
 in the third round), and `make sizing KIT=sg13g2` at commit 329dde4, which took two (it kept every cell and
 wrote the drive's figures), each in a clean clone (build/<kit>/plan_margins.txt). The recorded tables in
-tests/cases/sizing/ are those runs' last. `make sizing` at commits 3f97e9b, e2ec3d2 and 1e1fe64 (SKY130) and
-3f97e9b, ca23f8d and 1e1fe64 (SG13G2) gave the same plans in one round.
+tests/cases/sizing/ are those runs' last. `make sizing` at commits 3f97e9b, e2ec3d2, 1e1fe64 and baf64f2
+(SKY130) and 3f97e9b, ca23f8d, 1e1fe64 and baf64f2 (SG13G2) gave the same plans in one round.
 
 Predicted band edges, each band at each window end with the varactor cycle-averaged at its own swing, and
 small-signal. The margin is to the row's limit (f_low at most 165 MHz, f_high at least 230 MHz, an overlap of

@@ -359,7 +359,7 @@ unit's step from 0.367 to 0.261 ms on Magic's netlist, and from 0.839 to 0.456 m
 
 The extracted cell's ratio (C at the window's low end over C at its high end) at each corner, against the
 amplitude on TANK. The tables are runs 2 and 12. Each table's first line names its command and commit:
-`make tables KIT=sky130` and `make tables KIT=sg13g2` at commit 1e1fe64. Amplitude 0 is
+`make tables KIT=sky130` and `make tables KIT=sg13g2` at commit baf64f2. Amplitude 0 is
 small-signal. Rows at 0.9, 1.1, 1.3 and 1.4 V are left out here. The oscillator's operating point is half
 the target swing on each node: 0.55 V on SKY130 and 0.36 V on SG13G2.
 
@@ -389,8 +389,8 @@ and 2.38 to 2.46 on SKY130.
    pending list.
 2. `make tables KIT=sky130` at commit c7e2704; made again at commits 4524661, b50df91 and eb278f3 with
    the same numbers, and at b92c07d, where [spice] options gained rshunt = 1e12 (design review DR12) and
-   some entries moved by 0.1 fF, at most 0.006 %; and at e65ecb0, ada5fa2, 70189fa, 43b3bf8, e869e4b, 3f105ee, 35d8abb, f1d51b6, c9d036c, bc5159e, e1077b8, c23293c, 1469d05, 3f97e9b, e2ec3d2 and 1e1fe64 (by `make sizing`)
-   with the same numbers. The table's first line names 1e1fe64.
+   some entries moved by 0.1 fF, at most 0.006 %; and at e65ecb0, ada5fa2, 70189fa, 43b3bf8, e869e4b, 3f105ee, 35d8abb, f1d51b6, c9d036c, bc5159e, e1077b8, c23293c, 1469d05, 3f97e9b, e2ec3d2, 1e1fe64 and baf64f2 (by `make sizing`)
+   with the same numbers. The table's first line names baf64f2.
 3. `.venv/bin/python -m pytest -s tests/test_cv_second_simulation.py` at commit c7e2704.
 4. `make budgets` after run 1, at commit c7e2704.
 5. From a shell, `ngspice -b` on decks that are not committed: benches/cv_tran.sp for 20 periods on
@@ -456,8 +456,8 @@ and 2.38 to 2.46 on SKY130.
     `make klayout-lvs KIT=sg13g2`, `make check-implants KIT=sg13g2` and `make kpex-rows KIT=sg13g2`.
 12. `make tables KIT=sg13g2` at commits 4524661, b50df91 and eb278f3, with the numbers of the table's first
     build (commit 85a94fb), and at b92c07d, where [spice] options gained rshunt = 1e12 and some entries
-    moved by 0.1 fF, at most 0.008 %; and at e65ecb0, ada5fa2, 70189fa, 43b3bf8, e869e4b, 35d8abb, f1d51b6, c9d036c, bc5159e, e1077b8, c23293c, 329dde4, 3f97e9b, ca23f8d and 1e1fe64 with the
-    same numbers. The table's first line names 1e1fe64.
+    moved by 0.1 fF, at most 0.008 %; and at e65ecb0, ada5fa2, 70189fa, 43b3bf8, e869e4b, 35d8abb, f1d51b6, c9d036c, bc5159e, e1077b8, c23293c, 329dde4, 3f97e9b, ca23f8d, 1e1fe64 and baf64f2 with the
+    same numbers. The table's first line names baf64f2.
 13. `make budgets` in run 11.
 14. Run B, from a shell: the deck below, at tt, ss (125 °C) and ff (-40 °C), for l = 0.13, 0.3, 0.5 and 1.0 um,
     with rfmode = 0 and 1. Each run prints C and Q with the source and drain at 0.2 to 1.0 V in steps of
