@@ -66,6 +66,22 @@ With 100 ps and 90 ns points, the same plan is about 43 minutes on 2 cores, stil
 
 ## Measured: `.ci/run` on two cores
 
+`.ci/run` on a clean clone of commit 18cd65e (sizing's second part: the switch, pair, tail and bias tables,
+`make drive-check`, and a mismatch test of 120 samples), pinned to two cores (`taskset -c 0,1`) with an
+empty HOME, passed in 35 min 54 s. The unit tests took 6 min 52 s. `make budgets` in that run gave, per
+check of `signoff run`, in seconds:
+
+| check | SKY130 | SG13G2 |
+|---|---|---|
+| drc | 12.6 | 11.2 |
+| lvs | 15.0 | 10.9 |
+| pex | 14.9 | 11.2 |
+| spec | 40.8 | 190.8 |
+| faults | 84.0 | 414.5 |
+| total | 170.7 | 640.3 |
+
+The earlier run below is kept as it was measured.
+
 `.ci/run` on a clean clone of commit 69d7a76, pinned to two cores (`taskset -c 0,1`) with an empty HOME,
 passed in 39 min 10 s, against the budget of 60 minutes. The unit tests took 6 min 31 s, of which the five
 clean runs of tests/test_repeat.py take about 2 min. `make budgets` in the same run gave these seconds per
